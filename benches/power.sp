@@ -1,0 +1,37 @@
+power: converter power at 200 MS/s on the full-scale sine
+* ==============================================================================
+* power.sp : supply, reference and IBIAS power while converting
+* ==============================================================================
+.include "$ROOT/benches/converter.spice"
+.param fs_mhz=200
+.param period={1u/fs_mhz}
+.param fin={31/64*fs_mhz*1e6}
+
+* stimulus
+vclk_src clk_src 0 pulse(0 {vdd} {period/2} 30p 30p {period/2-30p} {period})
+vpd_src  pd_src  0 0
+vrst_src rst_src 0 pwl(0 0 {1.8*period} 0 {1.8*period+30p} {vdd})
+vin_src  vin_src 0 sin(1.0 0.25 {fin} 0 0 0)
+
+.tran 20p {45*period} 0 20p
+.control
+set num_threads=1
+save vdd refp_src refn_src vbench i(vdd) i(vrefp_src) i(vrefn_src) i(vibias_meter)
+run
+let supply = -v(vdd) * i(vdd)
+let top = -v(refp_src) * i(vrefp_src)
+let bottom = v(refn_src) * i(vrefn_src)
+let feed = v(vbench) * i(vibias_meter)
+let edges = length(time)
+let t_stop = time[edges - 1]
+let t_from = t_stop * 5 / 45
+meas tran supply_w avg supply from=$&t_from to=$&t_stop
+meas tran top_w avg top from=$&t_from to=$&t_stop
+meas tran bottom_w avg bottom from=$&t_from to=$&t_stop
+meas tran feed_w avg feed from=$&t_from to=$&t_stop
+let total = (supply_w + top_w + abs(bottom_w) + feed_w) * 1e3
+let analog = supply_w * 1e3
+echo "p_supply_mw = $&analog"
+echo "p_mw = $&total"
+.endc
+.end

@@ -1,0 +1,26 @@
+sine: whole converter on a near-Nyquist full-scale sine
+* ==============================================================================
+* sine.sp : 64 conversions of a full-scale sine at 31/64 fs
+* ==============================================================================
+.include "$ROOT/benches/converter.spice"
+.param fs_mhz=200
+.param period={1u/fs_mhz}
+.param fin={31/64*fs_mhz*1e6}
+
+* stimulus
+vclk_src clk_src 0 pulse(0 {vdd} {period/2} 30p 30p {period/2-30p} {period})
+vpd_src  pd_src  0 0
+vrst_src rst_src 0 pwl(0 0 {1.8*period} 0 {1.8*period+30p} {vdd})
+vin_src  vin_src 0 sin(1.0 0.25 {fin} 0 0 0)
+
+.tran 20p {72*period} 0 20p
+.control
+set num_threads=1
+save clk d3 d2 d1 d0
+run
+set wr_singlescale
+set wr_vecnames
+linearize
+wrdata sine.txt clk d3 d2 d1 d0
+.endc
+.end

@@ -1,0 +1,106 @@
+* ==============================================================================
+* clock_gen.spice : non-overlapping track and latch clock phases
+* ==============================================================================
+.subckt clock_gen CLK PHI1 PHI1B PHI2 VDD VSS
+
+* The pfets are drawn at L 0.18 or longer. At L 0.15 a pfet_01v8 leaks
+* 52 nA/um at ff_hot, which would spend the power-down current budget here.
+
+* ------------------------------------------------------------------------------
+* Input buffer
+* ------------------------------------------------------------------------------
+* CLK inverter
+* drives 16 um of gate, its rise starts the PHI1B sampling edge
+xib_n    clkb  CLK   VSS   VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15
++ as=0.87 ad=0.87 ps=6.58 pd=6.58
+xib_p    clkb  CLK   VDD   VDD sky130_fd_pr__pfet_01v8 w=12 l=0.18
++ as=3.48 ad=3.48 ps=24.58 pd=24.58
+
+* ------------------------------------------------------------------------------
+* Track phase
+* ------------------------------------------------------------------------------
+* PHI2 high sense
+* small on purpose, sets gap_fall to 115 ps at tt
+xe1_n    e1    PHI2  VSS   VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15
++ as=0.29 ad=0.29 ps=2.58 pd=2.58
+xe1_p    e1    PHI2  VDD   VDD sky130_fd_pr__pfet_01v8 w=3 l=0.18
++ as=0.87 ad=0.87 ps=6.58 pd=6.58
+
+* track gate
+* CLK pfet 6 um puts PHI1 fall 118 ps after CLK, level with PHI1B
+* e1 pfet small, x1 is already high when it switches
+* nfets 5 um for the PHI1 rise after PHI2 falls
+xnand1_pa x1    e1    VDD   VDD sky130_fd_pr__pfet_01v8 w=1 l=0.18
++ as=0.29 ad=0.29 ps=2.58 pd=2.58
+xnand1_pb x1    CLK   VDD   VDD sky130_fd_pr__pfet_01v8 w=6 l=0.18
++ as=1.74 ad=1.74 ps=12.58 pd=12.58
+xnand1_na x1    e1    m1    VSS sky130_fd_pr__nfet_01v8 w=5 l=0.15
++ as=1.45 ad=1.45 ps=10.58 pd=10.58
+xnand1_nb m1    CLK   VSS   VSS sky130_fd_pr__nfet_01v8 w=5 l=0.15
++ as=1.45 ad=1.45 ps=10.58 pd=10.58
+
+* PHI1 driver
+* 38 fF of switch, dummy and wire
+xd1_n    PHI1  x1    VSS   VSS sky130_fd_pr__nfet_01v8 w=6 l=0.15
++ as=1.74 ad=1.74 ps=12.58 pd=12.58
+xd1_p    PHI1  x1    VDD   VDD sky130_fd_pr__pfet_01v8 w=13 l=0.18
++ as=3.77 ad=3.77 ps=26.58 pd=26.58
+
+* complement gate, held off while PHI2 is high
+* clkb nfet 5 um for the PHI1B sampling edge
+* pfets 8 um line the PHI1B fall up with the PHI1 rise
+xnor1_pa o1    clkb  VDD   VDD sky130_fd_pr__pfet_01v8 w=8 l=0.18
++ as=2.32 ad=2.32 ps=16.58 pd=16.58
+xnor1_pb w1    PHI2  o1    VDD sky130_fd_pr__pfet_01v8 w=8 l=0.18
++ as=2.32 ad=2.32 ps=16.58 pd=16.58
+xnor1_na w1    PHI2  VSS   VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15
++ as=0.29 ad=0.29 ps=2.58 pd=2.58
+xnor1_nb w1    clkb  VSS   VSS sky130_fd_pr__nfet_01v8 w=5 l=0.15
++ as=1.45 ad=1.45 ps=10.58 pd=10.58
+
+* PHI1B driver
+* 56 fF of switch, dummy and wire
+xd1b_n   PHI1B w1    VSS   VSS sky130_fd_pr__nfet_01v8 w=6 l=0.15
++ as=1.74 ad=1.74 ps=12.58 pd=12.58
+xd1b_p   PHI1B w1    VDD   VDD sky130_fd_pr__pfet_01v8 w=16 l=0.18
++ as=4.64 ad=4.64 ps=32.58 pd=32.58
+
+* ------------------------------------------------------------------------------
+* Latch phase
+* ------------------------------------------------------------------------------
+* PHI1 low delay
+* L 0.3 puts the PHI2 rise 293 ps after the PHI1 fall at tt
+xk1_n    e2    PHI1  VSS   VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.3
++ as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xk1_p    e2    PHI1  VDD   VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.3
++ as=0.2436 ad=0.2436 ps=2.26 pd=2.26
+
+* latch gate
+* e2 pfet minimum, x2 is already high when it switches
+xnand2_pa x2    e2    VDD   VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.18
++ as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xnand2_pb x2    clkb  VDD   VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.18
++ as=0.435 ad=0.435 ps=3.58 pd=3.58
+xnand2_na x2    e2    m2    VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15
++ as=0.435 ad=0.435 ps=3.58 pd=3.58
+xnand2_nb m2    clkb  VSS   VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15
++ as=0.435 ad=0.435 ps=3.58 pd=3.58
+
+* PHI2 predrivers
+* fanout about 4 per stage
+xp1_n    q1    x2    VSS   VSS sky130_fd_pr__nfet_01v8 w=1.2 l=0.15
++ as=0.348 ad=0.348 ps=2.98 pd=2.98
+xp1_p    q1    x2    VDD   VDD sky130_fd_pr__pfet_01v8 w=4 l=0.18
++ as=1.16 ad=1.16 ps=8.58 pd=8.58
+xp2_n    q2    q1    VSS   VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15
++ as=1.16 ad=1.16 ps=8.58 pd=8.58
+xp2_p    q2    q1    VDD   VDD sky130_fd_pr__pfet_01v8 w=12 l=0.18 nf=2
++ as=3.48 ad=1.74 ps=25.16 pd=12.58
+
+* PHI2 driver
+* far-end PHI2 edges 52 ps at tt, 64 ps at ss_cold
+xp3_n    PHI2  q2    VSS   VSS sky130_fd_pr__nfet_01v8 w=14 l=0.15 nf=2
++ as=4.06 ad=2.03 ps=29.16 pd=14.58
+xp3_p    PHI2  q2    VDD   VDD sky130_fd_pr__pfet_01v8 w=52 l=0.18 nf=4
++ as=11.31 ad=7.54 ps=79.74 pd=53.16
+.ends

@@ -1,0 +1,55 @@
+* ==============================================================================
+* haalo.spice : 4-bit flash converter, analog macro top level
+* ==============================================================================
+.subckt haalo VIN VREFP VREFN IBIAS CLK PD Q1 Q2 Q3 Q4 Q5 Q6 Q7 Q8 Q9 Q10 Q11 Q12
++ Q13 Q14 Q15 VDD VSS
+
+* sampling and clocks
+xtrack VIN VH PHI1 PHI1B VDD VSS track_hold
+xclock CLK PHI1 PHI1B PHI2 VDD VSS clock_gen
+xbias IBIAS PD VBN LTOP VREFP VDD VSS bias
+
+* comparators, taps 1 to 12 in three cores
+xcore1 VH_A TAP1 TAP2  TAP3  TAP4  TAP5  PHI2_A Q1 Q2 Q3 Q4 VBN VDD VSS core
+xcore2 VH_B TAP5 TAP6  TAP7  TAP8  TAP9  PHI2_B Q5 Q6 Q7 Q8 VBN VDD VSS core
+xcore3 VH_C TAP9 TAP10 TAP11 TAP12 TAP13 PHI2_C Q9 Q10 Q11 Q12 VBN VDD VSS core
+
+* comparators, taps 13 to 15
+xslice13 VH_D TAP13 PHI2_D Q13 VBN VDD VSS slice
+xslice14 VH_D TAP14 PHI2_D Q14 VBN VDD VSS slice
+xslice15 VH_D TAP15 PHI2_D Q15 VBN VDD VSS slice
+
+* ladder ends and top units
+* end units shortened by the 100 ohm reference sources, the top one by the switch too
+xunit_bottom VREFN TAP1  VSS sky130_fd_pr__res_high_po w=2.85 l=2.25
+xunit13      TAP13 TAP14 VSS sky130_fd_pr__res_high_po w=2.85 l=3.13
+xunit14      TAP14 TAP15 VSS sky130_fd_pr__res_high_po w=2.85 l=3.13
+xunit_top    TAP15 LTOP  VSS sky130_fd_pr__res_high_po w=2.85 l=1.75
+
+* VH and PHI2 buses
+* 200 um each at 0.1 fF/um, in four sections with 2 ohm of metal
+rbus_vh1 VH   VH_A 2
+rbus_vh2 VH_A VH_B 2
+rbus_vh3 VH_B VH_C 2
+rbus_vh4 VH_C VH_D 2
+cbus_vh0 VH   VSS 2.5f
+cbus_vh1 VH_A VSS 5f
+cbus_vh2 VH_B VSS 5f
+cbus_vh3 VH_C VSS 5f
+cbus_vh4 VH_D VSS 2.5f
+rbus_phi1 PHI2   PHI2_A 2
+rbus_phi2 PHI2_A PHI2_B 2
+rbus_phi3 PHI2_B PHI2_C 2
+rbus_phi4 PHI2_C PHI2_D 2
+cbus_phi0 PHI2   VSS 2.5f
+cbus_phi1 PHI2_A VSS 5f
+cbus_phi2 PHI2_B VSS 5f
+cbus_phi3 PHI2_C VSS 5f
+cbus_phi4 PHI2_D VSS 2.5f
+
+* estimated wire loads on the phase and ladder end nets
+cwire_phi1  PHI1  VSS 5f
+cwire_phi1b PHI1B VSS 5f
+cwire_vbn   VBN   VSS 20f
+cwire_ltop  LTOP  VSS 5f
+.ends

@@ -1,0 +1,100 @@
+* ==============================================================================
+* latch.spice : StrongARM latch with SR hold and output driver
+* ==============================================================================
+.subckt latch INP INN CLK Q VDD VSS
+
+* ------------------------------------------------------------------------------
+* StrongARM core
+* ------------------------------------------------------------------------------
+* out_p and out_n are active low: out_p falls when INP wins.
+
+* Clocked tail
+xtail tail CLK VSS VSS sky130_fd_pr__nfet_01v8
++ w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
+* 640 uA at ss_cold, twice the ff_hot pair peak, 1.8 fF on CLK
+
+* Input pair
+xinp side_p INP tail VSS sky130_fd_pr__nfet_01v8_lvt
++ w=4 l=0.5 as=1.16 ad=1.16 ps=8.58 pd=8.58
+* 5.5 mV pair sigma at 2 um2, L 0.5 gives 0.95 uA/um at 0.6 V ss_cold
+xinn side_n INN tail VSS sky130_fd_pr__nfet_01v8_lvt
++ w=4 l=0.5 as=1.16 ad=1.16 ps=8.58 pd=8.58
+* matches xinp
+
+* Cross-coupled nfets
+xcnp out_p out_n side_p VSS sky130_fd_pr__nfet_01v8_lvt
++ w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+* minimum, lvt turns on 0.12 V earlier than nfet_01v8 at ss_cold
+xcnn out_n out_p side_n VSS sky130_fd_pr__nfet_01v8_lvt
++ w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+* matches xcnp
+
+* Cross-coupled pfets
+xcpp out_p out_n VDD VDD sky130_fd_pr__pfet_01v8
++ w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+* pfet_01v8 at L 0.15 loads out less, lvt at L 0.35 misses 0.6 V ss_cold
+xcpn out_n out_p VDD VDD sky130_fd_pr__pfet_01v8
++ w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+* matches xcpp
+
+* Reset pfets
+xrop out_p CLK VDD VDD sky130_fd_pr__pfet_01v8
++ w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+* minimum, 0.45 fF on CLK against 1.1 fF for lvt at L 0.35
+xron out_n CLK VDD VDD sky130_fd_pr__pfet_01v8
++ w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+* as xrop
+xrsp side_p CLK VDD VDD sky130_fd_pr__pfet_01v8
++ w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+* as xrop
+xrsn side_n CLK VDD VDD sky130_fd_pr__pfet_01v8
++ w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+* as xrop
+
+* ------------------------------------------------------------------------------
+* NAND SR latch
+* ------------------------------------------------------------------------------
+* The StrongARM output drives the bottom nfet of each stack, so its gate sees
+* the same channel in both held states. With the feedback input at the bottom
+* instead, the load on out_p and out_n depended on the last decision and the
+* latch repeated that decision at 4 mV.
+
+* hold_p = not (out_p and hold_n)
+xhpa hold_p out_p  VDD    VDD sky130_fd_pr__pfet_01v8
++ w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+* minimum, light load on out_p
+xhpb hold_p hold_n VDD    VDD sky130_fd_pr__pfet_01v8
++ w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+* minimum
+xhnb hold_p hold_n stack_p VSS sky130_fd_pr__nfet_01v8
++ w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+* minimum
+xhna stack_p out_p VSS    VSS sky130_fd_pr__nfet_01v8
++ w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+* minimum, light load on out_p
+
+* hold_n = not (out_n and hold_p)
+xhqa hold_n out_n  VDD    VDD sky130_fd_pr__pfet_01v8
++ w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+* matches xhpa
+xhqb hold_n hold_p VDD    VDD sky130_fd_pr__pfet_01v8
++ w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+* matches xhpb
+xhmb hold_n hold_p stack_n VSS sky130_fd_pr__nfet_01v8
++ w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+* matches xhnb
+xhma stack_n out_n VSS    VSS sky130_fd_pr__nfet_01v8
++ w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+* matches xhna
+
+* ------------------------------------------------------------------------------
+* Output driver
+* ------------------------------------------------------------------------------
+xqn Q hold_n VSS VSS sky130_fd_pr__nfet_01v8
++ w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
+* 5 fF encoder load to VDD/2 in about 15 ps at ss_cold
+xqp Q hold_n VDD VDD sky130_fd_pr__pfet_01v8
++ w=1.68 l=0.15 as=0.4872 ad=0.4872 ps=3.94 pd=3.94
+* twice xqn for equal edges
+
+.ends

@@ -1,0 +1,199 @@
+# ==============================================================================
+# measure.py : transition levels, DNL, sine fit and SNDR
+# ==============================================================================
+import math
+
+import numpy as np
+
+BITS = 4
+CODES = 1 << BITS
+MID_SCALE = (CODES - 1) / 2
+
+
+class MeasureError(ValueError):
+    pass
+
+
+def _codes(codes):
+    array = np.asarray(codes, dtype=float)
+    if array.ndim != 1 or array.size == 0:
+        raise MeasureError("codes must be a non-empty sequence")
+    if not np.all(np.isfinite(array)) or np.any(array != np.round(array)):
+        raise MeasureError("codes must be whole numbers")
+    if array.min() < 0 or array.max() > CODES - 1:
+        raise MeasureError(f"codes must lie in 0 to {CODES - 1}")
+    return array.astype(int)
+
+
+# ------------------------------------------------------------------------------
+# Ramp: transition levels, missing codes, DNL
+# ------------------------------------------------------------------------------
+def transition_levels(inputs, codes):
+    """Level k is the first ramp point whose code reaches k, for k = 1 .. 15."""
+    inputs = np.asarray(inputs, dtype=float)
+    codes = _codes(codes)
+    if inputs.shape != codes.shape:
+        raise MeasureError("inputs and codes differ in length")
+    if np.any(np.diff(inputs) <= 0):
+        raise MeasureError("ramp inputs must rise")
+    levels = np.full(CODES - 1, np.nan)
+    for k in range(1, CODES):
+        reached = np.nonzero(codes >= k)[0]
+        if reached.size:
+            levels[k - 1] = inputs[reached[0]]
+    return levels
+
+
+def code_widths(inputs, codes):
+    """Widths of codes 1 .. 14 between successive transition levels."""
+    levels = transition_levels(inputs, codes)
+    if np.any(np.isnan(levels)):
+        raise MeasureError("the ramp does not reach every code")
+    return np.diff(levels)
+
+
+def missing_codes(inputs, codes):
+    """Inner codes of zero width; a code that is never reached counts too."""
+    levels = transition_levels(inputs, codes)
+    unreached = int(np.sum(np.isnan(levels)))
+    widths = np.diff(levels[~np.isnan(levels)])
+    return unreached + int(np.sum(widths <= 0))
+
+
+def dnl(inputs, codes):
+    """DNL of codes 1 .. 14 against the average width between the end transitions."""
+    widths = code_widths(inputs, codes)
+    average = widths.mean()
+    if average <= 0:
+        raise MeasureError("the end transitions coincide")
+    return widths / average - 1
+
+
+def dnl_max(inputs, codes):
+    return float(np.max(np.abs(dnl(inputs, codes))))
+
+
+# ------------------------------------------------------------------------------
+# Sine: best fit, bad codes, SNDR
+# ------------------------------------------------------------------------------
+def sine_fit(codes, cycles):
+    """Three-parameter least-squares fit at a known frequency of cycles/len(codes).
+
+    Returns amplitude, phase and offset of offset + amplitude*cos(w n + phase).
+    """
+    codes = np.asarray(codes, dtype=float)
+    count = codes.size
+    if count < 8:
+        raise MeasureError("too few samples for a sine fit")
+    if not 0 < cycles < count / 2:
+        raise MeasureError("the cycle count must lie between 0 and half the record")
+    phase_step = 2 * math.pi * cycles / count
+    n = np.arange(count)
+    basis = np.column_stack([np.cos(phase_step * n), np.sin(phase_step * n), np.ones(count)])
+    (a, b, offset), *_ = np.linalg.lstsq(basis, codes, rcond=None)
+    amplitude = math.hypot(a, b)
+    phase = math.atan2(-b, a)
+    return amplitude, phase, offset
+
+
+def bad_codes(codes, cycles, amplitude_range=(7.2, 8.5), offset_tolerance=0.5):
+    """Codes more than one code from the ideal code of the best-fit sine.
+
+    A fit whose amplitude lies outside amplitude_range, or whose offset is more
+    than offset_tolerance from mid-scale, counts every sample as bad, because a
+    stuck or attenuated converter fits its own output.
+    """
+    codes = _codes(codes)
+    amplitude, phase, offset = sine_fit(codes, cycles)
+    if not amplitude_range[0] <= amplitude <= amplitude_range[1]:
+        return codes.size
+    if abs(offset - MID_SCALE) > offset_tolerance:
+        return codes.size
+    n = np.arange(codes.size)
+    fitted = offset + amplitude * np.cos(2 * math.pi * cycles / codes.size * n + phase)
+    ideal = np.clip(np.round(fitted), 0, CODES - 1)
+    return int(np.sum(np.abs(codes - ideal) > 1))
+
+
+def sndr_db(samples, cycles):
+    """SNDR of a coherent record: fitted sine power over the residual power."""
+    samples = np.asarray(samples, dtype=float)
+    if samples.ndim != 1 or not np.all(np.isfinite(samples)):
+        raise MeasureError("samples must be a finite sequence")
+    amplitude, phase, offset = sine_fit(samples, cycles)
+    n = np.arange(samples.size)
+    fitted = offset + amplitude * np.cos(2 * math.pi * cycles / samples.size * n + phase)
+    noise = np.mean((samples - fitted) ** 2)
+    if noise <= 0:
+        raise MeasureError("the record has no error to measure")
+    return 10 * math.log10(amplitude ** 2 / 2 / noise)
+
+
+# ------------------------------------------------------------------------------
+# Records written by the benches
+# ------------------------------------------------------------------------------
+def read_record(path, columns):
+    """A wrdata file with a header of vector names; returns name -> array."""
+    try:
+        with open(path) as handle:
+            header = handle.readline().split()
+            data = np.loadtxt(handle, ndmin=2)
+    except OSError as error:
+        raise MeasureError(f"cannot read {path}: {error}") from error
+    except ValueError as error:
+        raise MeasureError(f"garbled record {path}: {error}") from error
+    if data.size == 0:
+        raise MeasureError(f"empty record {path}")
+    names = [name.lower().removeprefix("v(").removesuffix(")") for name in header]
+    table = {}
+    for column in columns:
+        if column.lower() not in names:
+            raise MeasureError(f"{path} has no column {column}")
+        table[column] = data[:, names.index(column.lower())]
+    return table
+
+
+def clock_edges(time, clock, threshold, rising=True):
+    """Times at which the clock crosses the threshold, interpolated."""
+    above = clock > threshold
+    if rising:
+        index = np.nonzero(~above[:-1] & above[1:])[0]
+    else:
+        index = np.nonzero(above[:-1] & ~above[1:])[0]
+    t0, t1 = time[index], time[index + 1]
+    v0, v1 = clock[index], clock[index + 1]
+    return t0 + (threshold - v0) * (t1 - t0) / (v1 - v0)
+
+
+def sample_at(time, values, instants):
+    return np.interp(instants, time, values)
+
+
+def output_codes(record, threshold, bits=("d3", "d2", "d1", "d0")):
+    """Codes read just before every rising CLK edge, with the fall that sampled
+    each and the time at which each was read.
+
+    The encoder captures Q on a rising edge and registers D on the next, so the
+    code read just before rising edge j was registered at edge j-1 and belongs
+    to the fall between edges j-3 and j-2.
+    """
+    time, clock = record["time"], record["clk"]
+    rises = clock_edges(time, clock, threshold, rising=True)
+    falls = clock_edges(time, clock, threshold, rising=False)
+    if rises.size < 4:
+        raise MeasureError("fewer than four clock periods in the record")
+    period = float(np.median(np.diff(rises)))
+    codes, sampled, read_times = [], [], []
+    for j in range(3, rises.size):
+        window = falls[(falls > rises[j - 3]) & (falls < rises[j - 2])]
+        if window.size != 1:
+            continue
+        read = rises[j] - 0.1 * period
+        value = 0
+        for bit in bits:
+            level = sample_at(time, record[bit], read)
+            value = 2 * value + int(level > threshold)
+        codes.append(value)
+        sampled.append(window[0])
+        read_times.append(read)
+    return np.array(codes, dtype=int), np.array(sampled), np.array(read_times)

@@ -1,0 +1,68 @@
+// =============================================================================
+// haalo_encoder.sv : bubble-corrected Gray ROM encoder
+// =============================================================================
+module haalo_encoder (
+    input  logic        clk,
+    input  logic        rst_n,
+    input  logic [15:1] q,
+    output logic [3:0]  d
+);
+
+    // capture on the rising edge
+    // The latches decide early in the low phase and hold through the high
+    // phase, so the rising edge sits half a period away from either change
+    // of Q. The falling edge would race the next decision.
+    logic [15:1] thermometer;
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) thermometer <= '0;
+        else        thermometer <= q;
+    end
+
+    // three-input majority
+    logic [16:0] padded;
+    logic [15:1] corrected;
+
+    assign padded = {1'b0, thermometer, 1'b1};
+
+    always_comb begin
+        for (int k = 1; k <= 15; k++) begin
+            corrected[k] = (padded[k-1] & padded[k]) | (padded[k] & padded[k+1])
+                         | (padded[k-1] & padded[k+1]);
+        end
+    end
+
+    // one-hot row select
+    logic [16:0] level;
+    logic [15:0] row;
+
+    assign level = {1'b0, corrected, 1'b1};
+
+    always_comb begin
+        for (int k = 0; k <= 15; k++) begin
+            row[k] = level[k] & ~level[k+1];
+        end
+    end
+
+    // Gray ROM
+    logic [3:0] gray;
+
+    always_comb begin
+        gray = '0;
+        for (int k = 0; k <= 15; k++) begin
+            if (row[k]) gray = gray | 4'(k ^ (k >> 1));
+        end
+    end
+
+    // Gray to binary
+    logic [3:0] binary;
+
+    assign binary = {gray[3], ^gray[3:2], ^gray[3:1], ^gray[3:0]};
+
+    // output register
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) d <= '0;
+        else        d <= binary;
+    end
+
+endmodule
