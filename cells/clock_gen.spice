@@ -19,25 +19,15 @@ xib_p    clkb  CLK   VDD   VDD sky130_fd_pr__pfet_01v8 w=12 l=0.18
 * ------------------------------------------------------------------------------
 * Track phase
 * ------------------------------------------------------------------------------
-* PHI2 high sense
-* small on purpose, sets gap_fall to 115 ps at tt
-xe1_n    e1    PHI2  VSS   VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15
-+ as=0.29 ad=0.29 ps=2.58 pd=2.58
-xe1_p    e1    PHI2  VDD   VDD sky130_fd_pr__pfet_01v8 w=3 l=0.18
-+ as=0.87 ad=0.87 ps=6.58 pd=6.58
-
 * track gate
-* CLK pfet 6 um puts PHI1 fall 118 ps after CLK, level with PHI1B
-* e1 pfet small, x1 is already high when it switches
-* nfets 5 um for the PHI1 rise after PHI2 falls
-xnand1_pa x1    e1    VDD   VDD sky130_fd_pr__pfet_01v8 w=1 l=0.18
-+ as=0.29 ad=0.29 ps=2.58 pd=2.58
-xnand1_pb x1    CLK   VDD   VDD sky130_fd_pr__pfet_01v8 w=6 l=0.18
+* Tracking starts on the CLK rise without waiting for PHI2 to fall. The
+* latches decided about 2 ns earlier and hold full-rail, so the late PHI2
+* fall costs nothing and gives the track-and-hold 0.4 ns more.
+* pfet 6 um puts PHI1 fall 118 ps after CLK, level with PHI1B
+xtrack_p x1    CLK   VDD   VDD sky130_fd_pr__pfet_01v8 w=6 l=0.18
 + as=1.74 ad=1.74 ps=12.58 pd=12.58
-xnand1_na x1    e1    m1    VSS sky130_fd_pr__nfet_01v8 w=5 l=0.15
-+ as=1.45 ad=1.45 ps=10.58 pd=10.58
-xnand1_nb m1    CLK   VSS   VSS sky130_fd_pr__nfet_01v8 w=5 l=0.15
-+ as=1.45 ad=1.45 ps=10.58 pd=10.58
+xtrack_n x1    CLK   VSS   VSS sky130_fd_pr__nfet_01v8 w=2.5 l=0.15
++ as=0.725 ad=0.725 ps=6.08 pd=6.08
 
 * PHI1 driver
 * 38 fF of switch, dummy and wire
@@ -46,16 +36,11 @@ xd1_n    PHI1  x1    VSS   VSS sky130_fd_pr__nfet_01v8 w=6 l=0.15
 xd1_p    PHI1  x1    VDD   VDD sky130_fd_pr__pfet_01v8 w=13 l=0.18
 + as=3.77 ad=3.77 ps=26.58 pd=26.58
 
-* complement gate, held off while PHI2 is high
-* clkb nfet 5 um for the PHI1B sampling edge
-* pfets 8 um line the PHI1B fall up with the PHI1 rise
-xnor1_pa o1    clkb  VDD   VDD sky130_fd_pr__pfet_01v8 w=8 l=0.18
-+ as=2.32 ad=2.32 ps=16.58 pd=16.58
-xnor1_pb w1    PHI2  o1    VDD sky130_fd_pr__pfet_01v8 w=8 l=0.18
-+ as=2.32 ad=2.32 ps=16.58 pd=16.58
-xnor1_na w1    PHI2  VSS   VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15
-+ as=0.29 ad=0.29 ps=2.58 pd=2.58
-xnor1_nb w1    clkb  VSS   VSS sky130_fd_pr__nfet_01v8 w=5 l=0.15
+* complement gate
+* nfet 5 um for the PHI1B sampling edge, pfet lines the PHI1B fall up with the PHI1 rise
+xtrackb_p w1   clkb  VDD   VDD sky130_fd_pr__pfet_01v8 w=9 l=0.18
++ as=2.61 ad=2.61 ps=18.58 pd=18.58
+xtrackb_n w1   clkb  VSS   VSS sky130_fd_pr__nfet_01v8 w=5 l=0.15
 + as=1.45 ad=1.45 ps=10.58 pd=10.58
 
 * PHI1B driver

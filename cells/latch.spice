@@ -15,10 +15,12 @@ xtail tail CLK VSS VSS sky130_fd_pr__nfet_01v8
 
 * Input pair
 xinp side_p INP tail VSS sky130_fd_pr__nfet_01v8_lvt
-+ w=4 l=0.5 as=1.16 ad=1.16 ps=8.58 pd=8.58
-* 5.5 mV pair sigma at 2 um2, L 0.5 gives 0.95 uA/um at 0.6 V ss_cold
++ w=2 l=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58
+* 7.7 mV pair sigma at 1 um2, 2 mV at the preamp input
+* Kept small because its gate charge kicks the preamp outputs and, through
+* the preamp pair, the hold node: 4 um wide gave 95 mV on VH at 0.8 V.
 xinn side_n INN tail VSS sky130_fd_pr__nfet_01v8_lvt
-+ w=4 l=0.5 as=1.16 ad=1.16 ps=8.58 pd=8.58
++ w=2 l=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58
 * matches xinp
 
 * Cross-coupled nfets

@@ -4,18 +4,26 @@
 .subckt preamp INP INN OUTP OUTN VBN VDD VSS
 
 * input pair
-* W*L 6.6 um2 for 3.0 mV pair sigma, gm/ID 21 at 25 uA (tt)
-xpair_p OUTN INP TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=26.4 l=0.25 nf=4
-+ as=2.64 ad=1.98 ps=31.0 pd=23.1
-xpair_n OUTP INN TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=26.4 l=0.25 nf=4
-+ as=2.64 ad=1.98 ps=31.0 pd=23.1
+* W*L 4 um2 for 3.9 mV pair sigma at 22 fF of VH load, gm/ID 18 at 25 uA (tt)
+xpair_p OUTN INP TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=12 l=0.33 nf=4
++ as=1.305 ad=0.87 ps=16.74 pd=10.74
+xpair_n OUTP INN TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=12 l=0.33 nf=4
++ as=1.305 ad=0.87 ps=16.74 pd=10.74
 
 * diode loads
-* gm/ID 5.2 for a gain of 4, V_SG 0.95 V at ss_cold keeps tap 15 saturated
-xload_p OUTN OUTN VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2.5 l=0.5
-+ as=0.725 ad=0.725 ps=5.58 pd=5.58
-xload_n OUTP OUTP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2.5 l=0.5
-+ as=0.725 ad=0.725 ps=5.58 pd=5.58
+* gm/ID 4.5 for a gain near 4, V_SG 0.95 V at ss_cold keeps tap 15 saturated
+xload_p OUTN OUTN VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2.0 l=0.5
++ as=0.58 ad=0.58 ps=4.58 pd=4.58
+xload_n OUTP OUTP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2.0 l=0.5
++ as=0.58 ad=0.58 ps=4.58 pd=4.58
+
+* load bleeds, 3 uA each
+* Keeps the off side's diode conducting when the pair is fully switched, so
+* the latch kick on that output stays small and VH sees less of it.
+xbleed_p OUTP VBN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5
++ as=0.29 ad=0.29 ps=2.58 pd=2.58
+xbleed_n OUTN VBN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5
++ as=0.29 ad=0.29 ps=2.58 pd=2.58
 
 * tail, 2.5x the bias diode
 * 50 uA at V_dsat 0.09 V, saturated at tap 1 at ss_cold

@@ -12,7 +12,7 @@ from haalo import kit, spice
 
 DEVICES = {
     "nfet_01v8":     {"polarity": 1,  "lengths": [0.15, 0.25, 0.5, 1.0]},
-    "nfet_01v8_lvt": {"polarity": 1,  "lengths": [0.15, 0.25, 0.5, 1.0]},
+    "nfet_01v8_lvt": {"polarity": 1,  "lengths": [0.15, 0.25, 0.33, 0.5, 1.0]},
     "pfet_01v8":     {"polarity": -1, "lengths": [0.15, 0.25, 0.5, 1.0]},
     "pfet_01v8_lvt": {"polarity": -1, "lengths": [0.35, 0.5, 1.0]},
 }

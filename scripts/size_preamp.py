@@ -13,8 +13,8 @@ A_VT_PLVT = 10.89    # mV um
 TAIL_UA = 50.0
 GAIN = 4.0
 
-PAIR_W, PAIR_L = 26.4, 0.25
-LOAD_W, LOAD_L = 2.5, 0.5
+PAIR_W, PAIR_L = 12.0, 0.33
+LOAD_W, LOAD_L = 2.0, 0.5
 TAIL_W, TAIL_L = 16.0, 0.5
 
 

@@ -126,9 +126,6 @@ let t_to = 4 * period
 let i_avg = 1
 meas tran i_avg avg i(vclock) from=$&t_from to=$&t_to
 
-* Overlap anywhere in the run
-let both = (v(phi1) gt half) and (v(phi2f) gt half)
-let overlap = vecmax(both)
 
 if t_clk_fall > 0 and t_phi1_fall > 0
   let phi1_fall_ps = (t_phi1_fall - t_clk_fall) * 1e12
@@ -160,7 +157,20 @@ if t_phi1_fall > 0 and t_phi1b_rise > 0 and t_phi1_rise > 0 and t_phi1b_fall > 0
   end
   print phi1b_skew_ps
 end
-print overlap
+if t_phi1_fall > 0 and t_phi1_rise > 0
+  let track_ns = (t_phi1_fall - t_phi1_rise) * 1e9
+  if track_ns < 0
+    let track_ns = track_ns + period * 1e9
+  end
+  print track_ns
+end
+if t_phi1_fall > 0 and t_phi2_rise > 0
+  let sample_overlap = 0
+  if t_phi2_rise le t_phi1_fall
+    let sample_overlap = 1
+  end
+  print sample_overlap
+end
 if i_avg < 0
   let p_uw = -i_avg * supply * 1e6
   print p_uw

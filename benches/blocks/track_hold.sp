@@ -6,12 +6,12 @@ track-and-hold block bench: step settling and pedestal at 200 MS/s
 * ------------------------------------------------------------------------------
 * Comparator row on VH
 * ------------------------------------------------------------------------------
-* Taps are ideal sources through 500 ohm, bias is the 20 uA diode of the core.
+* Taps are ideal sources through 500 ohm. The tails mirror a 20 uA nfet diode drawn as the bias cell's.
 .subckt th_load VH VDD VSS
 iref    pbias VSS 20u
 xbias_r pbias pbias VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
 xbias_o vbn   pbias VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
-xbias_n vbn   vbn   VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xbias_n vbn   vbn   VSS VSS sky130_fd_pr__nfet_01v8 w=6.4 l=0.5 as=1.86 ad=1.86 ps=13.38 pd=13.38
 vtap1  tapsrc1  VSS 0.78125
 rtap1  tapsrc1  tap1  500
 xpre1  VH tap1  outp1  outn1  vbn VDD VSS preamp
@@ -92,7 +92,7 @@ set num_threads=1
 save v(vh) v(phi1) v(phi1b)
 tran 2p 80n 0 10p
 
-* held values 1.5 ns into hold
+* samples at the end of track and 1.5 ns into hold
 let up_held = -1
 let up_settled = -1
 let down_held = -1

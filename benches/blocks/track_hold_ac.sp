@@ -6,12 +6,12 @@ track-and-hold block bench: on-resistance, bandwidth and hold capacitance
 * ------------------------------------------------------------------------------
 * Comparator row on VH
 * ------------------------------------------------------------------------------
-* Taps are ideal sources through 500 ohm, bias is the 20 uA diode of the core.
+* Taps are ideal sources through 500 ohm. The tails mirror a 20 uA nfet diode drawn as the bias cell's.
 .subckt th_load VH VDD VSS
 iref    pbias VSS 20u
 xbias_r pbias pbias VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
 xbias_o vbn   pbias VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
-xbias_n vbn   vbn   VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xbias_n vbn   vbn   VSS VSS sky130_fd_pr__nfet_01v8 w=6.4 l=0.5 as=1.86 ad=1.86 ps=13.38 pd=13.38
 vtap1  tapsrc1  VSS 0.78125
 rtap1  tapsrc1  tap1  500
 xpre1  VH tap1  outp1  outn1  vbn VDD VSS preamp
@@ -118,6 +118,7 @@ let ron = 10m / abs(i(vdelta))
 let ron_max_ohm = vecmax(ron)
 print ron_max_ohm
 
+* one frequency at three input levels
 save v(vh) v(vh_off)
 alter vsrc dc=0.75
 alter vbias_off dc=0.75
@@ -150,6 +151,15 @@ if real(ac3.c_high) > c_hold_ff
   let c_hold_ff = real(ac3.c_high)
 end
 print gain_db c_hold_ff
-print ac1.gain_low ac2.gain_mid ac3.gain_high ac1.c_low ac2.c_mid ac3.c_high
+
+* per input level: 0.75, 1.0 and 1.25 V
+let gain_low_db = real(ac1.gain_low)
+let gain_mid_db = real(ac2.gain_mid)
+let gain_high_db = real(ac3.gain_high)
+let c_low_ff = real(ac1.c_low)
+let c_mid_ff = real(ac2.c_mid)
+let c_high_ff = real(ac3.c_high)
+print gain_low_db gain_mid_db gain_high_db
+print c_low_ff c_mid_ff c_high_ff
 .endc
 .end
