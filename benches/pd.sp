@@ -11,6 +11,8 @@ vpd_src  pd_src  0 {vdd}
 vrst_src rst_src 0 0
 vin_src  vin_src 0 1.0
 
+* gear integration: trapezoidal rings at the idle nodes with long steps
+.option method=gear
 .tran 100p 600n 0 1n
 .control
 set num_threads=1

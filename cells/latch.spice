@@ -15,12 +15,12 @@ xtail tail CLK VSS VSS sky130_fd_pr__nfet_01v8
 
 * Input pair
 xinp side_p INP tail VSS sky130_fd_pr__nfet_01v8_lvt
-+ w=2 l=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58
-* 7.7 mV pair sigma at 1 um2, 2 mV at the preamp input
++ w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
+* 11 mV pair sigma at 0.5 um2, 2.9 mV at the preamp input
 * Kept small because its gate charge kicks the preamp outputs and, through
-* the preamp pair, the hold node: 4 um wide gave 95 mV on VH at 0.8 V.
+* the preamp pair, the hold node and the taps: 4 um wide put 95 mV on VH.
 xinn side_n INN tail VSS sky130_fd_pr__nfet_01v8_lvt
-+ w=2 l=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58
++ w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
 * matches xinp
 
 * Cross-coupled nfets

@@ -20,7 +20,7 @@ xdummy_p VH PHI1  VH VDD sky130_fd_pr__pfet_01v8_lvt w=15.6 l=0.35 nf=5
 + as=2.714 ad=2.714 ps=21.3 pd=21.3
 
 * hold capacitor
-* 55 fF typical, the fifteen preamplifier gates already hold about 350 fF
-xhold VH VSS sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+* 30 fF typical, the fifteen preamplifier gates already hold about 330 fF
+xhold VH VSS sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5
 
 .ends
