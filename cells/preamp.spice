@@ -11,19 +11,19 @@ xpair_n OUTP INN TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=12 l=0.33 nf=4
 + as=1.305 ad=0.87 ps=16.74 pd=10.74
 
 * diode loads
-* gm/ID 4.5 for a gain near 4, V_SG 0.95 V at ss_cold keeps tap 15 saturated
-xload_p OUTN OUTN VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2.0 l=0.5
-+ as=0.58 ad=0.58 ps=4.58 pd=4.58
-xload_n OUTP OUTP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2.0 l=0.5
-+ as=0.58 ad=0.58 ps=4.58 pd=4.58
+* gm/ID 4.4 for a gain of 4 at tt, V_SG 1.0 V at ss_cold keeps tap 15 saturated
+xload_p OUTN OUTN VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1.8 l=0.5
++ as=0.522 ad=0.522 ps=4.18 pd=4.18
+xload_n OUTP OUTP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1.8 l=0.5
++ as=0.522 ad=0.522 ps=4.18 pd=4.18
 
-* load bleeds, 3 uA each
+* load bleeds, 1.5 uA each
 * Keeps the off side's diode conducting when the pair is fully switched, so
 * the latch kick on that output stays small and VH sees less of it.
-xbleed_p OUTP VBN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5
-+ as=0.29 ad=0.29 ps=2.58 pd=2.58
-xbleed_n OUTN VBN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5
-+ as=0.29 ad=0.29 ps=2.58 pd=2.58
+xbleed_p OUTP VBN VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5
++ as=0.145 ad=0.145 ps=1.58 pd=1.58
+xbleed_n OUTN VBN VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5
++ as=0.145 ad=0.145 ps=1.58 pd=1.58
 
 * tail, 2.5x the bias diode
 * 50 uA at V_dsat 0.09 V, saturated at tap 1 at ss_cold

@@ -14,7 +14,7 @@ TAIL_UA = 50.0
 GAIN = 4.0
 
 PAIR_W, PAIR_L = 12.0, 0.33
-LOAD_W, LOAD_L = 2.0, 0.5
+LOAD_W, LOAD_L = 1.8, 0.5
 TAIL_W, TAIL_L = 16.0, 0.5
 
 

@@ -1,0 +1,151 @@
+=====================================
+HAALO design review and its coverage
+=====================================
+
+1. Plan review
+==============
+
+The plan was reviewed before any design work by reviewers who read only the
+requirements and the plan. Each finding below is the failing case they showed,
+with the change made and the test or run that now covers it. Block benches run
+with ``make blocks`` at tt, ss_cold and ff_hot. Rows of ``signoff/haalo.toml``
+run in ``make test``.
+
+.. list-table:: Findings of the plan review
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+   * - R1
+     - pfet_01v8 diode loads leave the preamplifier output near 0.4 V at
+       ss_cold, so the pair at tap 15 is in triode and the latch is starved.
+     - Serious
+     - Loads are pfet_01v8_lvt, L 0.5 um.
+     - ``benches/blocks/slice_op.sp`` prints every margin, the gain and the
+       latch input common mode at taps 1, 8 and 15.
+   * - R2
+     - A transmission gate of standard devices has both devices off from about
+       0.82 to 1.0 V at ss_cold and 1.62 V.
+     - Serious
+     - Switch and dummy are nfet_01v8_lvt and pfet_01v8_lvt. R_on at ss_cold
+       still misses 150 ohm, see section 3.
+     - ``benches/blocks/track_hold_ac.sp`` (R_on, gain at 31/64 fs) and
+       ``benches/blocks/track_hold.sp`` (full-scale step, pedestal).
+   * - R3
+     - Signal-dependent tap bounce is never excited by held inputs.
+     - Serious
+     - R_U is 500 ohm. The kickback bench runs the full-scale sine after the
+       held inputs and prints bounce_mv and bounce_strobe_mv.
+     - ``benches/kickback.sp`` at every corner, ``benches/blocks/ladder.sp``
+       (slowest mode).
+   * - R4
+     - Ramp points and code counting hid small shifts and swapped codes.
+     - Serious
+     - Points at 0.75 V + (n + 1/2) LSB/8, levels from the first point that
+       reaches each code, DNL against the average width.
+     - ``tests/test_measure.py``.
+   * - R5
+     - A fault crossing one slice's outputs is invisible to the model and the
+       code count.
+     - Serious
+     - Faults as listed in the plan. Not built yet, they come with the model.
+     - Not yet, listed in ``signoff/pending``.
+   * - R6
+     - IBIAS parked on VSS keeps 10 uA flowing in power-down.
+     - Serious
+     - PD opens the IBIAS entry switch. Benches feed IBIAS from a pfet mirror
+       on its own supply and the pd bench counts the pin.
+     - ``benches/pd.sp`` at every corner, clock held low and high.
+   * - R7
+     - The CI run would exceed its time on two cores.
+     - Serious
+     - Short benches, one offset search per run. Times are in section 4.
+     - The CI run's logs, section 4.
+   * - R8
+     - Tap 15 sits 0.14 to 0.18 LSB low at tt, so a model on nominal taps fails
+       model_check.
+     - Serious
+     - Model thresholds from the comparator bank run. Not built yet.
+     - Not yet, listed in ``signoff/pending``.
+   * - R9
+     - Fifteen gates of 6.6 um2 put 525 to 625 fF on the hold node.
+     - Serious
+     - Preamplifier pair of 4 um2 with 22 fF of input load, hold capacitor
+       30 fF. The node is 420 to 430 fF at tt. The model part is not built.
+     - ``benches/blocks/track_hold_ac.sp`` (c_hold_ff, gain_db); the SNDR row
+       is listed in ``signoff/pending``.
+   * - R10
+     - The latch term is 3.0 mV at a gain of 4, not 2.5 mV.
+     - Minor
+     - Gain printed at three taps and corners. Offset runs on 30 fixed seeds.
+     - ``benches/blocks/slice_op.sp``, ``make mc``.
+   * - R11
+     - Inverter delays grow 1.7 times at ss_cold, squeezing the evaluate time.
+     - Minor
+     - Evaluate window printed at both rates. Tracking now starts on the CLK
+       rise without waiting for PHI2 to fall (section 2).
+     - ``benches/blocks/clock_gen.sp`` and ``clock_gen_250.sp``.
+   * - R12
+     - VBN settling had no margin at 10 uA.
+     - Minor
+     - 20 uA bias current.
+     - ``benches/blocks/bias_wake.sp`` and the wakeup bench print
+       vbn_settle_ns.
+
+2. Second review and later changes
+==================================
+
+A second reading of the plan raised two cases. Both held for the plan.
+
+.. list-table:: Cases of the second review
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+   * - S1
+     - A stuck output (D = 7 for every sample) fits a zero-amplitude sine and
+       passes the sine row. A half-scale output passes too.
+     - Serious
+     - Every sample counts as bad unless the fitted amplitude lies between 7.2
+       and 8.5 codes and the fitted offset within half a code of 7.5.
+     - ``tests/test_measure.py`` (stuck, half-scale and offset records).
+   * - S2
+     - Q registered on the falling CLK edge races the next decision, which
+       can change Q about 0.3 ns later at ff_hot.
+     - Serious
+     - The encoder captures Q on the rising CLK edge, half a period from
+       either change of Q. The flow's constraint on Q is not built yet.
+     - ``benches/blocks/q_timing.sp`` (Q delay after the CLK fall), the
+       converter benches in d_cosim, and ``signoff/pending``.
+
+Two changes to the plan came from simulation. The track phase now starts on
+the CLK rise, while PHI2 falls about 0.25 ns later at tt. The latches decided
+about 2 ns earlier and hold full-rail, so the late fall costs nothing, and the
+track window grows from 2.15 to 2.48 ns. The preamplifier pair shrank from
+6.6 um2 to 4 um2 (3.9 mV), and each preamplifier load carries a 3 uA bleed,
+to hold the input bandwidth and the kickback on the hold node.
+
+3. Open figures
+===============
+
+The block benches show these misses. Each stands in ``signoff/pending`` where a
+row depends on it.
+
+* The latch needs 2.4 to 3.2 ns from the CLK fall to Q at ss_cold (q_timing),
+  because the preamplifier output common mode there is 0.63 V. The sine row
+  fails at ss_cold.
+* R_on of the track-and-hold is above 150 ohm at ss_cold.
+* Kickback at tap 8 is 30 to 90 mV peak to peak against 8 mV.
+
+4. CPU time
+===========
+
+Per-check CPU times of a whole run are recorded here from the CI logs.
