@@ -25,15 +25,11 @@ def main():
     period = float(np.median(np.diff(rises)))
 
     # held inputs, last two conversions of each
-    kicks, settled = [], []
-    for segment in range(HELD):
-        end = (segment + 1) * CONVERSIONS * period + 0.5 * period
-        window = (time >= end - 2 * period) & (time < end)
-        if not np.any(window):
-            raise SystemExit(f"held segment {segment} is missing from the record")
-        kicks.append(np.ptp(tap[window]))
-        settled.append(np.median(tap[window]))
-    quiet = float(np.median(settled))
+    ends = [(segment + 1) * CONVERSIONS * period + 0.5 * period for segment in range(HELD)]
+    windows = [(end - 2 * period, end) for end in ends]
+    kick = measure.worst_peak_to_peak(time, tap, windows)
+    quiet = float(np.median([np.median(tap[(time >= start) & (time < stop)])
+                             for start, stop in windows]))
 
     # full-scale sine
     sine = time >= (SINE_START + 1) * period
@@ -45,7 +41,7 @@ def main():
         raise SystemExit("no PHI2 edge during the sine")
     at_strobe = measure.sample_at(time, tap, strobes)
 
-    print(f"kick_mv = {1e3 * max(kicks):.4f}")
+    print(f"kick_mv = {1e3 * kick:.4f}")
     print(f"bounce_mv = {1e3 * np.max(np.abs(tap[sine] - quiet)):.4f}")
     print(f"bounce_strobe_mv = {1e3 * np.max(np.abs(at_strobe - quiet)):.4f}")
 

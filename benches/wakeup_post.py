@@ -30,9 +30,7 @@ def main():
     if codes.size < 4:
         raise SystemExit("too few codes after the release")
     settled = codes[-1]
-    first = codes.size - 1
-    while first > 0 and codes[first - 1] == settled:
-        first -= 1
+    first = measure.settled_from(codes)
 
     vbn = record["xhaalo.vbn"]
     final = vbn[-1]

@@ -11,7 +11,7 @@ xpair_n OUTP INN TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=12 l=0.33 nf=4
 + as=1.305 ad=0.87 ps=16.74 pd=10.74
 
 * diode loads
-* gm/ID 4.4 for a gain of 4 at tt, V_SG 1.0 V at ss_cold keeps tap 15 saturated
+* gm/ID 3.9 for a gain of 4 at tt, V_SG 1.0 V at ss_cold keeps tap 15 saturated
 xload_p OUTN OUTN VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1.8 l=0.5
 + as=0.522 ad=0.522 ps=4.18 pd=4.18
 xload_n OUTP OUTP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1.8 l=0.5

@@ -130,6 +130,34 @@ def sndr_db(samples, cycles):
 
 
 # ------------------------------------------------------------------------------
+# Held inputs: settling and disturbance
+# ------------------------------------------------------------------------------
+def settled_from(codes):
+    """Index of the first code from which every code equals the last one."""
+    codes = _codes(codes)
+    first = codes.size - 1
+    while first > 0 and codes[first - 1] == codes[-1]:
+        first -= 1
+    return first
+
+
+def worst_peak_to_peak(time, values, windows):
+    """Largest peak-to-peak value over the given (start, stop) windows."""
+    time = np.asarray(time, dtype=float)
+    values = np.asarray(values, dtype=float)
+    worst = None
+    for start, stop in windows:
+        inside = (time >= start) & (time < stop)
+        if not np.any(inside):
+            raise MeasureError(f"no samples between {start} and {stop}")
+        spread = float(np.ptp(values[inside]))
+        worst = spread if worst is None else max(worst, spread)
+    if worst is None:
+        raise MeasureError("no windows given")
+    return worst
+
+
+# ------------------------------------------------------------------------------
 # Records written by the benches
 # ------------------------------------------------------------------------------
 def read_record(path, columns):

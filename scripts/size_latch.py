@@ -16,7 +16,8 @@ VCM_LOW = 0.6       # preamplifier output at ss_cold
 VCM_HIGH = 0.9      # preamplifier output at ff_hot
 C_LOAD = 5.0        # fF, encoder input
 
-INPUT_W, INPUT_L = 4.0, 0.5
+INPUT_W, INPUT_L = 1.0, 0.5
+PREAMP_GAIN = 4.0
 TAIL_W = 2.0
 MIN_W = 0.42
 DRIVER_WN = 0.84
@@ -38,14 +39,17 @@ def gate_cap(corner, device, length, vgs):
 # Input pair
 # ------------------------------------------------------------------------------
 # At 0.6 V common mode and ss_cold the pair sits near threshold, so the length
-# is picked for current per um and the width for offset.
+# is picked for current per um. The width is the smallest whose offset stays
+# under 3 mV at the preamplifier input, because the pair's gate charge kicks
+# the preamplifier outputs and, through them, the hold node.
 for length in (0.15, 0.25, 0.5, 1.0):
     density = current("ss_cold", "nfet_01v8_lvt", length, VCM_LOW)
     row("  pair L candidate", f"L={length}", f"{density:.2f} uA/um at 0.6 V ss_cold")
 
 sigma = math.sqrt(2) * AVT_NLVT / math.sqrt(INPUT_W * INPUT_L)
 pair_cap = gate_cap("tt", "nfet_01v8_lvt", INPUT_L, 0.75) * INPUT_W
-row("input pair", f"W={INPUT_W} L={INPUT_L}", f"{sigma:.1f} mV pair sigma, {pair_cap:.1f} fF gate")
+row("input pair", f"W={INPUT_W} L={INPUT_L}",
+    f"{sigma:.1f} mV pair sigma ({sigma / PREAMP_GAIN:.1f} mV at the preamp input), {pair_cap:.1f} fF gate")
 
 # ------------------------------------------------------------------------------
 # Tail

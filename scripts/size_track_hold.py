@@ -22,23 +22,26 @@ GAIN_DB = -0.4
 
 N_LENGTH = 0.15
 P_LENGTH = 0.35
-FINGER = 5.0
-MAIN_N = 30.0
-MAIN_P = 40.0
+FINGER = 3.0
+MAIN_N = 18.0
+MAIN_P = 24.0
 
 # preamp input pair as drawn in cells/preamp.spice
-PAIR_WIDTH = 26.4
-PAIR_LENGTH = 0.25
-PAIR_GM_ID = 21.0
+PAIR_WIDTH = 12.0
+PAIR_LENGTH = 0.33
+PAIR_GM_ID = 18.5
 COMPARATORS = 15
+
+# hold capacitor, small because the gates already hold about 330 fF
+C_HOLD_FF = 25.0
 
 # kit MIM density and edge growth (typical)
 MIM_FF_PER_UM2 = 2.0
 MIM_DW_UM = 0.15
 
 # dummy fractions of the main devices, from the pedestal sweep
-DUMMY_N = 20.0 / 30.0
-DUMMY_P = 26.0 / 40.0
+DUMMY_N = 12.0 / 18.0
+DUMMY_P = 15.6 / 24.0
 
 
 def conductance(corner, device, length, vgs):
@@ -86,7 +89,7 @@ def main():
     # ------------------------------------------------------------------------------
     # Hold capacitor
     # ------------------------------------------------------------------------------
-    side = math.sqrt(150.0 / MIM_FF_PER_UM2) - MIM_DW_UM
+    side = math.sqrt(C_HOLD_FF / MIM_FF_PER_UM2) - MIM_DW_UM
     side = round(side * 2) / 2
     c_hold = MIM_FF_PER_UM2 * (side + MIM_DW_UM) ** 2
     print(f"C_H side                {side:7.2f} um  ({c_hold:.0f} fF typical)")
@@ -105,8 +108,9 @@ def main():
     tau_best, best_n, best_p = best[:3]
     print(f"table optimum           {best_n:5.0f}/{best_p:<3.0f} um  (tau {tau_best * 1e12:.0f} ps at ss_cold)")
 
-    # The optimum is flat because the comparator row dominates VH. A larger nfet share
-    # is kept because the table has no body bias, which weakens the nfet at mid-scale.
+    # The optimum is flat because the comparator row dominates VH, so the switch is
+    # drawn below it to keep channel charge off VH. A larger nfet share is kept
+    # because the table has no body bias, which weakens the nfet at mid-scale.
     r_on = on_resistance("ss_cold", MAIN_N, MAIN_P)
     c_total = c_hold + c_row + switch_cap_ff("ss_cold", MAIN_N, MAIN_P)
     tau = (SOURCE_OHM + r_on) * c_total * 1e-15

@@ -184,6 +184,39 @@ def test_sine_rejects_bad_input():
 
 
 # ------------------------------------------------------------------------------
+# Held inputs
+# ------------------------------------------------------------------------------
+def test_settled_from_finds_the_last_run():
+    assert measure.settled_from([3, 14, 13, 14, 14, 14]) == 3
+    assert measure.settled_from([14, 14, 14]) == 0
+    assert measure.settled_from([14, 14, 13]) == 2
+
+
+def test_settled_from_rejects_garbled_codes():
+    with pytest.raises(measure.MeasureError):
+        measure.settled_from([])
+    with pytest.raises(measure.MeasureError):
+        measure.settled_from([3, 17])
+
+
+def test_worst_peak_to_peak_in_either_order():
+    time = np.arange(0, 20, 1.0)
+    small_first = np.where(time < 10, np.where(time % 2 == 0, 1.0, -1.0), np.where(time % 2 == 0, 3.0, -3.0))
+    large_first = small_first[::-1]
+    windows = [(0, 10), (10, 20)]
+    assert measure.worst_peak_to_peak(time, small_first, windows) == 6.0
+    assert measure.worst_peak_to_peak(time, large_first, windows) == 6.0
+
+
+def test_worst_peak_to_peak_rejects_empty_windows():
+    time = np.arange(0, 10, 1.0)
+    with pytest.raises(measure.MeasureError):
+        measure.worst_peak_to_peak(time, time, [(20, 30)])
+    with pytest.raises(measure.MeasureError):
+        measure.worst_peak_to_peak(time, time, [])
+
+
+# ------------------------------------------------------------------------------
 # Bench records
 # ------------------------------------------------------------------------------
 def test_record_codes_follow_the_pipeline():

@@ -1,0 +1,70 @@
+# HAALO
+
+HAALO is a 4-bit, 200 MS/s flash ADC hard macro in SKY130 that digitises one analog
+compute-in-memory column voltage per conversion. A transmission-gate track-and-hold holds the
+input on a MIM capacitor, fifteen comparators compare it with the taps of a res_high_po ladder,
+and a bubble-corrected Gray ROM encoder turns the thermometer code into four bits. Each
+comparator is an nfet_01v8_lvt preamplifier ahead of a StrongARM latch, so the latch kick stays
+off the ladder taps and the latch offset is divided by the preamplifier gain. A power-down pin
+stops the bias, opens the bias input and opens the ladder.
+
+```
+ VIN --1k-- track_hold --VH bus--------------------------------+
+             ^ PHI1, PHI1B                                     |
+ CLK --> clock_gen --PHI2 bus-------------------------------+  |
+                                                            v  v
+ VREFP --100R-- bias (PD switch) -- ladder, 16 units -- tap k -> preamp -> latch -> Q[k]
+ VREFN --100R-------------------------'                                  (k = 1 .. 15)
+ IBIAS (20 uA) --> bias --> VBN (preamplifier tails and bleeds)           |
+ PD ------------> bias, mirror off, IBIAS open, ladder open   Q[15:1] -> haalo_encoder -> D[3:0]
+```
+
+## 1. Results
+
+RESULTS_TABLE
+
+## 2. Set-up
+
+Two commands do all of the set-up on a new machine:
+
+```
+make sim      # the whole converter on the eighth-LSB ramp at tt, printing the codes
+make test     # what CI runs: install, build, measurement tests, signoff run, open items
+```
+
+`make sim CORNER=ss VDD=1.62 T=-20` runs the ramp at another corner. The project needs
+these tools on PATH, and the SKY130 kit (sky130A) under `PDK_ROOT`.
+
+| tool | use |
+|---|---|
+| `signoff` | the project's sign-off. Its last line is the verdict, and only SIGNOFF PASS is signed off |
+| ngspice 45 | every simulation, with the encoder in d_cosim |
+| Verilator | builds the encoder library for d_cosim (`ngspice vlnggen`) |
+| g++ | links that library |
+| Python 3 with numpy and pytest | measurement code and its tests, installed by `make test` |
+
+## 3. Commands
+
+The Makefile holds the commands below.
+
+| target | does |
+|---|---|
+| `tables` | gm/ID and delay tables of nfet_01v8, nfet_01v8_lvt, pfet_01v8 and pfet_01v8_lvt at tt, ss_cold and ff_hot, in build/tables |
+| `sim CORNER= VDD= T=` | the ramp bench at one corner, printing input and code for each point |
+| `mc` | the offset bench on one core, 30 fixed seeds |
+| `blocks` | every block bench in benches/blocks at the three corners |
+| `test` | installs what is missing, builds, runs the measurement tests and `signoff run` on every configuration, then prints `signoff/pending` |
+| `core-gds`, `model-check`, `datasheet` | not built yet, listed in `signoff/pending` |
+
+## 4. Files
+
+| folder | contents |
+|---|---|
+| cells/ | one subcircuit a file: track_hold, ladder, preamp, latch, clock_gen, bias, and the levels slice, core and haalo |
+| rtl/ | haalo_encoder and its d_cosim wrapper |
+| benches/ | whole-converter and offset decks for `signoff`, their measurement scripts, and block benches in benches/blocks |
+| haalo/ | tables, block runner and measurement code |
+| scripts/ | sizing scripts, which read the tables |
+| signoff/ | the configuration, the copy of the locked limits, and `pending`, the list of open items |
+| doc/ | design review and failure notes |
+| tests/ | measurement tests, with their inputs in tests/cases |
