@@ -75,13 +75,13 @@ run in ``make test``.
      - Fifteen gates of 6.6 um2 put 525 to 625 fF on the hold node.
      - Serious
      - Preamplifier pair of 4 um2 with 22 fF of input load, hold capacitor
-       30 fF. The node is 420 to 430 fF at tt. The model part is not built.
+       30 fF. The node is 420 to 440 fF at tt. The model part is not built.
      - ``benches/blocks/track_hold_ac.sp`` (c_hold_ff, gain_db); the SNDR row
        is listed in ``signoff/pending``.
    * - R10
      - The latch term is 3.0 mV at a gain of 4, not 2.5 mV.
      - Minor
-     - Gain printed at three taps and corners. Offset runs on 30 fixed seeds.
+     - Gain printed at three taps and corners (3.94 to 4.02 at tt). Offset runs on 30 fixed seeds.
      - ``benches/blocks/slice_op.sp``, ``make mc``.
    * - R11
      - Inverter delays grow 1.7 times at ss_cold, squeezing the evaluate time.

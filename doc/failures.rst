@@ -13,7 +13,7 @@ its fix. Figures come from schematic runs of the bench named.
    bench). Cause: the 26.4/0.25 um preamplifier pairs added 40 to 55 fF each,
    so the hold node was about 1 pF behind the 1 kohm source. Fix: pair of
    12/0.33 um (22 fF), hold capacitor 30 fF, main switch at 18/24 um. The node
-   is now 430 fF at tt (track_hold_ac).
+   is now 437 fF at tt (track_hold_ac).
 
 1.2 Latch kick on the hold node
    The held VH fell by 95 mV at 0.8 V input when the latches fired (kick run on

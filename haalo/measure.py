@@ -161,10 +161,16 @@ def worst_peak_to_peak(time, values, windows):
 # Records written by the benches
 # ------------------------------------------------------------------------------
 def read_record(path, columns):
-    """A wrdata file with a header of vector names; returns name -> array."""
+    """A wrdata file with a header of vector names; returns name -> array.
+
+    Lines starting with # ahead of the header are skipped.
+    """
     try:
         with open(path) as handle:
-            header = handle.readline().split()
+            line = handle.readline()
+            while line.startswith("#"):
+                line = handle.readline()
+            header = line.split()
             data = np.loadtxt(handle, ndmin=2)
     except OSError as error:
         raise MeasureError(f"cannot read {path}: {error}") from error

@@ -21,7 +21,33 @@ stops the bias, opens the bias input and opens the ladder.
 
 ## 1. Results
 
-RESULTS_TABLE
+Every figure below comes from one `signoff run signoff/haalo.toml` of 19 December 2026 on the
+schematic netlists with estimated wire loads (no block is drawn yet), read from its
+`spec/values.csv`. The model rows have no bench yet. Open items and their reasons are in
+`signoff/pending`.
+
+| row | limit | tt | ss_cold | ff_hot | state |
+|---|---|---|---|---|---|
+| function_tt, sine bad codes | 0 | 0 | | | met |
+| function, sine bad codes | 0 | 0 | 64 | 0 | open at ss_cold |
+| missing_codes | 0 | 0 | 0 | 0 | met on the schematic |
+| dnl | 0.35 LSB | 0.117 | 0.068 | 0.117 | met on the schematic |
+| kickback, tap 8 | 8 mV | 64.5 | 30.7 | 92.5 | open |
+| wake_time | 100 ns | 32.0 | 31.9 | 32.0 | met |
+| wake_code | 0 codes | 0 | 1 | 0 | open at ss_cold |
+| pd_current | 2 uA | 0.14 | 0.13 | 1.12 | met |
+| power, 200 MS/s | 6 mW | 1.99 | | | met |
+| offset_sigma, 30 samples | 6 mV | 5.2 | 15.8 | 5.9 | open at ss_cold |
+| offset_sigma_stretch | 4 mV | 5.2 | 15.8 | 5.9 | stretch, missed |
+| missing_codes_250, 250 MS/s | 0 | 0 | | | stretch, met |
+| dnl_250, 250 MS/s | 0.35 LSB | 0.109 | | | stretch, met |
+| sndr, model_check | 22 dB, 0.15 LSB | | | | model not built |
+| logic, reset test, flow | | | | | not built |
+
+The block benches (`make blocks`, schematic) give the figures behind these rows. At tt the
+preamplifier gain is 3.94 to 4.02 over taps 1, 8 and 15, every device of the slice is saturated
+at ss_cold with at least 38 mV to spare, the hold node is 437 fF and the track-and-hold loses
+0.52 dB at 31/64 fs. The full-scale sine at tt fits 7.36 codes of amplitude centred at 7.50.
 
 ## 2. Set-up
 
