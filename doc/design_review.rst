@@ -148,4 +148,51 @@ row depends on it.
 4. CPU time
 ===========
 
-Per-check CPU times of a whole run are recorded here from the CI logs.
+The times below were read from the logs of one whole CI run (``.ci/run`` in a
+fresh clone, 8 cores, 19 December 2026), as the time from each run's deck to
+its last log. Every ngspice run is single-threaded, so the times are CPU time
+within the load of eight runs at once. The run took 10.3 minutes of wall time
+and 53 CPU minutes.
+
+.. list-table:: CPU time per bench
+   :header-rows: 1
+   :widths: 20 10 20 20
+
+   * - Bench
+     - Runs
+     - CPU minutes
+     - Longest run
+   * - ramp
+     - 4
+     - 19.2
+     - 312 s
+   * - offset
+     - 90
+     - 15.7
+     - 15.1 s
+   * - sine
+     - 3
+     - 7.6
+     - 163 s
+   * - wakeup
+     - 3
+     - 4.8
+     - 101 s
+   * - kickback
+     - 3
+     - 3.7
+     - 87 s
+   * - power
+     - 1
+     - 1.5
+     - 92 s
+   * - pd
+     - 3
+     - 0.7
+     - 15 s
+
+The ramp misses its budget of 4 CPU minutes a corner by about 1.2 minutes. A
+run at tt with the largest time step at 50 ps instead of 20 ps took 3.1
+minutes and gave the same missing codes and DNL at 200 and 250 MS/s. That
+change is not in this run. The offset runs sit at the 15 s budget under full
+load and took 8.5 s each with two runs at once.

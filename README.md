@@ -4,9 +4,10 @@ HAALO is a 4-bit, 200 MS/s flash ADC hard macro in SKY130 that digitises one ana
 compute-in-memory column voltage per conversion. A transmission-gate track-and-hold holds the
 input on a MIM capacitor, fifteen comparators compare it with the taps of a res_high_po ladder,
 and a bubble-corrected Gray ROM encoder turns the thermometer code into four bits. Each
-comparator is an nfet_01v8_lvt preamplifier ahead of a StrongARM latch, so the latch kick stays
-off the ladder taps and the latch offset is divided by the preamplifier gain. A power-down pin
-stops the bias, opens the bias input and opens the ladder.
+comparator is an nfet_01v8_lvt preamplifier ahead of a StrongARM latch. The preamplifier is
+there to keep the latch kick off the ladder taps and to divide the latch offset by its gain. The
+kick that still reaches the taps is the largest open figure below. A power-down pin stops
+the bias, opens the bias input and opens the ladder.
 
 ```
  VIN --1k-- track_hold --VH bus--------------------------------+
