@@ -49,6 +49,7 @@ blocks: cosim
 	@set -e; for bench in $(BLOCK_BENCHES); do \
 		for corner in tt ss_cold ff_hot; do $(PYTHON) -m haalo.blocks $$bench $$corner; done; \
 	done
+	$(PYTHON) -m haalo.blocks clock_gen tt ss_cold ff_hot fs_mhz=250
 
 sim: cosim
 	@test -n "$(corner_$(CORNER))" || { echo "CORNER must be tt, ss or ff"; exit 1; }

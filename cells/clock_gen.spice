@@ -23,7 +23,7 @@ xib_p    clkb  CLK   VDD   VDD sky130_fd_pr__pfet_01v8 w=12 l=0.18
 * Tracking starts on the CLK rise without waiting for PHI2 to fall. The
 * latches decided about 2 ns earlier and hold full-rail, so the late PHI2
 * fall costs nothing and gives the track-and-hold 0.4 ns more.
-* pfet 6 um puts PHI1 fall 118 ps after CLK, level with PHI1B
+* pfet 6 um puts PHI1 fall 95 ps after CLK at tt, level with PHI1B
 xtrack_p x1    CLK   VDD   VDD sky130_fd_pr__pfet_01v8 w=6 l=0.18
 + as=1.74 ad=1.74 ps=12.58 pd=12.58
 xtrack_n x1    CLK   VSS   VSS sky130_fd_pr__nfet_01v8 w=2.5 l=0.15

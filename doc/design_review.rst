@@ -88,7 +88,8 @@ run in ``make test``.
      - Minor
      - Evaluate window printed at both rates. Tracking now starts on the CLK
        rise without waiting for PHI2 to fall (section 2).
-     - ``benches/blocks/clock_gen.sp`` and ``clock_gen_250.sp``.
+     - ``benches/blocks/clock_gen.sp`` at 200 MHz, and at 250 MHz through
+       ``make blocks``.
    * - R12
      - VBN settling had no margin at 10 uA.
      - Minor

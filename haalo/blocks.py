@@ -1,10 +1,11 @@
 # ==============================================================================
 # blocks.py : block benches at the design corners
 # ==============================================================================
-"""python3 -m haalo.blocks BENCH [CORNER ...]
+"""python3 -m haalo.blocks BENCH [CORNER ...] [NAME=VALUE ...]
 
 Runs benches/blocks/BENCH.sp with the corner's models and every cell in cells/
 ahead of it, in build/blocks/BENCH/CORNER/, and prints its 'name = number' lines.
+A NAME=VALUE argument overrides that parameter of the deck.
 """
 import sys
 
@@ -37,15 +38,24 @@ def netlist(deck):
     return "".join(path.read_text() for path in wanted)
 
 
-def run(bench, corner):
+def run(bench, corner, overrides=None):
     deck_path = BENCHES / f"{bench}.sp"
     if not deck_path.is_file():
         raise SystemExit(f"no block bench {deck_path}")
     deck = deck_path.read_text()
     title, _, body = deck.partition("\n")
-    folder = kit.ROOT / "build" / "blocks" / bench / corner
+    overrides = overrides or {}
+    label = "_".join([corner] + [f"{name}_{value}" for name, value in overrides.items()])
+    folder = kit.ROOT / "build" / "blocks" / bench / label
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "cells.spice").write_text(netlist(deck))
+
+    # overrides go last, where ngspice takes the final definition
+    end = body.lower().rfind("\n.end")
+    if end < 0:
+        raise SystemExit(f"{deck_path} has no .end line")
+    params = "".join(f".param {name}={value}\n" for name, value in overrides.items())
+    body = body[:end + 1] + params + body[end + 1:]
     text = f"{title}\n.include corner.spice\n.include cells.spice\n{body}"
     log = spice.run(text, folder, corner)
     return [line.strip() for line in log.splitlines()
@@ -56,10 +66,12 @@ def main():
     if len(sys.argv) < 2:
         raise SystemExit(__doc__)
     bench = sys.argv[1]
-    names = sys.argv[2:] or list(kit.corners())
+    overrides = dict(arg.split("=", 1) for arg in sys.argv[2:] if "=" in arg)
+    names = [arg for arg in sys.argv[2:] if "=" not in arg] or list(kit.corners())
     for corner in names:
-        for line in run(bench, corner):
-            print(f"{bench} {corner}: {line}")
+        for line in run(bench, corner, overrides):
+            label = " ".join([bench, corner] + [f"{name}={value}" for name, value in overrides.items()])
+            print(f"{label}: {line}")
 
 
 if __name__ == "__main__":

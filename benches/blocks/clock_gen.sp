@@ -126,7 +126,6 @@ let t_to = 4 * period
 let i_avg = 1
 meas tran i_avg avg i(vclock) from=$&t_from to=$&t_to
 
-
 if t_clk_fall > 0 and t_phi1_fall > 0
   let phi1_fall_ps = (t_phi1_fall - t_clk_fall) * 1e12
   print phi1_fall_ps
