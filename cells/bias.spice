@@ -1,7 +1,7 @@
 * ==============================================================================
 * bias.spice : tail mirror bias, power-down and ladder switch
 * ==============================================================================
-.subckt bias IBIAS PD VBN LTOP VREFP VDD VSS
+.subckt bias IBIAS PD VBN VBP LTOP VREFP VDD VSS
 
 * power-down inverter
 xpd_n PD_B PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
@@ -21,6 +21,18 @@ xdiode VBN VBN VSS VSS sky130_fd_pr__nfet_01v8 w=6.4 l=0.5
 
 * VBN clamp in power-down
 xclamp VBN PD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15
++ as=0.29 ad=0.29 ps=2.58 pd=2.58
+
+* load source reference
+* Four times the 17.5 uA of one preamplifier load source, because VBP carries
+* 30 source gates (2.5 pF) and must slew from VDD after power-down.
+xvbp_n VBP VBN VSS VSS sky130_fd_pr__nfet_01v8 w=22.4 l=0.5 nf=2
++ as=3.25 ad=3.25 ps=26.2 pd=26.2
+xvbp_p VBP VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=32 l=1 nf=4
++ as=5.8 ad=4.64 ps=40.9 pd=34.3
+
+* VBP clamp in power-down, turns the load sources off
+xvbp_clamp VBP PD_B VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.18
 + as=0.29 ad=0.29 ps=2.58 pd=2.58
 
 * ladder top switch

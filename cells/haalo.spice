@@ -7,17 +7,17 @@
 * sampling and clocks
 xtrack VIN VH PHI1 PHI1B VDD VSS track_hold
 xclock CLK PHI1 PHI1B PHI2 VDD VSS clock_gen
-xbias IBIAS PD VBN LTOP VREFP VDD VSS bias
+xbias IBIAS PD VBN VBP LTOP VREFP VDD VSS bias
 
 * comparators, taps 1 to 12 in three cores
-xcore1 VH_A TAP1 TAP2  TAP3  TAP4  TAP5  PHI2_A Q1 Q2 Q3 Q4 VBN VDD VSS core
-xcore2 VH_B TAP5 TAP6  TAP7  TAP8  TAP9  PHI2_B Q5 Q6 Q7 Q8 VBN VDD VSS core
-xcore3 VH_C TAP9 TAP10 TAP11 TAP12 TAP13 PHI2_C Q9 Q10 Q11 Q12 VBN VDD VSS core
+xcore1 VH_A TAP1 TAP2  TAP3  TAP4  TAP5  PHI2_A Q1 Q2 Q3 Q4 VBN VBP VDD VSS core
+xcore2 VH_B TAP5 TAP6  TAP7  TAP8  TAP9  PHI2_B Q5 Q6 Q7 Q8 VBN VBP VDD VSS core
+xcore3 VH_C TAP9 TAP10 TAP11 TAP12 TAP13 PHI2_C Q9 Q10 Q11 Q12 VBN VBP VDD VSS core
 
 * comparators, taps 13 to 15
-xslice13 VH_D TAP13 PHI2_D Q13 VBN VDD VSS slice
-xslice14 VH_D TAP14 PHI2_D Q14 VBN VDD VSS slice
-xslice15 VH_D TAP15 PHI2_D Q15 VBN VDD VSS slice
+xslice13 VH_D TAP13 PHI2_D Q13 VBN VBP VDD VSS slice
+xslice14 VH_D TAP14 PHI2_D Q14 VBN VBP VDD VSS slice
+xslice15 VH_D TAP15 PHI2_D Q15 VBN VBP VDD VSS slice
 
 * ladder ends and top units
 * end units shortened by the 100 ohm reference sources, the top one by the switch too
@@ -51,5 +51,6 @@ cbus_phi4 PHI2_D VSS 2.5f
 cwire_phi1  PHI1  VSS 5f
 cwire_phi1b PHI1B VSS 5f
 cwire_vbn   VBN   VSS 20f
+cwire_vbp   VBP   VSS 20f
 cwire_ltop  LTOP  VSS 5f
 .ends

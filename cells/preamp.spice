@@ -1,7 +1,7 @@
 * ==============================================================================
-* preamp.spice : lvt differential preamplifier with pfet diode loads
+* preamp.spice : lvt differential preamplifier, diode loads with current sources
 * ==============================================================================
-.subckt preamp INP INN OUTP OUTN VBN VDD VSS
+.subckt preamp INP INN OUTP OUTN VBN VBP VDD VSS
 
 * input pair
 * W*L 4 um2 for 3.9 mV pair sigma at 22 fF of VH load, gm/ID 18 at 25 uA (tt)
@@ -10,20 +10,24 @@ xpair_p OUTN INP TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=12 l=0.33 nf=4
 xpair_n OUTP INN TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=12 l=0.33 nf=4
 + as=1.305 ad=0.87 ps=16.74 pd=10.74
 
-* diode loads
-* gm/ID 3.9 for a gain of 4 at tt, V_SG 1.0 V at ss_cold keeps tap 15 saturated
-xload_p OUTN OUTN VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1.8 l=0.5
-+ as=0.522 ad=0.522 ps=4.18 pd=4.18
-xload_n OUTP OUTP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1.8 l=0.5
-+ as=0.522 ad=0.522 ps=4.18 pd=4.18
+* load current sources
+* 17.5 uA of each 25 uA half-tail, so the diodes carry about 7 uA at a V_SG
+* near 0.7 V at ss_cold. That lifts the output common mode to 0.9 V for the
+* latch and raises the gain above 5. A side whose pair is off is held at VDD
+* by its source in triode, not left floating for the latch kick.
+* W 8 keeps V_dsat under the 0.4 V diode drop at ff_hot, L 1 keeps the pair
+* of sources at 1.7 mV of input-referred mismatch.
+xsrc_p OUTN VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=1
++ as=2.32 ad=2.32 ps=16.58 pd=16.58
+xsrc_n OUTP VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=1
++ as=2.32 ad=2.32 ps=16.58 pd=16.58
 
-* load bleeds, 1.5 uA each
-* Keeps the off side's diode conducting when the pair is fully switched, so
-* the latch kick on that output stays small and VH sees less of it.
-xbleed_p OUTP VBN VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5
-+ as=0.145 ad=0.145 ps=1.58 pd=1.58
-xbleed_n OUTN VBN VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5
-+ as=0.145 ad=0.145 ps=1.58 pd=1.58
+* diode loads
+* 1.2 uA/um, gm/ID 12 at ss_cold, against the pair's gm/ID 18 at 25 uA
+xload_p OUTN OUTN VDD VDD sky130_fd_pr__pfet_01v8_lvt w=5 l=0.5
++ as=1.45 ad=1.45 ps=10.58 pd=10.58
+xload_n OUTP OUTP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=5 l=0.5
++ as=1.45 ad=1.45 ps=10.58 pd=10.58
 
 * tail, 2.5x the bias diode
 * 50 uA at V_dsat 0.09 V, saturated at tap 1 at ss_cold

@@ -21,7 +21,7 @@ xbias_out ibias_pin ibias_ref vdrive vdrive sky130_fd_pr__pfet_01v8 w=8 l=1
 + as=2.32 ad=2.32 ps=16.58 pd=16.58
 vpd pd 0 0
 vrefp vrefp 0 1.25
-xbias ibias_pin pd vbn ltop vrefp vdd 0 bias
+xbias ibias_pin pd vbn vbp ltop vrefp vdd 0 bias
 
 * input alternating about the tap, 30 mV then half an LSB, through 1 kohm
 vtap tap 0 1.0
@@ -30,24 +30,24 @@ vin_src vin_src 0 pwl(0 1.03 7.5n 1.03 7.55n 0.97 12.5n 0.97 12.55n 1.03 17.5n 1
 rvin vin_src vin 1k
 xtrack vin vh phi1 phi1b vdd 0 track_hold
 xclock clk phi1 phi1b phi2 vdd 0 clock_gen
-xslice vh tap phi2 q vbn vdd 0 slice
+xslice vh tap phi2 q vbn vbp vdd 0 slice
 cq q 0 5f
 
 * the other fourteen slices on VH and PHI2
-xload1  vh tap phi2 q1  vbn vdd 0 slice
-xload2  vh tap phi2 q2  vbn vdd 0 slice
-xload3  vh tap phi2 q3  vbn vdd 0 slice
-xload4  vh tap phi2 q4  vbn vdd 0 slice
-xload5  vh tap phi2 q5  vbn vdd 0 slice
-xload6  vh tap phi2 q6  vbn vdd 0 slice
-xload7  vh tap phi2 q7  vbn vdd 0 slice
-xload8  vh tap phi2 q8  vbn vdd 0 slice
-xload9  vh tap phi2 q9  vbn vdd 0 slice
-xload10 vh tap phi2 q10 vbn vdd 0 slice
-xload11 vh tap phi2 q11 vbn vdd 0 slice
-xload12 vh tap phi2 q12 vbn vdd 0 slice
-xload13 vh tap phi2 q13 vbn vdd 0 slice
-xload14 vh tap phi2 q14 vbn vdd 0 slice
+xload1  vh tap phi2 q1  vbn vbp vdd 0 slice
+xload2  vh tap phi2 q2  vbn vbp vdd 0 slice
+xload3  vh tap phi2 q3  vbn vbp vdd 0 slice
+xload4  vh tap phi2 q4  vbn vbp vdd 0 slice
+xload5  vh tap phi2 q5  vbn vbp vdd 0 slice
+xload6  vh tap phi2 q6  vbn vbp vdd 0 slice
+xload7  vh tap phi2 q7  vbn vbp vdd 0 slice
+xload8  vh tap phi2 q8  vbn vbp vdd 0 slice
+xload9  vh tap phi2 q9  vbn vbp vdd 0 slice
+xload10 vh tap phi2 q10 vbn vbp vdd 0 slice
+xload11 vh tap phi2 q11 vbn vbp vdd 0 slice
+xload12 vh tap phi2 q12 vbn vbp vdd 0 slice
+xload13 vh tap phi2 q13 vbn vbp vdd 0 slice
+xload14 vh tap phi2 q14 vbn vbp vdd 0 slice
 
 .control
 set num_threads=1
