@@ -2,6 +2,7 @@ q_timing: Q change after the sampling edge, for the encoder capture window
 * ==============================================================================
 * q_timing.sp : decision timing of one slice behind the real clock
 * ==============================================================================
+.include "$ROOT/cells/slice.spice"
 .param period=5n
 vdd    vdd    0 {vdd}
 vdrive vdrive 0 {vdd}
