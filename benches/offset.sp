@@ -53,24 +53,47 @@ cq6 q6 0 5f
 cq7 q7 0 5f
 cq8 q8 0 5f
 
+* hold node starts at the tap, so one track phase settles it to a few uV
+.ic v(vh)=1.0
+
 .control
 set num_threads=1
-save q8 tap8
-let low = -0.05
-let high = 0.05
+save q8 tap8 phi2 xcore.xlatch3.out_p xcore.xlatch3.out_n
+
+* bisection over +-40 mV to 0.16 mV, one conversion at the 5 ns CLK fall each
+let low = -0.04
+let high = 0.04
 let middle = 0
-repeat 11
+repeat 9
   let middle = (low + high) / 2
   alter vin_step dc = middle
-  tran 20p 12.25n 0 20p
-  meas tran decided find v(q8) at=12.2n
+  tran 20p 7.25n 0 20p
+  let decided = 0
+  meas tran decided find v(q8) at=7.2n
   if decided > 0.9
     let high = middle
   else
     let low = middle
   end
 end
-meas tran tap avg v(tap8) from=10n to=12.2n
+
+* decision time of the last step, which sits nearest the flip
+let half = v(phi2)[0] / 2
+meas tran strobe when v(phi2)=$&half rise=1 td=5n
+let fall_p = 1
+let fall_n = 1
+meas tran fall_p when v(xcore.xlatch3.out_p)=$&half fall=1 td=$&strobe
+meas tran fall_n when v(xcore.xlatch3.out_n)=$&half fall=1 td=$&strobe
+let settled = fall_p
+if fall_n < fall_p
+  let settled = fall_n
+end
+let decision_ns = (settled - 5n) * 1e9
+let read_ns = 7.2 - 5
+echo "decision_ns = $&decision_ns"
+echo "read_ns = $&read_ns"
+
+meas tran tap avg v(tap8) from=5n to=7.2n
 let offset = 1000 * (1.0 + (low + high) / 2 - tap)
 echo "offset_mv = $&offset"
 .endc

@@ -3,10 +3,25 @@
 * ==============================================================================
 .subckt ladder BOT T1 T2 T3 TOP VSS
 
-* units of 500 ohm at tt
-* 62 uA of ladder current, slowest tap mode under 0.5 ns with 40 fF taps
-xunit1 BOT T1  VSS sky130_fd_pr__res_high_po w=2.85 l=3.13
-xunit2 T1  T2  VSS sky130_fd_pr__res_high_po w=2.85 l=3.13
-xunit3 T2  T3  VSS sky130_fd_pr__res_high_po w=2.85 l=3.13
-xunit4 T3  TOP VSS sky130_fd_pr__res_high_po w=2.85 l=3.13
+* units of 500 ohm at tt, 62 uA of ladder current
+* Each unit is two parallel halves of the 2.85 um unit, drawn in two mirrored
+* rows so that a linear gradient cancels. Parallel, not series, halves keep
+* the unit at 489 ohm: series halves add a contact pair and read 671 ohm.
+xunit1a BOT T1  VSS sky130_fd_pr__res_high_po w=1.41 l=3.13
+xunit1b BOT T1  VSS sky130_fd_pr__res_high_po w=1.41 l=3.13
+xunit2a T1  T2  VSS sky130_fd_pr__res_high_po w=1.41 l=3.13
+xunit2b T1  T2  VSS sky130_fd_pr__res_high_po w=1.41 l=3.13
+xunit3a T2  T3  VSS sky130_fd_pr__res_high_po w=1.41 l=3.13
+xunit3b T2  T3  VSS sky130_fd_pr__res_high_po w=1.41 l=3.13
+xunit4a T3  TOP VSS sky130_fd_pr__res_high_po w=1.41 l=3.13
+xunit4b T3  TOP VSS sky130_fd_pr__res_high_po w=1.41 l=3.13
+
+* tap decoupling, 90 fF each
+* The preamplifier tails follow VH, and each tap sees its tail through the
+* input pair's gate capacitance (about 10 fF against 27 fF of tap). The
+* decoupling cuts that share of every VH and latch edge by about four.
+xdecap_bot BOT VSS sky130_fd_pr__cap_mim_m3_1 w=6.5 l=6.5
+xdecap1    T1  VSS sky130_fd_pr__cap_mim_m3_1 w=6.5 l=6.5
+xdecap2    T2  VSS sky130_fd_pr__cap_mim_m3_1 w=6.5 l=6.5
+xdecap3    T3  VSS sky130_fd_pr__cap_mim_m3_1 w=6.5 l=6.5
 .ends

@@ -1,9 +1,12 @@
-q_timing: Q change after the sampling edge, for the encoder capture window
+q_timing: decision timing and memory of one slice behind the real front end
 * ==============================================================================
-* q_timing.sp : decision timing of one slice behind the real clock
+* q_timing.sp : Q timing against the capture edge, decisions that follow
 * ==============================================================================
 .include "$ROOT/cells/slice.spice"
 .param period=5n
+.param lsb=31.25m
+.param quarter={lsb/4}
+.param tap_v=1.0
 vdd    vdd    0 {vdd}
 vdrive vdrive 0 {vdd}
 
@@ -24,10 +27,24 @@ vpd pd 0 0
 vrefp vrefp 0 1.25
 xbias ibias_pin pd vbn vbp ltop vrefp vdd 0 bias
 
-* input alternating about the tap, 30 mV then half an LSB, through 1 kohm
-vtap tap 0 1.0
-vin_src vin_src 0 pwl(0 1.03 7.5n 1.03 7.55n 0.97 12.5n 0.97 12.55n 1.03 17.5n 1.03 17.55n 0.97
-+ 22.5n 0.97 22.55n 1.016 27.5n 1.016 27.55n 0.984 32.5n 0.984 32.55n 1.016)
+* taps
+* The observed slice sits on a mid-scale tap of the ladder's 2 kohm; the
+* fourteen load slices share a stiff one, so their kick stays off it.
+vtap tap_src 0 {tap_v}
+rtap tap_src tap 2k
+ctap tap 0 30f
+vtap_load tap_load 0 {tap_v}
+
+* input
+* Conversion m samples at the CLK fall at m periods and tracks from half a
+* period earlier. Full-scale inputs of either sign alternate with inputs a
+* quarter LSB either side of the tap: +F -q +q -F +q -q +F +q -F -q +F -F +q.
+.param hi={tap_v+0.25} lo={tap_v-0.25} up={tap_v+quarter} dn={tap_v-quarter}
+vin_src vin_src 0 pwl(0 {hi}
++ 7.5n  {hi} 7.55n  {dn}  12.5n {dn} 12.55n {up}  17.5n {up} 17.55n {lo}
++ 22.5n {lo} 22.55n {up}  27.5n {up} 27.55n {dn}  32.5n {dn} 32.55n {hi}
++ 37.5n {hi} 37.55n {up}  42.5n {up} 42.55n {lo}  47.5n {lo} 47.55n {dn}
++ 52.5n {dn} 52.55n {hi}  57.5n {hi} 57.55n {lo}  62.5n {lo} 62.55n {up})
 rvin vin_src vin 1k
 xtrack vin vh phi1 phi1b vdd 0 track_hold
 xclock clk phi1 phi1b phi2 vdd 0 clock_gen
@@ -35,43 +52,107 @@ xslice vh tap phi2 q vbn vbp vdd 0 slice
 cq q 0 5f
 
 * the other fourteen slices on VH and PHI2
-xload1  vh tap phi2 q1  vbn vbp vdd 0 slice
-xload2  vh tap phi2 q2  vbn vbp vdd 0 slice
-xload3  vh tap phi2 q3  vbn vbp vdd 0 slice
-xload4  vh tap phi2 q4  vbn vbp vdd 0 slice
-xload5  vh tap phi2 q5  vbn vbp vdd 0 slice
-xload6  vh tap phi2 q6  vbn vbp vdd 0 slice
-xload7  vh tap phi2 q7  vbn vbp vdd 0 slice
-xload8  vh tap phi2 q8  vbn vbp vdd 0 slice
-xload9  vh tap phi2 q9  vbn vbp vdd 0 slice
-xload10 vh tap phi2 q10 vbn vbp vdd 0 slice
-xload11 vh tap phi2 q11 vbn vbp vdd 0 slice
-xload12 vh tap phi2 q12 vbn vbp vdd 0 slice
-xload13 vh tap phi2 q13 vbn vbp vdd 0 slice
-xload14 vh tap phi2 q14 vbn vbp vdd 0 slice
+xload1  vh tap_load phi2 q1  vbn vbp vdd 0 slice
+xload2  vh tap_load phi2 q2  vbn vbp vdd 0 slice
+xload3  vh tap_load phi2 q3  vbn vbp vdd 0 slice
+xload4  vh tap_load phi2 q4  vbn vbp vdd 0 slice
+xload5  vh tap_load phi2 q5  vbn vbp vdd 0 slice
+xload6  vh tap_load phi2 q6  vbn vbp vdd 0 slice
+xload7  vh tap_load phi2 q7  vbn vbp vdd 0 slice
+xload8  vh tap_load phi2 q8  vbn vbp vdd 0 slice
+xload9  vh tap_load phi2 q9  vbn vbp vdd 0 slice
+xload10 vh tap_load phi2 q10 vbn vbp vdd 0 slice
+xload11 vh tap_load phi2 q11 vbn vbp vdd 0 slice
+xload12 vh tap_load phi2 q12 vbn vbp vdd 0 slice
+xload13 vh tap_load phi2 q13 vbn vbp vdd 0 slice
+xload14 vh tap_load phi2 q14 vbn vbp vdd 0 slice
 
 .control
 set num_threads=1
-save clk q vdd
-tran 10p 38n 0 10p
+save clk phi1 q vdd
+tran 10p 68.5n 0 20p
+
+* expected decision and input size of conversions 1 to 13 (1 = full scale)
+compose expect values 1 0 1 0 1 0 1 1 0 0 1 0 1
+compose full   values 1 0 0 1 0 0 1 0 1 0 1 1 0
 let half = v(vdd)[0] / 2
-meas tran f1 when v(q)=$&half fall=1 td=10n
-meas tran f2 when v(q)=$&half rise=1 td=15n
-meas tran f3 when v(q)=$&half fall=1 td=20n
-meas tran s1 when v(q)=$&half rise=1 td=25n
-meas tran s2 when v(q)=$&half fall=1 td=30n
-let fast_ns = (f1 - 10n) * 1e9
-if (f2 - 15n) * 1e9 < fast_ns
-  let fast_ns = (f2 - 15n) * 1e9
+let errors = 0
+let quarter_delay = 0
+let full_delay = 0
+let min_delay = 99
+let quarter_setup = 99
+let full_setup = 99
+let quarter_phi1 = 99
+let hold = 99
+let timed_quarter = 0
+let timed_full = 0
+let m = 1
+while m le 13
+  let fall = m * 5n
+  meas tran rise when v(clk)=$&half rise=1 td=$&fall
+  meas tran track when v(phi1)=$&half rise=1 td=$&fall
+  meas tran level find v(q) at=$&rise
+  let decided = level gt half
+  let wrong = decided ne expect[m - 1]
+  let errors = errors + wrong
+
+  * timing, where Q changes to the right decision
+  if m gt 1
+    if expect[m - 1] ne expect[m - 2]
+      if wrong eq 0
+        let change = 0
+        meas tran change when v(q)=$&half cross=1 td=$&fall
+        if change lt fall
+          echo "q_timing: no Q change after the fall of conversion $&m"
+          let errors = errors + 1
+        end
+        let delay = (change - fall) * 1e9
+        let setup = (rise - change) * 1e9
+        let ahead = (track - change) * 1e9
+        let held = (change - previous_rise) * 1e9
+        if delay lt min_delay
+          let min_delay = delay
+        end
+        if held lt hold
+          let hold = held
+        end
+        if full[m - 1] eq 1
+          let timed_full = timed_full + 1
+          if delay gt full_delay
+            let full_delay = delay
+          end
+          if setup lt full_setup
+            let full_setup = setup
+          end
+        else
+          let timed_quarter = timed_quarter + 1
+          if delay gt quarter_delay
+            let quarter_delay = delay
+          end
+          if setup lt quarter_setup
+            let quarter_setup = setup
+          end
+          if ahead lt quarter_phi1
+            let quarter_phi1 = ahead
+          end
+        end
+      end
+    end
+  end
+  let previous_rise = rise
+  let m = m + 1
 end
-if (f3 - 20n) * 1e9 < fast_ns
-  let fast_ns = (f3 - 20n) * 1e9
-end
-let slow_ns = (s1 - 25n) * 1e9
-if (s2 - 30n) * 1e9 > slow_ns
-  let slow_ns = (s2 - 30n) * 1e9
-end
-echo "q_delay_min_ns = $&fast_ns"
-echo "q_delay_half_lsb_ns = $&slow_ns"
+
+* 99 stands for a margin that no correct decision measured
+echo "memory_errors = $&errors"
+echo "timed_quarter_lsb = $&timed_quarter"
+echo "timed_full_scale = $&timed_full"
+echo "q_delay_quarter_lsb_ns = $&quarter_delay"
+echo "q_delay_full_scale_ns = $&full_delay"
+echo "q_delay_min_ns = $&min_delay"
+echo "setup_margin_quarter_lsb_ns = $&quarter_setup"
+echo "setup_margin_full_scale_ns = $&full_setup"
+echo "phi1_margin_quarter_lsb_ns = $&quarter_phi1"
+echo "hold_margin_ns = $&hold"
 .endc
 .end

@@ -1,0 +1,684 @@
+#!/usr/bin/env python3
+# ==============================================================================
+# core_gds.py : comparator core layout, four slices and ladder
+# ==============================================================================
+import os
+import re
+import subprocess
+import sys
+
+import gdstk
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+OUTPUT = os.path.join(ROOT, "build", "gds", "core.gds")
+DEVICE_DIR = os.path.join(ROOT, "build", "core_devices")
+
+# ------------------------------------------------------------------------------
+# Layers
+# ------------------------------------------------------------------------------
+NWELL = (64, 20)
+TAP   = (65, 44)
+DIFF  = (65, 20)
+LICON = (66, 44)
+LI    = (67, 20)
+MCON  = (67, 44)
+MET1  = (68, 20)
+VIA1  = (68, 44)
+MET2  = (69, 20)
+VIA2  = (69, 44)
+MET3  = (70, 20)
+VIA3  = (70, 44)
+MET4  = (71, 20)
+NSDM  = (93, 44)
+PSDM  = (94, 20)
+LVTN  = (125, 44)
+IMPLANTS = [NSDM, PSDM, LVTN]
+TEXT  = {MET1: (68, 5), MET2: (69, 5), MET3: (70, 5)}
+
+# ------------------------------------------------------------------------------
+# Kit devices that can be drawn
+# ------------------------------------------------------------------------------
+MOSFETS = {
+    "sky130_fd_pr__nfet_01v8":     dict(well="VSS", lmin=0.15),
+    "sky130_fd_pr__nfet_01v8_lvt": dict(well="VSS", lmin=0.15),
+    "sky130_fd_pr__pfet_01v8":     dict(well="VDD", lmin=0.15),
+    "sky130_fd_pr__pfet_01v8_lvt": dict(well="VDD", lmin=0.35),
+}
+RESISTOR = "sky130_fd_pr__res_high_po"
+RESISTOR_WIDTHS = {0.35: "0p35", 0.69: "0p69", 1.41: "1p41", 2.85: "2p85", 5.73: "5p73"}
+CAPACITOR = "sky130_fd_pr__cap_mim_m3_1"
+FINGER_MIN = 0.42
+
+# ------------------------------------------------------------------------------
+# Slice floorplan
+# ------------------------------------------------------------------------------
+# Rows from the bottom up. A device drawn in several units appears once per
+# unit, and "dummy" draws one more unit with every terminal on VSS. A row holds
+# one device type, because its implants are drawn as one box over the row.
+SLICE_ROWS = [
+    ["ptap"],
+    ["dummy preamp.xpair_p", "preamp.xpair_p", "preamp.xpair_n", "preamp.xpair_n",
+     "preamp.xpair_p", "dummy preamp.xpair_p"],
+    ["dummy preamp.xpair_p", "preamp.xpair_n", "preamp.xpair_p", "preamp.xpair_p",
+     "preamp.xpair_n", "dummy preamp.xpair_p"],
+    ["ptap"],
+    ["preamp.xtail", "latch.xtail", "latch.xhna", "latch.xhnb", "latch.xhmb", "latch.xhma",
+     "latch.xqn"],
+    ["dummy latch.xinp", "latch.xinp", "latch.xinn", "latch.xinn", "latch.xinp",
+     "dummy latch.xinp", "latch.xcnp", "latch.xcnn"],
+    ["ptap"],
+    ["latch.xcpp", "latch.xcpn", "latch.xrop", "latch.xron", "latch.xrsp", "latch.xrsn"],
+    ["ntap"],
+    ["latch.xhpa", "latch.xhpb", "latch.xhqa", "latch.xhqb", "latch.xqp"],
+    ["preamp.xload_p", "preamp.xsrc_p", "preamp.xsrc_n", "preamp.xload_n"],
+    ["ntap"],
+]
+
+# units and fingers of a unit, where a device is not drawn as it is listed
+DRAWN = {
+    "preamp.xpair_p": (4, 1),
+    "preamp.xpair_n": (4, 1),
+    "preamp.xtail":   (1, 4),
+    "preamp.xsrc_p":  (1, 2),
+    "preamp.xsrc_n":  (1, 2),
+    "preamp.xload_p": (1, 2),
+    "preamp.xload_n": (1, 2),
+    "latch.xinp":     (2, 1),
+    "latch.xinn":     (2, 1),
+}
+
+# block ports as slice nets; TAP and Q leave the slice, the rest run across it
+BLOCK_NETS = {
+    "preamp": dict(INP="VH", INN="TAP", OUTP="OUTP", OUTN="OUTN", VBN="VBN", VBP="VBP",
+                   VDD="VDD", VSS="VSS"),
+    "latch":  dict(INP="OUTP", INN="OUTN", CLK="CLK", Q="Q", VDD="VDD", VSS="VSS"),
+}
+GLOBAL_NETS = ["VH", "VBN", "VBP", "CLK", "VDD", "VSS"]
+SLICES = 4
+
+# ------------------------------------------------------------------------------
+# Wiring rules
+# ------------------------------------------------------------------------------
+GAP          = 0.30   # between device cells in a row
+EDGE         = 0.30   # slice edge to first device
+TRACK_WIDTH  = 0.28
+TRACK_PITCH  = 0.56
+ROW_CLEAR    = 0.45   # device cell edge to the nearest track
+COLUMN       = 0.33
+LADDER_WIDTH = 0.60   # carries the ladder current
+LADDER_PITCH = 1.20
+
+
+def fail(message):
+    sys.exit(f"core_gds.py: {message}")
+
+
+def snap(value):
+    return round(round(value / 0.005) * 0.005, 3)
+
+
+# ------------------------------------------------------------------------------
+# Schematics
+# ------------------------------------------------------------------------------
+def read_subckt(block):
+    path = os.path.join(ROOT, "cells", f"{block}.spice")
+    text = re.sub(r"\n\+", " ", open(path).read())
+    ports, devices = None, {}
+    for line in text.splitlines():
+        words = line.split(";")[0].split()
+        if not words or words[0].startswith("*"):
+            continue
+        if words[0].lower() == ".subckt" and words[1] == block:
+            ports = words[2:]
+        elif words[0][0].lower() == "x" and ports is not None:
+            nodes = [word for word in words[1:] if "=" not in word]
+            params = dict(word.split("=") for word in words[1:] if "=" in word)
+            try:
+                values = {key: float(value) for key, value in params.items()}
+            except ValueError:
+                fail(f"{block}.{words[0]}: only numeric sizes can be drawn ({params})")
+            devices[words[0]] = dict(model=nodes[-1], nodes=nodes[:-1], **values)
+        elif words[0].lower() == ".ends" and ports is not None:
+            break
+    if ports is None:
+        fail(f"{path} has no .subckt {block}")
+    return ports, devices
+
+
+def check_mosfet(ref, device, units, fingers):
+    if device["model"] not in MOSFETS:
+        fail(f"{ref}: {device['model']} cannot be drawn here")
+    if device.get("m", 1) != 1:
+        fail(f"{ref}: m={device['m']} cannot be drawn, list the copies")
+    width = device["w"] / (units * fingers)
+    if width < FINGER_MIN or abs(snap(width) - width) > 1e-9:
+        fail(f"{ref}: w={device['w']} in {units}x{fingers} fingers gives {width:.4f} um, "
+             f"which is under {FINGER_MIN} um or off the 5 nm grid")
+    length = device["l"]
+    if length < MOSFETS[device["model"]]["lmin"] or abs(snap(length) - length) > 1e-9:
+        fail(f"{ref}: l={device['l']} cannot be drawn")
+    return snap(width)
+
+
+# ------------------------------------------------------------------------------
+# Device generation
+# ------------------------------------------------------------------------------
+def device_key(model, width, length, fingers):
+    return f"{model.replace('sky130_fd_pr__', '')}_w{width}_l{length}_f{fingers}".replace(".", "p")
+
+
+def generate(specs):
+    os.makedirs(DEVICE_DIR, exist_ok=True)
+    with open(os.path.join(DEVICE_DIR, "devices.txt"), "w") as listing:
+        for key, (model, width, length, fingers) in sorted(specs.items()):
+            if model == RESISTOR:
+                listing.write(f"{key} {model}_{RESISTOR_WIDTHS[width]} l {length} guard 0\n")
+            elif model == CAPACITOR:
+                listing.write(f"{key} {model} w {width} l {length}\n")
+            else:
+                listing.write(f"{key} {model} w {width} l {length} nf {fingers} "
+                              f"guard 0 topc 1 botc 0\n")
+    for key in specs:
+        if os.path.exists(os.path.join(DEVICE_DIR, f"{key}.gds")):
+            os.remove(os.path.join(DEVICE_DIR, f"{key}.gds"))
+    if "PDK_ROOT" not in os.environ:
+        fail("PDK_ROOT is not set")
+    rcfile = os.path.join(os.environ["PDK_ROOT"], "sky130A", "libs.tech", "magic",
+                          "sky130A.magicrc")
+    with open(os.path.join(DEVICE_DIR, "magic.log"), "w") as log:
+        magic = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", rcfile,
+                                os.path.join(ROOT, "scripts", "gen_devices.tcl")],
+                               cwd=DEVICE_DIR, stdout=log, stderr=subprocess.STDOUT,
+                               stdin=subprocess.DEVNULL)
+    if magic.returncode != 0:
+        fail(f"Magic stopped with code {magic.returncode}, see {DEVICE_DIR}/magic.log")
+    cells = {}
+    for key in specs:
+        path = os.path.join(DEVICE_DIR, f"{key}.gds")
+        if not os.path.exists(path):
+            fail(f"Magic drew no {key}, see {DEVICE_DIR}/magic.log")
+        library = gdstk.read_gds(path)
+        wrapper = [cell for cell in library.top_level()][0]
+        cells[key] = wrapper.references[0].cell
+    return cells
+
+
+def terminals(cell, model):
+    """Met1 pins of a generated device: role, box in its own frame, and the
+    side that its wire leaves by (sources and drains down, gates up)."""
+    metal = sorted((polygon.bounding_box() for polygon in cell.polygons
+                    if (polygon.layer, polygon.datatype) == MET1), key=lambda box: box[0][0])
+    if model == RESISTOR:
+        low, high = sorted(metal, key=lambda box: box[0][1])
+        return [("r0", low, "down"), ("r1", high, "up")]
+    diff = [polygon.bounding_box() for polygon in cell.polygons
+            if (polygon.layer, polygon.datatype) == DIFF][0]
+    pins = []
+    strips = [box for box in metal if box[0][1] < diff[1][1]]
+    for index, box in enumerate(strips):
+        pins.append(("S" if index % 2 == 0 else "D", box, "down"))
+    for box in metal:
+        if box[0][1] >= diff[1][1]:
+            pins.append(("G", box, "up"))
+    return pins
+
+
+# ------------------------------------------------------------------------------
+# Drawing helpers
+# ------------------------------------------------------------------------------
+def rect(cell, layer, x0, y0, x1, y1):
+    cell.add(gdstk.rectangle((snap(min(x0, x1)), snap(min(y0, y1))),
+                             (snap(max(x0, x1)), snap(max(y0, y1))),
+                             layer=layer[0], datatype=layer[1]))
+
+
+def via_array(cell, layer, x0, y0, x1, y1, size, space, margin):
+    """Fill a box with vias, keeping margin to its edges."""
+    pitch = size + space
+    columns = max(1, int((x1 - x0 - 2 * margin + space) / pitch + 1e-6))
+    rows = max(1, int((y1 - y0 - 2 * margin + space) / pitch + 1e-6))
+    left = snap((x0 + x1 - (columns * pitch - space)) / 2)
+    bottom = snap((y0 + y1 - (rows * pitch - space)) / 2)
+    for column in range(columns):
+        for row in range(rows):
+            x, y = snap(left + column * pitch), snap(bottom + row * pitch)
+            rect(cell, layer, x, y, x + size, y + size)
+
+
+def via1(cell, x, y):
+    rect(cell, VIA1, x - 0.075, y - 0.075, x + 0.075, y + 0.075)
+    rect(cell, MET1, x - 0.13, y - 0.16, x + 0.13, y + 0.16)
+
+
+def via2(cell, x, y):
+    rect(cell, VIA2, x - 0.1, y - 0.1, x + 0.1, y + 0.1)
+    rect(cell, MET2, x - 0.185, y - 0.14, x + 0.185, y + 0.14)
+
+
+def draw_tap(cell, x0, y0, x1, y1, implant):
+    rect(cell, TAP, x0, y0, x1, y1)
+    rect(cell, implant, x0 - 0.125, y0 - 0.125, x1 + 0.125, y1 + 0.125)
+    rect(cell, LI, x0, y0, x1, y1)
+    rect(cell, MET1, x0, y0, x1, y1)
+    via_array(cell, LICON, x0, y0, x1, y1, 0.17, 0.17, 0.165)
+    via_array(cell, MCON, x0, y0, x1, y1, 0.17, 0.19, 0.165)
+
+
+def pack(intervals, clearance):
+    """Greedy lanes for (name, low, high) intervals; returns {name: lane}."""
+    lanes, placed = [], {}
+    for name, low, high in sorted(intervals, key=lambda item: item[1]):
+        for index, lane_end in enumerate(lanes):
+            if low > lane_end + clearance:
+                lanes[index] = high
+                placed[name] = index
+                break
+        else:
+            lanes.append(high)
+            placed[name] = len(lanes) - 1
+    return placed
+
+
+# ------------------------------------------------------------------------------
+# Slice
+# ------------------------------------------------------------------------------
+def build_slice(blocks, cells, specs_of):
+    library_cell = gdstk.Cell("core_slice")
+    rows = []
+    for entries in SLICE_ROWS:
+        items, x = [], EDGE
+        for entry in entries:
+            if entry in ("ptap", "ntap"):
+                items.append(dict(tap=entry[0]))
+                continue
+            dummy = entry.startswith("dummy ")
+            ref = entry.split()[-1]
+            block, name = ref.split(".")
+            device = blocks[block][1][name]
+            key = specs_of[ref]
+            cell = cells[key]
+            (left, bottom), (right, top) = cell.bounding_box()
+            pins = []
+            for role, box, direction in terminals(cell, device["model"]):
+                node = device["nodes"]["DGS".index(role)]
+                net = "VSS" if dummy else BLOCK_NETS[block].get(node, f"{block}.{node}")
+                pins.append(dict(net=net, box=box, direction=direction))
+            items.append(dict(cell=cell, x=x - left, bottom=bottom, top=top, pins=pins,
+                              model=device["model"]))
+            x += right - left + GAP
+        if len({item["model"] for item in items if "model" in item}) > 1:
+            fail(f"a row of SLICE_ROWS mixes device types: {entries}")
+        rows.append(dict(items=items, width=x - GAP + EDGE))
+    pitch = snap(max(row["width"] for row in rows))
+
+    # channels: gates of the row below, then sources and drains of the row above
+    channel_nets = []
+    for index in range(len(rows) + 1):
+        below = rows[index - 1]["items"] if index > 0 else []
+        above = rows[index]["items"] if index < len(rows) else []
+        lower, upper = [], []
+        for item in below:
+            for pin in item.get("pins", []):
+                if pin["direction"] == "up" and pin["net"] not in lower:
+                    lower.append(pin["net"])
+        for item in above:
+            for pin in item.get("pins", []):
+                if pin["direction"] == "down" and pin["net"] not in upper:
+                    upper.append(pin["net"])
+            if "tap" in item and "VSS" not in upper and item["tap"] == "p":
+                upper.append("VSS")
+            if "tap" in item and "VDD" not in upper and item["tap"] == "n":
+                upper.append("VDD")
+        channel_nets.append((lower, upper))
+
+    # row heights and track positions
+    tracks, row_y, y = [], [], 0.0
+    for index in range(len(rows) + 1):
+        lower, upper = channel_nets[index]
+        y += ROW_CLEAR if index > 0 else 0.6
+        for net in lower:
+            tracks.append(dict(net=net, y=snap(y), channel=index))
+            y += TRACK_PITCH
+        for net in upper:
+            tracks.append(dict(net=net, y=snap(y), channel=index))
+            y += TRACK_PITCH
+        y += ROW_CLEAR - TRACK_PITCH
+        if index < len(rows):
+            items = rows[index]["items"]
+            if items and "tap" in items[0]:
+                row_y.append(snap(y + 0.4))
+                y += 0.8
+            else:
+                bottom = min(item["bottom"] for item in items)
+                top = max(item["top"] for item in items)
+                row_y.append(snap(y - bottom))
+                y += top - bottom
+    height = snap(y + 0.6)
+
+    # devices, and a stub from each pin to its track
+    for index, row in enumerate(rows):
+        for item in row["items"]:
+            if "tap" in item:
+                draw_tap(library_cell, 0, row_y[index] - 0.25, pitch, row_y[index] + 0.25,
+                    PSDM if item["tap"] == "p" else NSDM)
+                net = "VSS" if item["tap"] == "p" else "VDD"
+                item["pins"] = [dict(net=net, direction="down", x=pitch / 2,
+                                     end=row_y[index] - 0.25, width=0.26)]
+            else:
+                library_cell.add(gdstk.Reference(item["cell"], (snap(item["x"]), row_y[index])))
+                for pin in item["pins"]:
+                    (x0, y0), (x1, y1) = pin["box"]
+                    pin["x"] = snap(item["x"] + (x0 + x1) / 2)
+                    pin["width"] = x1 - x0
+                    pin["end"] = row_y[index] + (y1 if pin["direction"] == "up" else y0)
+            for pin in item["pins"]:
+                channel = index + 1 if pin["direction"] == "up" else index
+                lower, upper = channel_nets[channel]
+                section = lower if pin["direction"] == "up" else upper
+                offset = section.index(pin["net"]) + (0 if pin["direction"] == "up" else len(lower))
+                track = [t for t in tracks if t["channel"] == channel][offset]
+                half = min(pin["width"], 0.23) / 2
+                rect(library_cell, MET1, pin["x"] - half, pin["end"], pin["x"] + half, track["y"])
+                via1(library_cell, pin["x"], track["y"])
+                track.setdefault("xs", []).append(pin["x"])
+
+    # columns on met3 join every net that has more than one track
+    by_net = {}
+    for track in tracks:
+        by_net.setdefault(track["net"], []).append(track)
+    spans = []
+    for net, group in by_net.items():
+        if len(group) > 1 or net in ("TAP", "Q"):
+            low = 0.0 if net == "TAP" else min(t["y"] for t in group)
+            high = height if net == "Q" else max(t["y"] for t in group)
+            spans.append((net, low, high))
+    lane_of = pack(spans, 1.0)
+    lanes = max(lane_of.values()) + 1
+    lane_x = [snap(EDGE + 0.3 + (pitch - 2 * EDGE - 0.6) * (lane + 0.5) / lanes)
+              for lane in range(lanes)]
+    columns = {}
+    for net, low, high in spans:
+        x = lane_x[lane_of[net]]
+        columns[net] = (x, low, high)
+        rect(library_cell, MET3, x - COLUMN / 2, low - 0.2 * (net not in ("TAP",)),
+             x + COLUMN / 2, high + 0.2 * (net not in ("Q",)))
+        for track in by_net[net]:
+            via2(library_cell, x, track["y"])
+            track.setdefault("xs", []).append(x)
+
+    # tracks
+    for track in tracks:
+        if track["net"] in GLOBAL_NETS:
+            x0, x1 = 0.0, pitch
+        else:
+            x0, x1 = min(track["xs"]) - 0.2, max(track["xs"]) + 0.2
+        rect(library_cell, MET2, x0, track["y"] - TRACK_WIDTH / 2, x1, track["y"] + TRACK_WIDTH / 2)
+
+    # n-well over the p-channel rows and their taps, implants over each row
+    first = min(i for i, row in enumerate(rows) if any(
+        item.get("model", "").startswith("sky130_fd_pr__pfet") for item in row["items"]))
+    well_bottom = row_y[first] + min(item["bottom"] for item in rows[first]["items"]) - 0.6
+    rect(library_cell, NWELL, 0, well_bottom, pitch, row_y[-1] + 0.6)
+    for index, row in enumerate(rows):
+        for layer in IMPLANTS:
+            boxes = []
+            for item in row["items"]:
+                for polygon in item.get("cell", gdstk.Cell("none")).polygons:
+                    if (polygon.layer, polygon.datatype) == layer:
+                        (x0, y0), (x1, y1) = polygon.bounding_box()
+                        boxes.append((item["x"] + x0, row_y[index] + y0,
+                                      item["x"] + x1, row_y[index] + y1))
+            if boxes:
+                rect(library_cell, layer, min(b[0] for b in boxes), min(b[1] for b in boxes),
+                     max(b[2] for b in boxes), max(b[3] for b in boxes))
+
+    well = (well_bottom, row_y[-1] + 0.6)
+    return library_cell, pitch, height, tracks, columns, well
+
+
+# ------------------------------------------------------------------------------
+# Ladder
+# ------------------------------------------------------------------------------
+def ladder_halves(ports, resistors):
+    """Two halves a unit: two listed devices in parallel, or one cut in series."""
+    taps = ports[:SLICES + 1]
+    halves, used = [], set()
+    for unit in range(SLICES):
+        ends = {taps[unit], taps[unit + 1]}
+        names = [name for name, device in resistors.items() if set(device["nodes"][:2]) == ends]
+        used.update(names)
+        devices = [resistors[name] for name in names]
+        if len(devices) == 1:
+            size = (devices[0]["w"], snap(devices[0]["l"] / 2))
+            middle = f"{taps[unit]}_{taps[unit + 1]}"
+            halves.append([(size, (taps[unit], middle)), (size, (middle, taps[unit + 1]))])
+        elif len(devices) == 2:
+            halves.append([((device["w"], device["l"]), (taps[unit], taps[unit + 1]))
+                           for device in devices])
+        else:
+            fail(f"ladder unit {taps[unit]} to {taps[unit + 1]} has {len(devices)} resistors, "
+                 "one or two can be drawn")
+    for name, device in resistors.items():
+        if name not in used:
+            fail(f"ladder.{name} is not a unit between adjacent taps")
+        if device["nodes"][2] != "VSS":
+            fail(f"ladder.{name}: body on {device['nodes'][2]}, the layout ties it to VSS")
+        if device["w"] not in RESISTOR_WIDTHS:
+            fail(f"ladder.{name}: w={device['w']} is not a res_high_po width")
+    return taps, halves
+
+
+def rotated(box):
+    (x0, y0), (x1, y1) = box
+    return (-y1, x0), (-y0, x1)
+
+
+def build_ladder(top, taps, halves, cells, pitch, columns):
+    """Folded in two rows: unit k has a half under slice k and one under slice 4 - k."""
+    first = cells[device_key(RESISTOR, *halves[0][0][0], 1)]
+    (left, bottom), (right, top_edge) = rotated(first.bounding_box())
+    length = right - left
+    reach_out = max(abs(rotated(pin[1])[0][0] + rotated(pin[1])[1][0]) / 2
+                    for pin in terminals(first, RESISTOR)) + 0.5
+    step = snap(max(pitch, length + 2 * reach_out + 1.6))
+
+    # lower row half a step over, so its pins rise between the upper halves
+    rows = [[], []]
+    dummy = (halves[0][0][0], ("VSS", "VSS"))
+    for column in range(SLICES):
+        rows[0].append((column * step + pitch / 2, halves[column][0]))
+        rows[1].append((column * step + pitch / 2 + step / 2, halves[SLICES - 1 - column][1]))
+    # the upper dummies rise clear of the lower halves, the lower ones tie down
+    rows[0].insert(0, (rows[0][0][0] - length - 0.9, dummy))
+    rows[0].append((rows[0][-1][0] + step, dummy))
+    rows[1].insert(0, (rows[1][0][0] - length - 0.9, dummy))
+    rows[1].append((rows[1][-1][0] + length + 0.9, dummy))
+    height = top_edge - bottom
+    placements = [(x, 0, half, False) for x, half in rows[0]]
+    placements += [(x, 1, half, index in (0, len(rows[1]) - 1))
+                   for index, (x, half) in enumerate(rows[1])]
+
+    # one channel above the halves, tracks shared where they do not overlap
+    reach = {}
+    for x, row, (size, nets), tied in placements:
+        cell = cells[device_key(RESISTOR, *size, 1)]
+        for net, pin in zip(nets, terminals(cell, RESISTOR)):
+            (x0, y0), (x1, y1) = rotated(pin[1])
+            if not tied:
+                reach.setdefault(net, []).append(snap(x + (x0 + x1) / 2))
+    rising = list(taps[:SLICES])
+    for index, tap in enumerate(rising):
+        reach.setdefault(tap, []).append(index * pitch + columns["TAP"][0])
+    span = [min(place[0] for place in placements), max(place[0] for place in placements)]
+    reach["VSS"] = [span[0] - length / 2, span[1] + length / 2]
+    lane = pack([(net, min(xs) - 1.0, max(xs) + 1.0) for net, xs in reach.items()], 0.8)
+    track_y = {net: -1.0 - lane[net] * LADDER_PITCH for net in reach}
+    y_res = min(track_y.values()) - 1.0 - top_edge
+
+    ties = []
+    for x, row, (size, nets), tied in placements:
+        cell = cells[device_key(RESISTOR, *size, 1)]
+        y_row = y_res - row * (height + 1.0)
+        top.add(gdstk.Reference(cell, (snap(x), snap(y_row)), rotation=1.5707963267948966))
+        for net, pin in zip(nets, terminals(cell, RESISTOR)):
+            (x0, y0), (x1, y1) = rotated(pin[1])
+            xc, y = snap(x + (x0 + x1) / 2), track_y[net]
+            if tied:
+                ties.append((xc, y_row + y0))
+                continue
+            rect(top, MET1, xc - 0.5, y_row + y1 - 0.3, xc + 0.5, y + LADDER_WIDTH / 2)
+            via_array(top, VIA1, xc - 0.5, y - LADDER_WIDTH / 2, xc + 0.5, y + LADDER_WIDTH / 2,
+                      0.15, 0.17, 0.06)
+    for net, y in track_y.items():
+        xs = reach[net]
+        rect(top, MET2, min(xs) - 0.6, y - LADDER_WIDTH / 2, max(xs) + 0.6, y + LADDER_WIDTH / 2)
+
+    # taps rise to the slices on met3
+    for index, tap in enumerate(rising):
+        x = index * pitch + columns["TAP"][0]
+        rect(top, MET3, x - COLUMN / 2, track_y[tap] - 0.2, x + COLUMN / 2, 0.2)
+        via2(top, x, track_y[tap])
+
+    return dict(rising=rising, track_y=track_y, reach=reach, ties=ties,
+                bottom=y_res + bottom - height - 1.0,
+                left=span[0] - length / 2, right=span[1] + length / 2)
+
+
+def draw_capacitor(top, cell, column_x, tap_y, lowest_track, vss_y):
+    """Tap decoupling over the ladder, its plate tied to the VSS track below."""
+    plate = [polygon.bounding_box() for polygon in cell.polygons
+             if (polygon.layer, polygon.datatype) == MET3][0]
+    top_plate = max((polygon.bounding_box() for polygon in cell.polygons
+                     if (polygon.layer, polygon.datatype) == MET4),
+                    key=lambda box: box[1][0] - box[0][0])
+    x = snap(column_x - (top_plate[0][0] + top_plate[1][0]) / 2)
+    y = snap(lowest_track - 1.8 - plate[1][1])
+    top.add(gdstk.Reference(cell, (x, y)))
+
+    # no via2 may sit under the MIM, so the plate is tied down below it
+    rect(top, MET3, x + plate[0][0], vss_y - LADDER_WIDTH / 2,
+         x + plate[1][0], y + plate[0][1] + 0.1)
+    via_array(top, VIA2, x + plate[0][0], vss_y - LADDER_WIDTH / 2,
+              x + plate[1][0], vss_y + LADDER_WIDTH / 2, 0.2, 0.2, 0.09)
+
+    # top plate up to the tap's met3 column
+    y_via = tap_y + 0.6
+    rect(top, MET4, column_x - 0.2, y + top_plate[1][1] - 0.3, column_x + 0.2, y_via + 0.25)
+    rect(top, VIA3, column_x - 0.1, y_via - 0.1, column_x + 0.1, y_via + 0.1)
+
+
+# ------------------------------------------------------------------------------
+# Core
+# ------------------------------------------------------------------------------
+def main():
+    blocks = {block: read_subckt(block) for block in ("preamp", "latch", "ladder")}
+
+    # every listed device has exactly its units in the floorplan
+    specs, specs_of = {}, {}
+    placed = {}
+    for entries in SLICE_ROWS:
+        for entry in entries:
+            if entry not in ("ptap", "ntap") and not entry.startswith("dummy "):
+                placed[entry] = placed.get(entry, 0) + 1
+    for block in ("preamp", "latch"):
+        for name, device in blocks[block][1].items():
+            ref = f"{block}.{name}"
+            units, fingers = DRAWN.get(ref, (1, int(device.get("nf", 1))))
+            if placed.get(ref, 0) != units:
+                fail(f"{ref} is drawn {placed.get(ref, 0)} times in SLICE_ROWS, expected {units}")
+            width = check_mosfet(ref, device, units, fingers)
+            if MOSFETS[device["model"]]["well"] != BLOCK_NETS[block].get(device["nodes"][3]):
+                fail(f"{ref}: body on {device['nodes'][3]}, the layout ties it to the well net")
+            key = device_key(device["model"], width, device["l"], fingers)
+            specs[key] = (device["model"], width, device["l"], fingers)
+            specs_of[ref] = key
+    for ref in placed:
+        if ref not in specs_of:
+            fail(f"{ref} is in SLICE_ROWS but not in its schematic")
+    ladder_ports, ladder_devices = blocks["ladder"]
+    resistors = {name: d for name, d in ladder_devices.items() if d["model"] == RESISTOR}
+    capacitors = {name: d for name, d in ladder_devices.items() if d["model"] == CAPACITOR}
+    for name, device in ladder_devices.items():
+        if name not in resistors and name not in capacitors:
+            fail(f"ladder.{name}: {device['model']} cannot be drawn")
+    taps, halves = ladder_halves(ladder_ports, resistors)
+    for unit in halves:
+        for (width, length), nets in unit:
+            specs[device_key(RESISTOR, width, length, 1)] = (RESISTOR, width, length, 1)
+    for name, device in capacitors.items():
+        if device["nodes"][0] not in taps[:SLICES] or device["nodes"][1] != "VSS":
+            fail(f"ladder.{name}: only a capacitor from a slice's tap to VSS can be drawn")
+        if device.get("m", 1) != 1:
+            fail(f"ladder.{name}: m={device['m']} cannot be drawn, list the copies")
+        key = device_key(CAPACITOR, device["w"], device["l"], 1)
+        specs[key] = (CAPACITOR, device["w"], device["l"], 1)
+        specs_of[f"ladder.{name}"] = key
+
+    cells = generate(specs)
+    slice_cell, pitch, height, tracks, columns, well = build_slice(blocks, cells, specs_of)
+
+    top = gdstk.Cell("core")
+    for index in range(SLICES):
+        top.add(gdstk.Reference(slice_cell, (index * pitch, 0)))
+
+    # the n-taps run to the slice edges, so the end slices need more well
+    rect(top, NWELL, -0.3, well[0], SLICES * pitch + 0.3, well[1])
+
+    # ladder, with VSS below it for the lower dummies and the capacitor plates
+    ladder = build_ladder(top, taps, halves, cells, pitch, columns)
+    lowest_track = min(ladder["track_y"].values())
+    vss_y = ladder["bottom"] - 1.0
+    for name, device in capacitors.items():
+        (left, bottom), (right, top_edge) = cells[specs_of[f"ladder.{name}"]].bounding_box()
+        vss_y = min(vss_y, snap(lowest_track - 1.8 - (top_edge - bottom) - 0.8))
+    for name, device in capacitors.items():
+        tap = device["nodes"][0]
+        draw_capacitor(top, cells[specs_of[f"ladder.{name}"]],
+                       ladder["rising"].index(tap) * pitch + columns["TAP"][0],
+                       ladder["track_y"][tap], lowest_track, vss_y)
+    for x, y in ladder["ties"]:
+        rect(top, MET1, x - 0.5, vss_y - LADDER_WIDTH / 2, x + 0.5, y + 0.3)
+        via_array(top, VIA1, x - 0.5, vss_y - LADDER_WIDTH / 2, x + 0.5, vss_y + LADDER_WIDTH / 2,
+                  0.15, 0.17, 0.06)
+
+    # substrate ring on VSS
+    x0, x1 = min(ladder["left"], 0) - 1.2, max(ladder["right"], SLICES * pitch) + 1.2
+    y0, y1 = vss_y - 1.5, height + 0.8
+    for box in ((x0, y0, x1, y0 + 0.5), (x0, y1 - 0.5, x1, y1),
+                (x0, y0 + 0.5, x0 + 0.5, y1 - 0.5), (x1 - 0.5, y0 + 0.5, x1, y1 - 0.5)):
+        draw_tap(top, *box, PSDM)
+    for track in tracks:
+        if track["net"] == "VSS":
+            rect(top, MET2, x0, track["y"] - TRACK_WIDTH / 2, x1, track["y"] + TRACK_WIDTH / 2)
+            for x in (x0 + 0.25, x1 - 0.25):
+                via1(top, x, track["y"])
+    for y in (ladder["track_y"]["VSS"], vss_y):
+        rect(top, MET2, x0, y - LADDER_WIDTH / 2, x1, y + LADDER_WIDTH / 2)
+        for x in (x0 + 0.25, x1 - 0.25):
+            via1(top, x, y)
+
+    # port labels
+    def label(net, layer, x, y):
+        rect(top, layer, x - 0.1, y - 0.1, x + 0.1, y + 0.1)
+        top.add(gdstk.Label(net, (snap(x), snap(y)), layer=TEXT[layer][0],
+                            texttype=TEXT[layer][1]))
+
+    for net in GLOBAL_NETS:
+        track = [t for t in tracks if t["net"] == net][0]
+        label(net, MET2, pitch * 0.5, track["y"])
+    for index in range(SLICES):
+        label(f"Q{index}", MET3, index * pitch + columns["Q"][0], height - 0.1)
+    for net in taps:
+        label(net, MET2, min(ladder["reach"][net]), ladder["track_y"][net])
+
+    library = gdstk.Library("core", unit=1e-6, precision=5e-9)
+    library.add(top, *top.dependencies(True))
+    os.makedirs(os.path.dirname(OUTPUT), exist_ok=True)
+    library.write_gds(OUTPUT)
+    (bx0, by0), (bx1, by1) = top.bounding_box()
+    print(f"core_gds.py: wrote {os.path.relpath(OUTPUT, ROOT)}, "
+          f"{bx1 - bx0:.2f} x {by1 - by0:.2f} um, slice pitch {pitch} um")
+
+
+if __name__ == "__main__":
+    main()
