@@ -13,13 +13,24 @@ corner_tt := tt
 corner_ss := ss_cold
 corner_ff := ff_hot
 at_args   := $(if $(VDD),--at vdd=$(VDD)) $(if $(T),--at temp=$(T))
+comma     := ,
 
-COSIM := build/cosim/haalo_encoder.so
-BLOCK_BENCHES := $(basename $(notdir $(wildcard benches/blocks/*.sp)))
+COSIM    := build/cosim/haalo_encoder.so
+CORE_GDS := build/gds/core.gds
+CONFIG  := signoff/haalo.toml
+CORNERS := tt,ss_cold,ff_hot
+JOBS    := -j 2
+
+# every [[bench]] whose deck is under benches/blocks
+block_list := import tomllib; config = tomllib.load(open("$(CONFIG)", "rb")); \
+	print(*(bench["name"] for bench in config.get("bench", []) \
+	if bench.get("deck", "").startswith("benches/blocks/")))
+BLOCK_BENCHES = $(shell $(PYTHON) -c '$(block_list)')
+corner_names  = $(subst $(comma), ,$(CORNERS))
 
 .PHONY: all install cosim tables sim mc blocks measure-tests test core-gds model-check datasheet clean
 
-all: cosim
+all: cosim $(CORE_GDS)
 
 # ------------------------------------------------------------------------------
 # Set-up
@@ -43,24 +54,42 @@ cosim: $(COSIM)
 # Design
 # ------------------------------------------------------------------------------
 tables:
-	$(PYTHON) -m haalo.tables
-
-blocks: cosim
-	@set -e; for bench in $(BLOCK_BENCHES); do \
-		for corner in tt ss_cold ff_hot; do $(PYTHON) -m haalo.blocks $$bench $$corner; done; \
+	rm -rf build/tables
+	$(SIGNOFF) sim $(CONFIG) tables --corner $(CORNERS) $(JOBS) --out build/tables/sim
+	@set -e; for corner in $(corner_names); do \
+		cp build/tables/sim/spec/tables/$$corner/gmid_$$corner.csv build/tables/; \
 	done
-	$(PYTHON) -m haalo.blocks clock_gen tt ss_cold ff_hot fs_mhz=250
+	awk 'FNR > 1 || NR == 1' $(foreach corner,$(corner_names),\
+		build/tables/sim/spec/tables/$(corner)/delay_$(corner).csv) > build/tables/delay.csv
 
-sim: cosim
+# The 250 MS/s clock run goes ahead after a failed bench, and the target fails at the end.
+blocks: cosim
+	@test -n "$(BLOCK_BENCHES)" || { echo "make blocks: no block benches in $(CONFIG)"; exit 1; }
+	status=0; \
+	$(SIGNOFF) sim $(CONFIG) $(BLOCK_BENCHES) --corner $(CORNERS) $(JOBS) --out build/blocks/sim \
+		|| status=1; \
+	$(SIGNOFF) sim $(CONFIG) clock_gen --corner $(CORNERS) --at fs_mhz=250 $(JOBS) \
+		--out build/blocks/clock_gen_250 || status=1; \
+	exit $$status
+
+sim: install cosim $(CORE_GDS)
 	@test -n "$(corner_$(CORNER))" || { echo "CORNER must be tt, ss or ff"; exit 1; }
-	$(SIGNOFF) sim signoff/haalo.toml ramp --corner $(corner_$(CORNER)) $(at_args)
+	$(SIGNOFF) sim $(CONFIG) ramp --corner $(corner_$(CORNER)) $(at_args)
 	@find build/signoff/haalo.sim.ramp -name ramp_codes.txt -exec sh -c \
 		'echo "input_v code ($$1)"; cat "$$1"' _ {} \;
 
-mc: cosim
-	$(SIGNOFF) sim signoff/haalo.toml offset --corner $(corner_$(CORNER)) --samples 30
+mc: cosim $(CORE_GDS)
+	$(SIGNOFF) sim $(CONFIG) offset --corner $(corner_$(CORNER)) --samples 30
 
-core-gds model-check datasheet:
+# core layout, drawn from the cell files, then its DRC and LVS
+$(CORE_GDS): scripts/core_gds.py scripts/gen_devices.tcl cells/preamp.spice cells/latch.spice \
+		cells/ladder.spice cells/core.spice
+	$(PYTHON) scripts/core_gds.py
+
+core-gds: $(CORE_GDS)
+	$(SIGNOFF) run signoff/core.toml --only drc,lvs
+
+model-check datasheet:
 	@echo "make $@: not built yet, listed in signoff/pending"; exit 1
 
 # ------------------------------------------------------------------------------
@@ -69,7 +98,7 @@ core-gds model-check datasheet:
 measure-tests:
 	$(PYTHON) -m pytest -q tests
 
-test: install cosim measure-tests
+test: install cosim $(CORE_GDS) measure-tests
 	@set -e; for config in $(RUNS); do $(SIGNOFF) run $$config; done
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending

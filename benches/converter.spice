@@ -5,7 +5,6 @@
 * and sets fs_mhz.
 
 .include "$ROOT/cells/slice.spice"
-.include "$ROOT/cells/core.spice"
 .include "$ROOT/cells/haalo.spice"
 
 * supplies

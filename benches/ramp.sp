@@ -17,7 +17,7 @@ vpd_src  pd_src  0 0
 vrst_src rst_src 0 pwl(0 0 {1.8*period} 0 {1.8*period+30p} {vdd})
 vin_src  vin_src 0 pwl(0 {v_first-4*lsb/8} {first_fall+150*period} {v_first+150*lsb/8})
 
-.tran 20p {first_fall+148*period} 0 20p
+.tran 20p {first_fall+148*period} 0 50p
 .control
 set num_threads=1
 save clk vin_src d3 d2 d1 d0

@@ -26,6 +26,11 @@ xunit13      TAP13 TAP14 VSS sky130_fd_pr__res_high_po w=2.85 l=3.13
 xunit14      TAP14 TAP15 VSS sky130_fd_pr__res_high_po w=2.85 l=3.13
 xunit_top    TAP15 LTOP  VSS sky130_fd_pr__res_high_po w=2.85 l=1.75
 
+* tap decoupling of the top units, as in the ladder segments
+xdecap13 TAP13 VSS sky130_fd_pr__cap_mim_m3_1 w=6.5 l=6.5
+xdecap14 TAP14 VSS sky130_fd_pr__cap_mim_m3_1 w=6.5 l=6.5
+xdecap15 TAP15 VSS sky130_fd_pr__cap_mim_m3_1 w=6.5 l=6.5
+
 * VH and PHI2 buses
 * 200 um each at 0.1 fF/um, in four sections with 2 ohm of metal
 rbus_vh1 VH   VH_A 2
@@ -37,15 +42,15 @@ cbus_vh1 VH_A VSS 5f
 cbus_vh2 VH_B VSS 5f
 cbus_vh3 VH_C VSS 5f
 cbus_vh4 VH_D VSS 2.5f
-rbus_phi1 PHI2   PHI2_A 2
-rbus_phi2 PHI2_A PHI2_B 2
-rbus_phi3 PHI2_B PHI2_C 2
-rbus_phi4 PHI2_C PHI2_D 2
-cbus_phi0 PHI2   VSS 2.5f
-cbus_phi1 PHI2_A VSS 5f
-cbus_phi2 PHI2_B VSS 5f
-cbus_phi3 PHI2_C VSS 5f
-cbus_phi4 PHI2_D VSS 2.5f
+rbus_phi2_a PHI2   PHI2_A 2
+rbus_phi2_b PHI2_A PHI2_B 2
+rbus_phi2_c PHI2_B PHI2_C 2
+rbus_phi2_d PHI2_C PHI2_D 2
+cbus_phi2   PHI2   VSS 2.5f
+cbus_phi2_a PHI2_A VSS 5f
+cbus_phi2_b PHI2_B VSS 5f
+cbus_phi2_c PHI2_C VSS 5f
+cbus_phi2_d PHI2_D VSS 2.5f
 
 * estimated wire loads on the phase and ladder end nets
 cwire_phi1  PHI1  VSS 5f

@@ -2,12 +2,11 @@
 # lookup.py : gm/ID table lookups for the sizing scripts
 # ==============================================================================
 import csv
+import pathlib
 
 import numpy as np
 
-from haalo import kit
-
-TABLES = kit.ROOT / "build" / "tables"
+TABLES = pathlib.Path(__file__).resolve().parent.parent / "build" / "tables"
 
 
 def table(corner):

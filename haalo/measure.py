@@ -132,11 +132,15 @@ def sndr_db(samples, cycles):
 # ------------------------------------------------------------------------------
 # Held inputs: settling and disturbance
 # ------------------------------------------------------------------------------
-def settled_from(codes):
-    """Index of the first code from which every code equals the last one."""
+def settled_at(codes, expected):
+    """Index of the first code from which every later code equals the expected one."""
     codes = _codes(codes)
+    if expected not in range(CODES):
+        raise MeasureError(f"the expected code must be a whole number in 0 to {CODES - 1}")
+    if codes[-1] != expected:
+        raise MeasureError(f"the record ends at code {codes[-1]}, not {expected}")
     first = codes.size - 1
-    while first > 0 and codes[first - 1] == codes[-1]:
+    while first > 0 and codes[first - 1] == expected:
         first -= 1
     return first
 

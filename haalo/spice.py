@@ -1,37 +1,53 @@
 # ==============================================================================
-# spice.py : batch ngspice runs for design-time decks
+# spice.py : batch ngspice runs inside a command bench
 # ==============================================================================
+import os
 import pathlib
+import re
 import shutil
 import subprocess
 
-from haalo import kit
-
-SPICEINIT = """set num_threads=1
-set ng_nomodcheck
-set norefvalue
-set numdgt=10
-set ngbehavior=hsa
-"""
+FAILURE = re.compile(r"^\s*(error|fatal)\b|failed!|simulation\(s\) aborted|timestep too small",
+                     re.IGNORECASE)
 
 
-def run(deck_text, folder, corner, seed=None, timeout=1800):
-    """Write the corner header and a deck into folder, run ngspice, return its log."""
+class SpiceError(RuntimeError):
+    pass
+
+
+def setting(name):
+    """One of the SIGNOFF_ variables that signoff sets for a command bench."""
+    value = os.environ.get(f"SIGNOFF_{name}")
+    if not value:
+        raise SpiceError(f"SIGNOFF_{name} is not set; run this through "
+                         "'signoff sim signoff/haalo.toml BENCH --corner CORNER'")
+    return value
+
+
+def header():
+    path = pathlib.Path(setting("HEADER"))
+    if not path.is_file():
+        raise SpiceError(f"no model header at {path}")
+    return path
+
+
+def run(deck_text, folder, timeout=1800):
+    """Write a deck into folder, run ngspice on it there, return its log."""
     if shutil.which("ngspice") is None:
-        raise SystemExit("ngspice is not on PATH")
+        raise SpiceError("ngspice is not on PATH")
     folder = pathlib.Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text(SPICEINIT)
-    (folder / "corner.spice").write_text(kit.header(corner, seed))
     (folder / "run.sp").write_text(deck_text)
-    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True,
-                            text=True, timeout=timeout)
+    try:
+        result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True,
+                                text=True, timeout=timeout)
+    except subprocess.TimeoutExpired as error:
+        raise SpiceError(f"ngspice ran past {timeout} s in {folder}") from error
     log = result.stdout + result.stderr
     (folder / "run.log").write_text(log)
-    bad = [line for line in log.splitlines()
-           if line.strip().lower().startswith(("error", "fatal"))]
+    bad = [line.strip() for line in log.splitlines() if FAILURE.search(line)]
     if result.returncode != 0 or bad:
-        raise RuntimeError(f"ngspice failed in {folder}: {bad[:5] or log[-2000:]}")
+        raise SpiceError(f"ngspice failed in {folder} ({bad[0] if bad else 'exit ' + str(result.returncode)})")
     return log
 
 

@@ -6,8 +6,7 @@ import pathlib
 import sys
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
-
-from haalo import lookup
+from haalo import lookup  # noqa: E402
 
 AVT_NLVT = 5.46     # mV um
 VDD_SS = 1.62

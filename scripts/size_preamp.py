@@ -2,8 +2,8 @@
 # size_preamp.py : preamplifier sizes from the gm/ID tables
 # ==============================================================================
 import math
-import sys
 import pathlib
+import sys
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 from haalo import lookup  # noqa: E402

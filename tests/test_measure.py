@@ -186,17 +186,33 @@ def test_sine_rejects_bad_input():
 # ------------------------------------------------------------------------------
 # Held inputs
 # ------------------------------------------------------------------------------
-def test_settled_from_finds_the_last_run():
-    assert measure.settled_from([3, 14, 13, 14, 14, 14]) == 3
-    assert measure.settled_from([14, 14, 14]) == 0
-    assert measure.settled_from([14, 14, 13]) == 2
+def test_settled_at_finds_the_run_of_the_expected_code():
+    assert measure.settled_at([0, 0, 13, 14, 14, 14], 14) == 3
+    assert measure.settled_at([14, 13, 14, 14], 14) == 2
+    assert measure.settled_at([14, 14, 14, 14], 14) == 0
+    assert measure.settled_at([14, 14, 13, 13], 13) == 2
 
 
-def test_settled_from_rejects_garbled_codes():
+def test_settled_at_fails_a_record_that_ends_on_another_code():
     with pytest.raises(measure.MeasureError):
-        measure.settled_from([])
+        measure.settled_at([0, 14, 14, 13], 14)
     with pytest.raises(measure.MeasureError):
-        measure.settled_from([3, 17])
+        measure.settled_at([13, 13, 13, 13], 14)
+
+
+def test_settled_at_rejects_garbled_codes():
+    with pytest.raises(measure.MeasureError):
+        measure.settled_at([], 14)
+    with pytest.raises(measure.MeasureError):
+        measure.settled_at([3, 17], 14)
+    with pytest.raises(measure.MeasureError):
+        measure.settled_at([14, 14.5, 14], 14)
+    with pytest.raises(measure.MeasureError):
+        measure.settled_at([14, float("nan"), 14], 14)
+    with pytest.raises(measure.MeasureError):
+        measure.settled_at([14, 14], 16)
+    with pytest.raises(measure.MeasureError):
+        measure.settled_at([14, 14], 14.5)
 
 
 def test_worst_peak_to_peak_in_either_order():

@@ -3,7 +3,7 @@ clock_gen block bench
 * clock_gen.sp : clock phase timing, overlap and power
 * ==============================================================================
 .param fs_mhz = 200
-.param tper   = {1e-6 / fs_mhz}
+.param tper   = {1e-6/fs_mhz}
 .csparam period = {tper}
 
 * ------------------------------------------------------------------------------

@@ -76,10 +76,11 @@ The Makefile holds the commands below.
 
 | target | does |
 |---|---|
-| `tables` | gm/ID and delay tables of nfet_01v8, nfet_01v8_lvt, pfet_01v8 and pfet_01v8_lvt at tt, ss_cold and ff_hot, in build/tables |
-| `sim CORNER= VDD= T=` | the ramp bench at one corner, printing input and code for each point |
+| `install` | installs numpy, pytest and gdstk, and stops with a message when ngspice, signoff, Verilator, g++ or `PDK_ROOT` is missing |
+| `tables` | gm/ID and delay tables of nfet_01v8, nfet_01v8_lvt, pfet_01v8 and pfet_01v8_lvt at tt, ss_cold and ff_hot, from the `tables` bench of signoff/haalo.toml, in build/tables |
+| `sim CORNER= VDD= T=` | installs, builds the encoder, and runs the ramp bench at one corner, printing input and code for each point |
 | `mc` | the offset bench on one core, 30 fixed seeds |
-| `blocks` | every block bench in benches/blocks at the three corners |
+| `blocks` | every bench of signoff/haalo.toml with its deck in benches/blocks, at the three corners, and clock_gen again at 250 MS/s, in build/blocks |
 | `test` | installs what is missing, builds, runs the measurement tests and `signoff run` on every configuration, then prints `signoff/pending` |
 | `core-gds`, `model-check`, `datasheet` | not built yet, listed in `signoff/pending` |
 
