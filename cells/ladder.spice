@@ -4,9 +4,9 @@
 .subckt ladder BOT T1 T2 T3 TOP VSS
 
 * units of 500 ohm at tt, 62 uA of ladder current
-* Each unit is two parallel halves of the 2.85 um unit, drawn in two mirrored
-* rows so that a linear gradient cancels. Parallel, not series, halves keep
-* the unit at 489 ohm: series halves add a contact pair and read 671 ohm.
+* Each unit is two parallel halves of the 2.85 um unit, drawn mirrored about
+* the segment centre so that a linear gradient cancels. Parallel halves keep
+* the unit at 489 ohm, where series halves add a contact pair and read 671.
 xunit1a BOT T1  VSS sky130_fd_pr__res_high_po w=1.41 l=3.13
 xunit1b BOT T1  VSS sky130_fd_pr__res_high_po w=1.41 l=3.13
 xunit2a T1  T2  VSS sky130_fd_pr__res_high_po w=1.41 l=3.13

@@ -93,6 +93,12 @@ BLOCK_NETS = {
                    VDD="VDD", VSS="VSS"),
     "latch":  dict(INP="OUTP", INN="OUTN", CLK="CLK", Q="Q", VDD="VDD", VSS="VSS"),
 }
+
+# Ladder halves upright in one row under the slices, left to right. Half "2a"
+# is the first resistor of the unit ending at tap 2. The halves of every unit
+# mirror about the row centre, so a linear gradient along the segment cancels.
+LADDER_ROW = ["dummy", "1a", "4b", "2a", "3b", "3a", "2b", "4a", "1b", "dummy"]
+
 GLOBAL_NETS = ["VH", "VBN", "VBP", "CLK", "VDD", "VSS"]
 SLICES = 4
 
@@ -106,7 +112,7 @@ TRACK_PITCH  = 0.56
 ROW_CLEAR    = 0.45   # device cell edge to the nearest track
 COLUMN       = 0.33
 LADDER_WIDTH = 0.60   # carries the ladder current
-LADDER_PITCH = 1.20
+LADDER_PITCH = 1.00
 
 
 def fail(message):
@@ -279,6 +285,11 @@ def pack(intervals, clearance):
     return placed
 
 
+def stub_xs(items, net, direction):
+    return [item["x"] + (pin["box"][0][0] + pin["box"][1][0]) / 2 for item in items
+            for pin in item["pins"] if pin["net"] == net and pin["direction"] == direction]
+
+
 # ------------------------------------------------------------------------------
 # Slice
 # ------------------------------------------------------------------------------
@@ -289,7 +300,8 @@ def build_slice(blocks, cells, specs_of):
         items, x = [], EDGE
         for entry in entries:
             if entry in ("ptap", "ntap"):
-                items.append(dict(tap=entry[0]))
+                net = "VSS" if entry == "ptap" else "VDD"
+                items.append(dict(tap=entry[0], x=0.0, pins=[dict(net=net, direction="down")]))
                 continue
             dummy = entry.startswith("dummy ")
             ref = entry.split()[-1]
@@ -316,19 +328,27 @@ def build_slice(blocks, cells, specs_of):
     for index in range(len(rows) + 1):
         below = rows[index - 1]["items"] if index > 0 else []
         above = rows[index]["items"] if index < len(rows) else []
-        lower, upper = [], []
-        for item in below:
-            for pin in item.get("pins", []):
-                if pin["direction"] == "up" and pin["net"] not in lower:
-                    lower.append(pin["net"])
+        lower = list(dict.fromkeys(pin["net"] for item in below for pin in item["pins"]
+                                   if pin["direction"] == "up"))
+        upper = list(dict.fromkeys(pin["net"] for item in above for pin in item["pins"]
+                                   if pin["direction"] == "down"))
+
+        # tap stubs keep clear of the gate stubs below
         for item in above:
-            for pin in item.get("pins", []):
-                if pin["direction"] == "down" and pin["net"] not in upper:
-                    upper.append(pin["net"])
-            if "tap" in item and "VSS" not in upper and item["tap"] == "p":
-                upper.append("VSS")
-            if "tap" in item and "VDD" not in upper and item["tap"] == "n":
-                upper.append("VDD")
+            if "tap" in item:
+                gates = stub_xs(below, item["pins"][0]["net"], "up")
+                clear = [snap(EDGE + 0.05 * step) for step in range(int((pitch - 2 * EDGE) / 0.05))
+                         if all(abs(EDGE + 0.05 * step - gate) > 0.7 for gate in gates)]
+                x = min(clear or [pitch / 2], key=lambda x: abs(x - pitch / 2))
+                item["pins"][0]["box"] = ((x - 0.13, -0.25), (x + 0.13, -0.25))
+
+        # A net on both sides can share the middle track where its stubs from
+        # above and below keep their vias apart. Two shared nets would cross.
+        shared = [net for net in lower if net in upper and all(
+            abs(x_down - x_up) > 0.7 for x_down in stub_xs(above, net, "down")
+            for x_up in stub_xs(below, net, "up"))][:1]
+        lower = [net for net in lower if net not in shared] + shared
+        upper = [net for net in upper if net not in shared]
         channel_nets.append((lower, upper))
 
     # row heights and track positions
@@ -361,21 +381,19 @@ def build_slice(blocks, cells, specs_of):
             if "tap" in item:
                 draw_tap(library_cell, 0, row_y[index] - 0.25, pitch, row_y[index] + 0.25,
                     PSDM if item["tap"] == "p" else NSDM)
-                net = "VSS" if item["tap"] == "p" else "VDD"
-                item["pins"] = [dict(net=net, direction="down", x=pitch / 2,
-                                     end=row_y[index] - 0.25, width=0.26)]
             else:
                 library_cell.add(gdstk.Reference(item["cell"], (snap(item["x"]), row_y[index])))
-                for pin in item["pins"]:
-                    (x0, y0), (x1, y1) = pin["box"]
-                    pin["x"] = snap(item["x"] + (x0 + x1) / 2)
-                    pin["width"] = x1 - x0
-                    pin["end"] = row_y[index] + (y1 if pin["direction"] == "up" else y0)
             for pin in item["pins"]:
+                (x0, y0), (x1, y1) = pin["box"]
+                pin["x"] = snap(item["x"] + (x0 + x1) / 2)
+                pin["width"] = x1 - x0
+                pin["end"] = row_y[index] + (y1 if pin["direction"] == "up" else y0)
                 channel = index + 1 if pin["direction"] == "up" else index
                 lower, upper = channel_nets[channel]
-                section = lower if pin["direction"] == "up" else upper
-                offset = section.index(pin["net"]) + (0 if pin["direction"] == "up" else len(lower))
+                if pin["direction"] == "down" and pin["net"] in upper:
+                    offset = len(lower) + upper.index(pin["net"])
+                else:
+                    offset = lower.index(pin["net"])
                 track = [t for t in tracks if t["channel"] == channel][offset]
                 half = min(pin["width"], 0.23) / 2
                 rect(library_cell, MET1, pin["x"] - half, pin["end"], pin["x"] + half, track["y"])
@@ -468,70 +486,81 @@ def ladder_halves(ports, resistors):
     return taps, halves
 
 
-def rotated(box):
-    (x0, y0), (x1, y1) = box
-    return (-y1, x0), (-y0, x1)
+def strap(cell, x0, x1, y_from, y_track, width=LADDER_WIDTH):
+    """Met1 from a pin to a met2 track, with a via1 array on the track."""
+    rect(cell, MET1, x0, min(y_from, y_track - width / 2), x1, max(y_from, y_track + width / 2))
+    via_array(cell, VIA1, x0, y_track - width / 2, x1, y_track + width / 2, 0.15, 0.17, 0.06)
 
 
-def build_ladder(top, taps, halves, cells, pitch, columns):
-    """Folded in two rows: unit k has a half under slice k and one under slice 4 - k."""
-    first = cells[device_key(RESISTOR, *halves[0][0][0], 1)]
-    (left, bottom), (right, top_edge) = rotated(first.bounding_box())
-    length = right - left
-    reach_out = max(abs(rotated(pin[1])[0][0] + rotated(pin[1])[1][0]) / 2
-                    for pin in terminals(first, RESISTOR)) + 0.5
-    step = snap(max(pitch, length + 2 * reach_out + 1.6))
+def build_ladder(top, taps, halves, cells, capacitors, pitch, columns):
+    sizes = {size for unit in halves for size, nets in unit}
+    if len(sizes) > 1:
+        fail(f"ladder halves differ in size {sorted(sizes)}, one row needs one size")
+    cell = cells[device_key(RESISTOR, *sizes.pop(), 1)]
+    (left, bottom), (right, top_edge) = cell.bounding_box()
+    ((pin_left, low_y), (pin_right, _)), ((_, _), (_, high_y)) = \
+        [pin[1] for pin in terminals(cell, RESISTOR)]
 
-    # lower row half a step over, so its pins rise between the upper halves
-    rows = [[], []]
-    dummy = (halves[0][0][0], ("VSS", "VSS"))
-    for column in range(SLICES):
-        rows[0].append((column * step + pitch / 2, halves[column][0]))
-        rows[1].append((column * step + pitch / 2 + step / 2, halves[SLICES - 1 - column][1]))
-    # the upper dummies rise clear of the lower halves, the lower ones tie down
-    rows[0].insert(0, (rows[0][0][0] - length - 0.9, dummy))
-    rows[0].append((rows[0][-1][0] + step, dummy))
-    rows[1].insert(0, (rows[1][0][0] - length - 0.9, dummy))
-    rows[1].append((rows[1][-1][0] + length + 0.9, dummy))
-    height = top_edge - bottom
-    placements = [(x, 0, half, False) for x, half in rows[0]]
-    placements += [(x, 1, half, index in (0, len(rows[1]) - 1))
-                   for index, (x, half) in enumerate(rows[1])]
+    # placements, checked for symmetry about the row centre
+    riser = (pin_right + 0.3, pin_right + 1.1)
+    step = SLICES * pitch / len(LADDER_ROW)
+    if step < riser[1] + 0.3 - left:
+        fail(f"{len(LADDER_ROW)} ladder halves {right - left:.2f} um wide do not fit "
+             f"under {SLICES} slices of {pitch} um")
+    places = []
+    for index, entry in enumerate(LADDER_ROW):
+        mirror = LADDER_ROW[len(LADDER_ROW) - 1 - index]
+        if entry[0] != mirror[0] or (entry != "dummy" and entry == mirror):
+            fail(f"LADDER_ROW: {entry} and {mirror} are not the two halves of one unit")
+        x = snap((index + 0.5) * step)
+        if entry == "dummy":
+            places.append((x, None))
+        else:
+            places.append((x, halves[int(entry[0]) - 1]["ab".index(entry[1])][1]))
+    units = sorted(entry for entry in LADDER_ROW if entry != "dummy")
+    if units != sorted(f"{unit + 1}{half}" for unit in range(SLICES) for half in "ab"):
+        fail(f"LADDER_ROW must hold every half once, not {units}")
 
-    # one channel above the halves, tracks shared where they do not overlap
+    # low pins rise beside their half, high pins straight up
     reach = {}
-    for x, row, (size, nets), tied in placements:
-        cell = cells[device_key(RESISTOR, *size, 1)]
-        for net, pin in zip(nets, terminals(cell, RESISTOR)):
-            (x0, y0), (x1, y1) = rotated(pin[1])
-            if not tied:
-                reach.setdefault(net, []).append(snap(x + (x0 + x1) / 2))
+    for x, nets in places:
+        if nets:
+            reach.setdefault(nets[1], []).append(x)
+            reach.setdefault(nets[0], []).append(x + sum(riser) / 2)
     rising = list(taps[:SLICES])
     for index, tap in enumerate(rising):
-        reach.setdefault(tap, []).append(index * pitch + columns["TAP"][0])
-    span = [min(place[0] for place in placements), max(place[0] for place in placements)]
-    reach["VSS"] = [span[0] - length / 2, span[1] + length / 2]
+        reach[tap].append(index * pitch + columns["TAP"][0])
     lane = pack([(net, min(xs) - 1.0, max(xs) + 1.0) for net, xs in reach.items()], 0.8)
     track_y = {net: -1.0 - lane[net] * LADDER_PITCH for net in reach}
-    y_res = min(track_y.values()) - 1.0 - top_edge
+    lowest = min(track_y.values())
+    y_row = snap(lowest - 1.0 - top_edge)
 
-    ties = []
-    for x, row, (size, nets), tied in placements:
-        cell = cells[device_key(RESISTOR, *size, 1)]
-        y_row = y_res - row * (height + 1.0)
-        top.add(gdstk.Reference(cell, (snap(x), snap(y_row)), rotation=1.5707963267948966))
-        for net, pin in zip(nets, terminals(cell, RESISTOR)):
-            (x0, y0), (x1, y1) = rotated(pin[1])
-            xc, y = snap(x + (x0 + x1) / 2), track_y[net]
-            if tied:
-                ties.append((xc, y_row + y0))
-                continue
-            rect(top, MET1, xc - 0.5, y_row + y1 - 0.3, xc + 0.5, y + LADDER_WIDTH / 2)
-            via_array(top, VIA1, xc - 0.5, y - LADDER_WIDTH / 2, xc + 0.5, y + LADDER_WIDTH / 2,
-                      0.15, 0.17, 0.06)
+    # capacitors centred under their slices, over the resistor row
+    mims = []
+    for device_cell, tap in capacitors:
+        plate = [polygon.bounding_box() for polygon in device_cell.polygons
+                 if (polygon.layer, polygon.datatype) == MET3][0]
+        if plate[1][0] - plate[0][0] > pitch - 0.4:
+            fail(f"a {plate[1][0] - plate[0][0]:.2f} um MIM plate does not fit "
+                 f"under a slice of {pitch} um")
+        x = snap((rising.index(tap) + 0.5) * pitch - (plate[0][0] + plate[1][0]) / 2)
+        y = snap(lowest - 1.8 - plate[1][1])
+        mims.append((device_cell, tap, plate, x, y))
+    vss_y = snap(min([y_row + bottom] + [y + plate[0][1] for _, _, plate, _, y in mims]) - 1.0)
+
+    # halves, and dummies tied to the rail below
+    for x, nets in places:
+        top.add(gdstk.Reference(cell, (x, y_row)))
+        rect(top, MET1, x + pin_left, y_row + low_y + 0.3, x + riser[1], y_row + low_y + 0.9)
+        if nets:
+            strap(top, x - 0.5, x + 0.5, y_row + high_y - 0.3, track_y[nets[1]])
+            strap(top, x + riser[0], x + riser[1], y_row + low_y + 0.3, track_y[nets[0]])
+        else:
+            rect(top, MET1, x + pin_left, y_row + high_y - 0.9, x + riser[1], y_row + high_y - 0.3)
+            strap(top, x + riser[0], x + riser[1], y_row + high_y - 0.3, vss_y)
     for net, y in track_y.items():
-        xs = reach[net]
-        rect(top, MET2, min(xs) - 0.6, y - LADDER_WIDTH / 2, max(xs) + 0.6, y + LADDER_WIDTH / 2)
+        rect(top, MET2, min(reach[net]) - 0.6, y - LADDER_WIDTH / 2,
+             max(reach[net]) + 0.6, y + LADDER_WIDTH / 2)
 
     # taps rise to the slices on met3
     for index, tap in enumerate(rising):
@@ -539,32 +568,27 @@ def build_ladder(top, taps, halves, cells, pitch, columns):
         rect(top, MET3, x - COLUMN / 2, track_y[tap] - 0.2, x + COLUMN / 2, 0.2)
         via2(top, x, track_y[tap])
 
-    return dict(rising=rising, track_y=track_y, reach=reach, ties=ties,
-                bottom=y_res + bottom - height - 1.0,
-                left=span[0] - length / 2, right=span[1] + length / 2)
+    for device_cell, tap, plate, x, y in mims:
+        top.add(gdstk.Reference(device_cell, (x, y)))
 
+        # No via2 may sit under the MIM, so the plate is tied to the rail below it.
+        rect(top, MET3, x + plate[0][0], vss_y - LADDER_WIDTH / 2,
+             x + plate[1][0], y + plate[0][1] + 0.1)
+        via_array(top, VIA2, x + plate[0][0], vss_y - LADDER_WIDTH / 2,
+                  x + plate[1][0], vss_y + LADDER_WIDTH / 2, 0.2, 0.2, 0.09)
 
-def draw_capacitor(top, cell, column_x, tap_y, lowest_track, vss_y):
-    """Tap decoupling over the ladder, its plate tied to the VSS track below."""
-    plate = [polygon.bounding_box() for polygon in cell.polygons
-             if (polygon.layer, polygon.datatype) == MET3][0]
-    top_plate = max((polygon.bounding_box() for polygon in cell.polygons
-                     if (polygon.layer, polygon.datatype) == MET4),
-                    key=lambda box: box[1][0] - box[0][0])
-    x = snap(column_x - (top_plate[0][0] + top_plate[1][0]) / 2)
-    y = snap(lowest_track - 1.8 - plate[1][1])
-    top.add(gdstk.Reference(cell, (x, y)))
+        # top plate over to the tap's column
+        top_plate = max((polygon.bounding_box() for polygon in device_cell.polygons
+                         if (polygon.layer, polygon.datatype) == MET4),
+                        key=lambda box: box[1][0] - box[0][0])
+        x_plate = snap(x + (top_plate[0][0] + top_plate[1][0]) / 2)
+        x_column = rising.index(tap) * pitch + columns["TAP"][0]
+        y_via = track_y[tap] + 0.6
+        rect(top, MET4, x_plate - 0.2, y + top_plate[1][1] - 0.3, x_plate + 0.2, y_via + 0.2)
+        rect(top, MET4, x_column - 0.2, y_via - 0.2, x_plate + 0.2, y_via + 0.2)
+        rect(top, VIA3, x_column - 0.1, y_via - 0.1, x_column + 0.1, y_via + 0.1)
 
-    # no via2 may sit under the MIM, so the plate is tied down below it
-    rect(top, MET3, x + plate[0][0], vss_y - LADDER_WIDTH / 2,
-         x + plate[1][0], y + plate[0][1] + 0.1)
-    via_array(top, VIA2, x + plate[0][0], vss_y - LADDER_WIDTH / 2,
-              x + plate[1][0], vss_y + LADDER_WIDTH / 2, 0.2, 0.2, 0.09)
-
-    # top plate up to the tap's met3 column
-    y_via = tap_y + 0.6
-    rect(top, MET4, column_x - 0.2, y + top_plate[1][1] - 0.3, column_x + 0.2, y_via + 0.25)
-    rect(top, VIA3, column_x - 0.1, y_via - 0.1, column_x + 0.1, y_via + 0.1)
+    return dict(track_y=track_y, reach=reach, vss_y=vss_y)
 
 
 # ------------------------------------------------------------------------------
@@ -624,25 +648,14 @@ def main():
     # the n-taps run to the slice edges, so the end slices need more well
     rect(top, NWELL, -0.3, well[0], SLICES * pitch + 0.3, well[1])
 
-    # ladder, with VSS below it for the lower dummies and the capacitor plates
-    ladder = build_ladder(top, taps, halves, cells, pitch, columns)
-    lowest_track = min(ladder["track_y"].values())
-    vss_y = ladder["bottom"] - 1.0
-    for name, device in capacitors.items():
-        (left, bottom), (right, top_edge) = cells[specs_of[f"ladder.{name}"]].bounding_box()
-        vss_y = min(vss_y, snap(lowest_track - 1.8 - (top_edge - bottom) - 0.8))
-    for name, device in capacitors.items():
-        tap = device["nodes"][0]
-        draw_capacitor(top, cells[specs_of[f"ladder.{name}"]],
-                       ladder["rising"].index(tap) * pitch + columns["TAP"][0],
-                       ladder["track_y"][tap], lowest_track, vss_y)
-    for x, y in ladder["ties"]:
-        rect(top, MET1, x - 0.5, vss_y - LADDER_WIDTH / 2, x + 0.5, y + 0.3)
-        via_array(top, VIA1, x - 0.5, vss_y - LADDER_WIDTH / 2, x + 0.5, vss_y + LADDER_WIDTH / 2,
-                  0.15, 0.17, 0.06)
+    # ladder and tap decoupling under the slices
+    ladder = build_ladder(top, taps, halves, cells,
+                          [(cells[specs_of[f"ladder.{name}"]], device["nodes"][0])
+                           for name, device in capacitors.items()], pitch, columns)
+    vss_y = ladder["vss_y"]
 
     # substrate ring on VSS
-    x0, x1 = min(ladder["left"], 0) - 1.2, max(ladder["right"], SLICES * pitch) + 1.2
+    x0, x1 = -1.2, SLICES * pitch + 1.2
     y0, y1 = vss_y - 1.5, height + 0.8
     for box in ((x0, y0, x1, y0 + 0.5), (x0, y1 - 0.5, x1, y1),
                 (x0, y0 + 0.5, x0 + 0.5, y1 - 0.5), (x1 - 0.5, y0 + 0.5, x1, y1 - 0.5)):
@@ -652,10 +665,9 @@ def main():
             rect(top, MET2, x0, track["y"] - TRACK_WIDTH / 2, x1, track["y"] + TRACK_WIDTH / 2)
             for x in (x0 + 0.25, x1 - 0.25):
                 via1(top, x, track["y"])
-    for y in (ladder["track_y"]["VSS"], vss_y):
-        rect(top, MET2, x0, y - LADDER_WIDTH / 2, x1, y + LADDER_WIDTH / 2)
-        for x in (x0 + 0.25, x1 - 0.25):
-            via1(top, x, y)
+    rect(top, MET2, x0, vss_y - LADDER_WIDTH / 2, x1, vss_y + LADDER_WIDTH / 2)
+    for x in (x0 + 0.25, x1 - 0.25):
+        via1(top, x, vss_y)
 
     # port labels
     def label(net, layer, x, y):
