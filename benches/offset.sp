@@ -2,8 +2,6 @@ offset: mid-scale comparator offset of one core by bisection
 * ==============================================================================
 * offset.sp : input at the flip of the tap 8 comparator, less the tap
 * ==============================================================================
-.include "$ROOT/cells/slice.spice"
-.include "$ROOT/cells/core.spice"
 .param fs_mhz=200
 .param period={1u/fs_mhz}
 
