@@ -1,7 +1,7 @@
 * ==============================================================================
 * clock_gen.spice : non-overlapping track and latch clock phases
 * ==============================================================================
-.subckt clock_gen CLK PHI1 PHI1B PHI2 VDD VSS
+.subckt clock_gen CLK PHI1 PHI1B PHI2 EQB VDD VSS
 
 * The pfets are drawn at L 0.18 or longer. At L 0.15 a pfet_01v8 leaks
 * 52 nA/um at ff_hot, which would spend the power-down current budget here.
@@ -54,10 +54,10 @@ xd1b_p   PHI1B w1    VDD   VDD sky130_fd_pr__pfet_01v8 w=16 l=0.18
 * Latch phase
 * ------------------------------------------------------------------------------
 * PHI1 low delay
-* L 0.3 puts the PHI2 rise 293 ps after the PHI1 fall at tt
-xk1_n    e2    PHI1  VSS   VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.3
+* puts the PHI2 rise 250 ps after the PHI1 fall at tt, 196 ps at ff_hot
+xk1_n    e2    PHI1  VSS   VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 + as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-xk1_p    e2    PHI1  VDD   VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.3
+xk1_p    e2    PHI1  VDD   VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.18
 + as=0.2436 ad=0.2436 ps=2.26 pd=2.26
 
 * latch gate
@@ -88,4 +88,49 @@ xp3_n    PHI2  q2    VSS   VSS sky130_fd_pr__nfet_01v8 w=14 l=0.15 nf=2
 + as=4.06 ad=2.03 ps=29.16 pd=14.58
 xp3_p    PHI2  q2    VDD   VDD sky130_fd_pr__pfet_01v8 w=52 l=0.18 nf=4
 + as=11.31 ad=7.54 ps=79.74 pd=53.16
+
+* ------------------------------------------------------------------------------
+* Preamplifier equalize pulse
+* ------------------------------------------------------------------------------
+* EQB is low from the CLK rise until clkb has come through four slow
+* inverters, which sets the pulse width
+
+* delay line
+xeqd1_n  eqd1  clkb  VSS   VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5
++ as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xeqd1_p  eqd1  clkb  VDD   VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.5
++ as=0.2436 ad=0.2436 ps=2.26 pd=2.26
+xeqd2_n  eqd2  eqd1  VSS   VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5
++ as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xeqd2_p  eqd2  eqd1  VDD   VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.5
++ as=0.2436 ad=0.2436 ps=2.26 pd=2.26
+xeqd3_n  eqd3  eqd2  VSS   VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5
++ as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xeqd3_p  eqd3  eqd2  VDD   VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.5
++ as=0.2436 ad=0.2436 ps=2.26 pd=2.26
+xeqd4_n  eqd4  eqd3  VSS   VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5
++ as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xeqd4_p  eqd4  eqd3  VDD   VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.5
++ as=0.2436 ad=0.2436 ps=2.26 pd=2.26
+
+* pulse gate, low while CLK is high and the delayed clkb still high
+xeqg_pa  eqn   CLK   VDD   VDD sky130_fd_pr__pfet_01v8 w=1 l=0.18
++ as=0.29 ad=0.29 ps=2.58 pd=2.58
+xeqg_pb  eqn   eqd4  VDD   VDD sky130_fd_pr__pfet_01v8 w=1 l=0.18
++ as=0.29 ad=0.29 ps=2.58 pd=2.58
+xeqg_na  eqn   CLK   eqm   VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15
++ as=0.29 ad=0.29 ps=2.58 pd=2.58
+xeqg_nb  eqm   eqd4  VSS   VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15
++ as=0.29 ad=0.29 ps=2.58 pd=2.58
+
+* EQB drivers
+* 15 equalizer gates (30 fF) and 20 fF of bus
+xeqb1_n  eqp   eqn   VSS   VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15
++ as=0.29 ad=0.29 ps=2.58 pd=2.58
+xeqb1_p  eqp   eqn   VDD   VDD sky130_fd_pr__pfet_01v8 w=2 l=0.18
++ as=0.58 ad=0.58 ps=4.58 pd=4.58
+xeqb2_n  EQB   eqp   VSS   VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15
++ as=0.87 ad=0.87 ps=6.58 pd=6.58
+xeqb2_p  EQB   eqp   VDD   VDD sky130_fd_pr__pfet_01v8 w=6 l=0.18
++ as=1.74 ad=1.74 ps=12.58 pd=12.58
 .ends

@@ -61,33 +61,28 @@ xrsn side_n CLK VDD VDD sky130_fd_pr__pfet_01v8
 * instead, the load on out_p and out_n depended on the last decision and the
 * latch repeated that decision at 4 mV.
 
+* Twice minimum width: with the drawn wiring on the hold nodes, minimum
+* devices put Q 2.2 ns after the CLK fall at ss_cold.
+
 * hold_p = not (out_p and hold_n)
 xhpa hold_p out_p  VDD    VDD sky130_fd_pr__pfet_01v8
-+ w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-* minimum, light load on out_p
++ w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
 xhpb hold_p hold_n VDD    VDD sky130_fd_pr__pfet_01v8
-+ w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-* minimum
++ w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
 xhnb hold_p hold_n stack_p VSS sky130_fd_pr__nfet_01v8
-+ w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-* minimum
++ w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
 xhna stack_p out_p VSS    VSS sky130_fd_pr__nfet_01v8
-+ w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-* minimum, light load on out_p
++ w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
 
 * hold_n = not (out_n and hold_p)
 xhqa hold_n out_n  VDD    VDD sky130_fd_pr__pfet_01v8
-+ w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-* matches xhpa
++ w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
 xhqb hold_n hold_p VDD    VDD sky130_fd_pr__pfet_01v8
-+ w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-* matches xhpb
++ w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
 xhmb hold_n hold_p stack_n VSS sky130_fd_pr__nfet_01v8
-+ w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-* matches xhnb
++ w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
 xhma stack_n out_n VSS    VSS sky130_fd_pr__nfet_01v8
-+ w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-* matches xhna
++ w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
 
 * ------------------------------------------------------------------------------
 * Output driver

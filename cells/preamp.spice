@@ -1,7 +1,7 @@
 * ==============================================================================
 * preamp.spice : lvt differential preamplifier, diode loads with current sources
 * ==============================================================================
-.subckt preamp INP INN OUTP OUTN VBN VBP VDD VSS
+.subckt preamp INP INN OUTP OUTN VBN VBP EQB VDD VSS
 
 * input pair
 * W*L 4 um2 for 3.9 mV pair sigma at 22 fF of VH load, gm/ID 18 at 25 uA (tt)
@@ -28,6 +28,15 @@ xload_p OUTN OUTN VDD VDD sky130_fd_pr__pfet_01v8_lvt w=5 l=0.5
 + as=1.45 ad=1.45 ps=10.58 pd=10.58
 xload_n OUTP OUTP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=5 l=0.5
 + as=1.45 ad=1.45 ps=10.58 pd=10.58
+
+* output equalizer
+* Shorts the outputs for the first 0.6 ns of tracking. A side left at VDD by
+* a full-scale input otherwise comes down only once the input is within a few
+* millivolts of the tap, with the 7 uA that its source leaves, and the next
+* decision near the tap repeats the last one. 2 um keeps the equalizing time
+* constant near 40 ps at ss_cold, a pfet because the outputs sit near VDD.
+xeq OUTP EQB OUTN VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35
++ as=0.58 ad=0.58 ps=4.58 pd=4.58
 
 * tail, 2.5x the bias diode
 * 50 uA at V_dsat 0.09 V, saturated at tap 1 at ss_cold

@@ -55,42 +55,70 @@ FINGER_MIN = 0.42
 # Rows from the bottom up. A device drawn in several units appears once per
 # unit, and "dummy" draws one more unit with every terminal on VSS. A row holds
 # one device type, because its implants are drawn as one box over the row.
+# Every row mirrors about the slice centre line with the devices of MIRROR
+# exchanged, and the right half is drawn reflected, so each differential net
+# sees the same wiring as its partner. The OUTN side is on the left. A row of
+# odd length centres its middle device on the line, which must be a single
+# finger joining a net on its left to that net's partner on its right.
 SLICE_ROWS = [
     ["ptap"],
-    ["dummy preamp.xpair_p", "preamp.xpair_p", "preamp.xpair_n", "preamp.xpair_n",
-     "preamp.xpair_p", "dummy preamp.xpair_p"],
-    ["dummy preamp.xpair_p", "preamp.xpair_n", "preamp.xpair_p", "preamp.xpair_p",
+    ["dummy preamp.xpair_p", "preamp.xpair_p", "preamp.xpair_n", "preamp.xpair_p",
      "preamp.xpair_n", "dummy preamp.xpair_p"],
+    ["dummy preamp.xpair_p", "preamp.xpair_n", "preamp.xpair_p", "preamp.xpair_n",
+     "preamp.xpair_p", "dummy preamp.xpair_p"],
     ["ptap"],
-    ["preamp.xtail", "latch.xtail", "latch.xhna", "latch.xhnb", "latch.xhmb", "latch.xhma",
-     "latch.xqn"],
-    ["dummy latch.xinp", "latch.xinp", "latch.xinn", "latch.xinn", "latch.xinp",
-     "dummy latch.xinp", "latch.xcnp", "latch.xcnn"],
+    ["latch.xqn", "preamp.xtail", "preamp.xtail", "latch.xqn"],
+    ["latch.xhma", "latch.xhmb", "latch.xtail", "latch.xtail", "latch.xhnb", "latch.xhna"],
+    ["latch.xcnn", "dummy latch.xinp", "latch.xinn", "latch.xinp", "dummy latch.xinp",
+     "latch.xcnp"],
+    ["dummy latch.xinp", "dummy latch.xinp", "latch.xinp", "latch.xinn", "dummy latch.xinp",
+     "dummy latch.xinp"],
     ["ptap"],
-    ["latch.xcpp", "latch.xcpn", "latch.xrop", "latch.xron", "latch.xrsp", "latch.xrsn"],
+    ["latch.xron", "latch.xrsn", "latch.xcpn", "latch.xcpp", "latch.xrsp", "latch.xrop"],
     ["ntap"],
-    ["latch.xhpa", "latch.xhpb", "latch.xhqa", "latch.xhqb", "latch.xqp"],
+    ["latch.xhqa", "latch.xhqb", "latch.xqp", "latch.xqp", "latch.xhpb", "latch.xhpa"],
     ["preamp.xload_p", "preamp.xsrc_p", "preamp.xsrc_n", "preamp.xload_n"],
+    ["preamp.xeq"],
     ["ntap"],
 ]
+
+# mirror images across the centre line
+MIRROR = {
+    "preamp.xpair_p": "preamp.xpair_n",
+    "preamp.xsrc_p":  "preamp.xsrc_n",
+    "preamp.xload_p": "preamp.xload_n",
+    "latch.xinp":     "latch.xinn",
+    "latch.xcnp":     "latch.xcnn",
+    "latch.xcpp":     "latch.xcpn",
+    "latch.xrop":     "latch.xron",
+    "latch.xrsp":     "latch.xrsn",
+    "latch.xhpa":     "latch.xhqa",
+    "latch.xhpb":     "latch.xhqb",
+    "latch.xhnb":     "latch.xhmb",
+    "latch.xhna":     "latch.xhma",
+}
+MIRROR.update({value: key for key, value in list(MIRROR.items())})
 
 # units and fingers of a unit, where a device is not drawn as it is listed
 DRAWN = {
     "preamp.xpair_p": (4, 1),
     "preamp.xpair_n": (4, 1),
-    "preamp.xtail":   (1, 4),
+    "preamp.xtail":   (2, 2),
     "preamp.xsrc_p":  (1, 2),
     "preamp.xsrc_n":  (1, 2),
     "preamp.xload_p": (1, 2),
     "preamp.xload_n": (1, 2),
     "latch.xinp":     (2, 1),
     "latch.xinn":     (2, 1),
+    "latch.xtail":    (2, 1),
+    "latch.xqn":      (2, 1),
+    "latch.xqp":      (2, 1),
 }
 
 # block ports as slice nets; TAP and Q leave the slice, the rest run across it
 BLOCK_NETS = {
     "preamp": dict(INP="VH", INN="TAP", OUTP="OUTP", OUTN="OUTN", VBN="VBN", VBP="VBP",
-                   VDD="VDD", VSS="VSS"),
+                   EQB="EQB", VDD="VDD", VSS="VSS"),
     "latch":  dict(INP="OUTP", INN="OUTN", CLK="CLK", Q="Q", VDD="VDD", VSS="VSS"),
 }
 
@@ -99,7 +127,7 @@ BLOCK_NETS = {
 # mirror about the row centre, so a linear gradient along the segment cancels.
 LADDER_ROW = ["dummy", "1a", "4b", "2a", "3b", "3a", "2b", "4a", "1b", "dummy"]
 
-GLOBAL_NETS = ["VH", "VBN", "VBP", "CLK", "VDD", "VSS"]
+GLOBAL_NETS = ["VH", "VBN", "VBP", "CLK", "EQB", "VDD", "VSS"]
 SLICES = 4
 
 # ------------------------------------------------------------------------------
@@ -293,79 +321,194 @@ def stub_xs(items, net, direction):
 # ------------------------------------------------------------------------------
 # Slice
 # ------------------------------------------------------------------------------
+def net_mirrors(blocks):
+    """Net pairs exchanged by MIRROR, from the nodes of each device pair."""
+    pairs = {}
+    for ref, partner in MIRROR.items():
+        block, name = ref.split(".")
+        other = partner.split(".")[1]
+        for node, node_other in zip(blocks[block][1][name]["nodes"],
+                                    blocks[block][1][other]["nodes"]):
+            net = BLOCK_NETS[block].get(node, f"{block}.{node}")
+            net_other = BLOCK_NETS[block].get(node_other, f"{block}.{node_other}")
+            if net == net_other or net in GLOBAL_NETS or net_other in GLOBAL_NETS:
+                continue
+            if pairs.get(net, net_other) != net_other:
+                fail(f"{ref} and {partner} pair {net} with both {pairs[net]} and {net_other}")
+            pairs[net] = net_other
+    return pairs
+
+
 def build_slice(blocks, cells, specs_of):
     library_cell = gdstk.Cell("core_slice")
+    partner = net_mirrors(blocks)
+
+    def mirror_net(net):
+        return partner.get(net, net)
+
+    # rows, each checked against its mirror image
     rows = []
     for entries in SLICE_ROWS:
-        items, x = [], EDGE
-        for entry in entries:
-            if entry in ("ptap", "ntap"):
-                net = "VSS" if entry == "ptap" else "VDD"
-                items.append(dict(tap=entry[0], x=0.0, pins=[dict(net=net, direction="down")]))
-                continue
+        if entries in (["ptap"], ["ntap"]):
+            net = "VSS" if entries[0] == "ptap" else "VDD"
+            rows.append(dict(items=[dict(tap=entries[0][0], x=0.0,
+                                         pins=[dict(net=net, direction="down")])], width=0.0))
+            continue
+        count = len(entries)
+        middle = count // 2 if count % 2 else None
+        if middle is not None and (entries[middle].startswith("dummy ")
+                                   or entries[middle] in MIRROR):
+            fail(f"{entries[middle]} cannot sit on the centre line")
+        for index, entry in enumerate(entries[:count // 2]):
+            ref, image = entry.split()[-1], entries[count - 1 - index].split()[-1]
+            dummy = entry.startswith("dummy ")
+            if dummy != entries[count - 1 - index].startswith("dummy ") or \
+                    (ref if dummy else MIRROR.get(ref, ref)) != image:
+                fail(f"a row of SLICE_ROWS has no mirror image: {entries}")
+        items, x = [], 0.0
+        for index, entry in enumerate(entries):
             dummy = entry.startswith("dummy ")
             ref = entry.split()[-1]
             block, name = ref.split(".")
             device = blocks[block][1][name]
-            key = specs_of[ref]
-            cell = cells[key]
+            cell = cells[specs_of[ref]]
             (left, bottom), (right, top) = cell.bounding_box()
+            reflected = index >= (count + 1) // 2
             pins = []
             for role, box, direction in terminals(cell, device["model"]):
                 node = device["nodes"]["DGS".index(role)]
                 net = "VSS" if dummy else BLOCK_NETS[block].get(node, f"{block}.{node}")
+                if reflected:
+                    box = ((-box[1][0], box[0][1]), (-box[0][0], box[1][1]))
                 pins.append(dict(net=net, box=box, direction=direction))
-            items.append(dict(cell=cell, x=x - left, bottom=bottom, top=top, pins=pins,
-                              model=device["model"]))
+            if index == middle:
+                sides = sorted((pin for pin in pins if pin["direction"] == "down"),
+                               key=lambda pin: pin["box"][0][0])
+                if len(sides) != 2 or partner.get(sides[0]["net"]) != sides[1]["net"]:
+                    fail(f"{ref} on the centre line must join a net to its partner")
+            items.append(dict(cell=cell, x=x + (right if reflected else -left), bottom=bottom,
+                              top=top, pins=pins, model=device["model"], reflected=reflected,
+                              centre=(left + right) / 2 if index == middle else None))
             x += right - left + GAP
-        if len({item["model"] for item in items if "model" in item}) > 1:
+        if len({item["model"] for item in items}) > 1:
             fail(f"a row of SLICE_ROWS mixes device types: {entries}")
-        rows.append(dict(items=items, width=x - GAP + EDGE))
+        rows.append(dict(items=items, width=x - GAP + 2 * EDGE))
     pitch = snap(max(row["width"] for row in rows))
+    pitch = snap(round(pitch / 0.02 + 0.499) * 0.02)
+    axis = pitch / 2
 
-    # channels: gates of the row below, then sources and drains of the row above
-    channel_nets = []
+    # centre each row, the right half as the exact image of the left
+    for row in rows:
+        items = row["items"]
+        if "tap" in items[0]:
+            continue
+        shift = (pitch - row["width"]) / 2 + EDGE
+        half = len(items) // 2
+        for item in items[:half]:
+            item["x"] = snap(item["x"] + shift)
+        for index in range(half):
+            items[-1 - index]["x"] = snap(pitch - items[index]["x"])
+        if len(items) % 2:
+            items[half]["x"] = snap(axis - items[half]["centre"])
+
+    def mirrored(xs):
+        return [snap(pitch - x) for x in xs]
+
+    # each net of a pair keeps to the half that holds most of its pins
+    leaning = {}
+    for row in rows:
+        for item in row["items"]:
+            for pin in item["pins"]:
+                if "box" in pin:
+                    x = item["x"] + (pin["box"][0][0] + pin["box"][1][0]) / 2
+                    leaning[pin["net"]] = leaning.get(pin["net"], 0) + (1 if x < axis else -1)
+    left_nets = {net for net, image in partner.items()
+                 if leaning.get(net, 0) - leaning.get(image, 0) > 0}
+
+    # Channels hold the gates of the row below, then the sources and drains of
+    # the row above. A net and its partner share one track where each keeps to
+    # its own half, otherwise they take two adjacent tracks of equal span.
+    channels, turns = [], {}
     for index in range(len(rows) + 1):
         below = rows[index - 1]["items"] if index > 0 else []
         above = rows[index]["items"] if index < len(rows) else []
+
+        # tap stubs in a mirrored pair, clear of the gate stubs below
+        for item in above:
+            if "tap" in item:
+                net = item["pins"][0]["net"]
+                gates = stub_xs(below, net, "up")
+                gates += mirrored(gates)
+                clear = [snap(axis - 0.05 * step) for step in range(int((axis - EDGE) / 0.05))
+                         if all(abs(axis - 0.05 * step - gate) > 0.7 for gate in gates)]
+                x = clear[0] if clear else axis
+                if x > axis - 0.4:
+                    item["pins"] = [dict(net=net, direction="down", box=((axis - 0.13, -0.25),
+                                                                        (axis + 0.13, -0.25)))]
+                else:
+                    item["pins"] = [dict(net=net, direction="down",
+                                         box=((side - 0.13, -0.25), (side + 0.13, -0.25)))
+                                    for side in (x, pitch - x)]
+
         lower = list(dict.fromkeys(pin["net"] for item in below for pin in item["pins"]
                                    if pin["direction"] == "up"))
         upper = list(dict.fromkeys(pin["net"] for item in above for pin in item["pins"]
                                    if pin["direction"] == "down"))
 
-        # tap stubs keep clear of the gate stubs below
-        for item in above:
-            if "tap" in item:
-                gates = stub_xs(below, item["pins"][0]["net"], "up")
-                clear = [snap(EDGE + 0.05 * step) for step in range(int((pitch - 2 * EDGE) / 0.05))
-                         if all(abs(EDGE + 0.05 * step - gate) > 0.7 for gate in gates)]
-                x = min(clear or [pitch / 2], key=lambda x: abs(x - pitch / 2))
-                item["pins"][0]["box"] = ((x - 0.13, -0.25), (x + 0.13, -0.25))
-
-        # A net on both sides can share the middle track where its stubs from
-        # above and below keep their vias apart. Two shared nets would cross.
-        shared = [net for net in lower if net in upper and all(
+        # A net of its own image on both sides can share the middle track
+        # where its stubs from above and below keep their vias apart.
+        shared = [net for net in lower if net in upper and mirror_net(net) == net and all(
             abs(x_down - x_up) > 0.7 for x_down in stub_xs(above, net, "down")
             for x_up in stub_xs(below, net, "up"))][:1]
-        lower = [net for net in lower if net not in shared] + shared
-        upper = [net for net in upper if net not in shared]
-        channel_nets.append((lower, upper))
+
+        def groups(nets, direction, items):
+            result, done = [], set()
+            for net in nets:
+                if net in done or net in shared:
+                    continue
+                image = mirror_net(net)
+                done.update((net, image))
+                if image == net:
+                    result.append([net])
+                    continue
+                xs = stub_xs(items, net, direction) + mirrored(stub_xs(items, image, direction))
+                if max(xs) < axis - 0.6 and net in left_nets or \
+                        min(xs) > axis + 0.6 and net not in left_nets:
+                    result.append([net, image])
+                else:
+                    first, second = sorted((net, image))
+                    turns[first] = turns.get(first, 0) + 1
+                    result.extend([[first], [second]] if turns[first] % 2 else [[second], [first]])
+
+            # CLK goes between the two tracks of a split pair, so it meets both alike
+            if ["CLK"] in result:
+                others = [group for group in result if group != ["CLK"]]
+                for position in range(len(others) - 1):
+                    low, high = others[position], others[position + 1]
+                    if len(low) == 1 and len(high) == 1 and low[0] != high[0] == mirror_net(low[0]):
+                        result = others[:position + 1] + [["CLK"]] + others[position + 1:]
+                        break
+            return result
+
+        channels.append(groups(lower, "up", below) + [[net] for net in shared]
+                        + groups(upper, "down", above))
+        channels[-1] = dict(groups=channels[-1], lower=len(groups(lower, "up", below)),
+                            shared=shared)
 
     # row heights and track positions
     tracks, row_y, y = [], [], 0.0
     for index in range(len(rows) + 1):
-        lower, upper = channel_nets[index]
         y += ROW_CLEAR if index > 0 else 0.6
-        for net in lower:
-            tracks.append(dict(net=net, y=snap(y), channel=index))
-            y += TRACK_PITCH
-        for net in upper:
-            tracks.append(dict(net=net, y=snap(y), channel=index))
+        below_count = channels[index]["lower"] + len(channels[index]["shared"])
+        for position, group in enumerate(channels[index]["groups"]):
+            for net in group:
+                tracks.append(dict(net=net, y=snap(y), channel=index, xs=[],
+                                   lower=position < below_count))
             y += TRACK_PITCH
         y += ROW_CLEAR - TRACK_PITCH
         if index < len(rows):
             items = rows[index]["items"]
-            if items and "tap" in items[0]:
+            if "tap" in items[0]:
                 row_y.append(snap(y + 0.4))
                 y += 0.8
             else:
@@ -375,67 +518,124 @@ def build_slice(blocks, cells, specs_of):
                 y += top - bottom
     height = snap(y + 0.6)
 
+    def track_of(channel, net, direction):
+        found = [t for t in tracks if t["channel"] == channel and t["net"] == net]
+        if len(found) > 1:
+            found = [t for t in found if t["lower"] == (direction == "up")]
+        return found[0]
+
     # devices, and a stub from each pin to its track
     for index, row in enumerate(rows):
         for item in row["items"]:
             if "tap" in item:
                 draw_tap(library_cell, 0, row_y[index] - 0.25, pitch, row_y[index] + 0.25,
-                    PSDM if item["tap"] == "p" else NSDM)
+                         PSDM if item["tap"] == "p" else NSDM)
+            elif item["reflected"]:
+                library_cell.add(gdstk.Reference(item["cell"], (item["x"], row_y[index]),
+                                                 rotation=3.141592653589793, x_reflection=True))
             else:
-                library_cell.add(gdstk.Reference(item["cell"], (snap(item["x"]), row_y[index])))
+                library_cell.add(gdstk.Reference(item["cell"], (item["x"], row_y[index])))
             for pin in item["pins"]:
                 (x0, y0), (x1, y1) = pin["box"]
                 pin["x"] = snap(item["x"] + (x0 + x1) / 2)
-                pin["width"] = x1 - x0
-                pin["end"] = row_y[index] + (y1 if pin["direction"] == "up" else y0)
+                end = row_y[index] + (y1 if pin["direction"] == "up" else y0)
                 channel = index + 1 if pin["direction"] == "up" else index
-                lower, upper = channel_nets[channel]
-                if pin["direction"] == "down" and pin["net"] in upper:
-                    offset = len(lower) + upper.index(pin["net"])
-                else:
-                    offset = lower.index(pin["net"])
-                track = [t for t in tracks if t["channel"] == channel][offset]
-                half = min(pin["width"], 0.23) / 2
-                rect(library_cell, MET1, pin["x"] - half, pin["end"], pin["x"] + half, track["y"])
+                track = track_of(channel, pin["net"], pin["direction"])
+                half = min(x1 - x0, 0.23) / 2
+                rect(library_cell, MET1, pin["x"] - half, end, pin["x"] + half, track["y"])
                 via1(library_cell, pin["x"], track["y"])
-                track.setdefault("xs", []).append(pin["x"])
+                track["xs"].append(pin["x"])
 
-    # columns on met3 join every net that has more than one track
+    # Columns on met3 join every net that has more than one track. A net and
+    # its partner take mirrored columns and a net of its own image takes a
+    # mirrored pair. Q takes the centre line, and TAP one column off it, because
+    # the tap capacitor's plate is joined on the centre line below the slice.
     by_net = {}
     for track in tracks:
         by_net.setdefault(track["net"], []).append(track)
-    spans = []
+    spans = {}
     for net, group in by_net.items():
         if len(group) > 1 or net in ("TAP", "Q"):
             low = 0.0 if net == "TAP" else min(t["y"] for t in group)
             high = height if net == "Q" else max(t["y"] for t in group)
-            spans.append((net, low, high))
-    lane_of = pack(spans, 1.0)
-    lanes = max(lane_of.values()) + 1
-    lane_x = [snap(EDGE + 0.3 + (pitch - 2 * EDGE - 0.6) * (lane + 0.5) / lanes)
-              for lane in range(lanes)]
-    columns = {}
-    for net, low, high in spans:
-        x = lane_x[lane_of[net]]
-        columns[net] = (x, low, high)
-        rect(library_cell, MET3, x - COLUMN / 2, low - 0.2 * (net not in ("TAP",)),
-             x + COLUMN / 2, high + 0.2 * (net not in ("Q",)))
-        for track in by_net[net]:
-            via2(library_cell, x, track["y"])
-            track.setdefault("xs", []).append(x)
+            spans[net] = (low, high)
+    centre = [net for net in spans if net == "Q"]
+    side = {}
+    for net, (low, high) in spans.items():
+        if net in centre:
+            continue
+        image = mirror_net(net)
+        if image in side:
+            continue
+        if image in spans:
+            low, high = min(low, spans[image][0]), max(high, spans[image][1])
+            spans[net] = spans[image] = (low, high)
+        elif image != net:
+            fail(f"{net} needs a column and {image} does not")
 
-    # tracks
+        # the left column belongs to the net that keeps to the left half
+        if net in partner and net not in left_nets:
+            net = image
+        side[net] = (low, high)
+    # Rails take the outer lanes, so the preamplifier outputs of neighbouring
+    # slices do not face each other, and a VSS column runs beside each output
+    # to screen it from the SR latch.
+    outputs = [net for net in side if net in ("OUTP", "OUTN")]
+    entries = [(net, net, *side[net]) for net in side]
+    entries += [(f"{net} shield", "VSS", *side[net]) for net in outputs]
+    rank = {"VSS": 0, "VDD": 0, "OUTP": 1, "OUTN": 1, "OUTP shield": 2, "OUTN shield": 2}
+    entries.sort(key=lambda entry: (rank.get(entry[0], 3), entry[2]))
+    lanes, lane_of = [], {}
+    for name, net, low, high in entries:
+        for index, used in enumerate(lanes):
+            if all(low > other_high + 1.0 or high < other_low - 1.0
+                   for other_low, other_high in used):
+                used.append((low, high))
+                lane_of[name] = index
+                break
+        else:
+            lanes.append([(low, high)])
+            lane_of[name] = len(lanes) - 1
+    first, last = EDGE + 0.3, axis - 0.7
+    step = (last - first) / max(len(lanes) - 1, 1)
+    if step < 0.6:
+        fail(f"{len(lanes)} column lanes do not fit in half a slice of {pitch} um")
+    columns = {}
+    placements = []
+    for name, net, low, high in entries:
+        x = snap(first + lane_of[name] * step)
+        placements.append((net, x, low, high))
+        if net != "TAP":
+            placements.append((mirror_net(net), snap(pitch - x), low, high))
+    placements += [(net, snap(axis), *spans[net]) for net in centre]
+    for net, x, low, high in placements:
+        columns.setdefault(net, (x, low, high))
+        rect(library_cell, MET3, x - COLUMN / 2, low - 0.2 * (net != "TAP"),
+             x + COLUMN / 2, high + 0.2 * (net != "Q"))
+        for track in by_net[net]:
+            if low <= track["y"] <= high:
+                via2(library_cell, x, track["y"])
+                track["xs"].append(x)
+
+    # Tracks of a net and its partner get mirrored spans, so extra length on
+    # one side is matched on the other.
     for track in tracks:
         if track["net"] in GLOBAL_NETS:
             x0, x1 = 0.0, pitch
         else:
-            x0, x1 = min(track["xs"]) - 0.2, max(track["xs"]) + 0.2
+            image = [t for t in tracks if t["channel"] == track["channel"]
+                     and t["net"] == mirror_net(track["net"]) and t["lower"] == track["lower"]]
+            xs = track["xs"] + mirrored(image[0]["xs"] if image else track["xs"])
+            if image and image[0]["y"] == track["y"] and image[0] is not track:
+                half = (track["xs"] or mirrored(image[0]["xs"]))[0] < axis
+                xs = [x for x in xs if (x < axis) == half]
+            x0, x1 = min(xs) - 0.2, max(xs) + 0.2
         rect(library_cell, MET2, x0, track["y"] - TRACK_WIDTH / 2, x1, track["y"] + TRACK_WIDTH / 2)
 
     # n-well over the p-channel rows and their taps, implants over each row
-    first = min(i for i, row in enumerate(rows) if any(
+    first_row = min(i for i, row in enumerate(rows) if any(
         item.get("model", "").startswith("sky130_fd_pr__pfet") for item in row["items"]))
-    well_bottom = row_y[first] + min(item["bottom"] for item in rows[first]["items"]) - 0.6
+    well_bottom = row_y[first_row] + min(item["bottom"] for item in rows[first_row]["items"]) - 0.6
     rect(library_cell, NWELL, 0, well_bottom, pitch, row_y[-1] + 0.6)
     for index, row in enumerate(rows):
         for layer in IMPLANTS:
@@ -444,6 +644,8 @@ def build_slice(blocks, cells, specs_of):
                 for polygon in item.get("cell", gdstk.Cell("none")).polygons:
                     if (polygon.layer, polygon.datatype) == layer:
                         (x0, y0), (x1, y1) = polygon.bounding_box()
+                        if item["reflected"]:
+                            x0, x1 = -x1, -x0
                         boxes.append((item["x"] + x0, row_y[index] + y0,
                                       item["x"] + x1, row_y[index] + y1))
             if boxes:

@@ -24,7 +24,12 @@ xdrv_p clk clk_in vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=
 * ------------------------------------------------------------------------------
 * Clock generator
 * ------------------------------------------------------------------------------
-xdut clk phi1 phi1b phi2 vclock 0 clock_gen
+xdut clk phi1 phi1b phi2 eqb vclock 0 clock_gen
+
+* EQB bus: fifteen equalizer pfets between outputs near 1.2 V, 200 um of wire
+veqo eqo 0 1.2
+xeq1  eqo eqb eqo vdd sky130_fd_pr__pfet_01v8_lvt w=30 l=0.35 as=8.7 ad=8.7 ps=60.6 pd=60.6
+ceqb  eqb 0 20f
 
 * ------------------------------------------------------------------------------
 * Track and hold switch loads
@@ -82,7 +87,7 @@ xl15 phi2f inp inn vdd 0 latch_site
 
 .control
 set num_threads=1
-save v(vdd) v(clk) v(phi1) v(phi1b) v(phi2f) i(vclock)
+save v(vdd) v(clk) v(phi1) v(phi1b) v(phi2f) v(eqb) i(vclock)
 let tstop = 5 * period
 tran 1p $&tstop 0 5p
 
@@ -102,6 +107,9 @@ let t_phi1b_rise = -1
 let t_phi1b_fall = -1
 let t_phi2_rise = -1
 let t_phi2_fall = -1
+let t_clk_rise = -1
+let t_eq_start = -1
+let t_eq_end = -1
 meas tran t_clk_fall when v(clk)=$&half fall=1 td=$&t0
 meas tran t_phi1_fall when v(phi1)=$&half fall=1 td=$&t0
 meas tran t_phi1_rise when v(phi1)=$&half rise=1 td=$&t0
@@ -109,6 +117,11 @@ meas tran t_phi1b_rise when v(phi1b)=$&half rise=1 td=$&t0
 meas tran t_phi1b_fall when v(phi1b)=$&half fall=1 td=$&t0
 meas tran t_phi2_rise when v(phi2f)=$&half rise=1 td=$&t0
 meas tran t_phi2_fall when v(phi2f)=$&half fall=1 td=$&t0
+meas tran t_clk_rise when v(clk)=$&half rise=1 td=$&t0
+meas tran t_eq_start when v(eqb)=$&half fall=1 td=$&t0
+meas tran t_eq_end when v(eqb)=$&half rise=1 td=$&t_eq_start
+let t_hold = -1
+meas tran t_hold when v(phi1)=$&half fall=1 td=$&t_eq_end
 
 * PHI2 10-90 edges
 let t_r10 = -1
@@ -169,6 +182,12 @@ if t_phi1_fall > 0 and t_phi2_rise > 0
     let sample_overlap = 1
   end
   print sample_overlap
+end
+if t_clk_rise > 0 and t_eq_start > 0 and t_eq_end > 0 and t_hold > 0
+  let eq_start_ps = (t_eq_start - t_clk_rise) * 1e12
+  let eq_ns = (t_eq_end - t_eq_start) * 1e9
+  let eq_to_hold_ns = (t_hold - t_eq_end) * 1e9
+  print eq_start_ps eq_ns eq_to_hold_ns
 end
 if i_avg < 0
   let p_uw = -i_avg * supply * 1e6

@@ -28,11 +28,14 @@ vrefp vrefp 0 1.25
 xbias ibias_pin pd vbn vbp ltop vrefp vdd 0 bias
 
 * taps
-* The observed slice sits on a mid-scale tap of the ladder's 2 kohm; the
-* fourteen load slices share a stiff one, so their kick stays off it.
-vtap tap_src 0 {tap_v}
-rtap tap_src tap 2k
-ctap tap 0 30f
+* The observed comparator is slice 2 of a drawn core, at the middle of its
+* segment, which hangs from the rest of the ladder (1.5 kohm either end), so
+* its tap sits at tap_v at every corner. The eleven load slices share a stiff
+* tap, so their kick stays off the segment.
+vbot bot_src 0 {tap_v-5*lsb}
+rbot bot_src tap_bot 1.5k
+vtop top_src 0 {tap_v+5*lsb}
+rtop top_src tap_top 1.5k
 vtap_load tap_load 0 {tap_v}
 
 * input
@@ -47,25 +50,25 @@ vin_src vin_src 0 pwl(0 {hi}
 + 52.5n {dn} 52.55n {hi}  57.5n {hi} 57.55n {lo}  62.5n {lo} 62.55n {up})
 rvin vin_src vin 1k
 xtrack vin vh phi1 phi1b vdd 0 track_hold
-xclock clk phi1 phi1b phi2 vdd 0 clock_gen
-xslice vh tap phi2 q vbn vbp vdd 0 slice
+xclock clk phi1 phi1b phi2 eqb vdd 0 clock_gen
+xcore vh tap_bot tap1 tap tap3 tap_top phi2 eqb q_bot q1 q q3 vbn vbp vdd 0 core
 cq q 0 5f
+cq_bot q_bot 0 5f
+cq1 q1 0 5f
+cq3 q3 0 5f
 
-* the other fourteen slices on VH and PHI2
-xload1  vh tap_load phi2 q1  vbn vbp vdd 0 slice
-xload2  vh tap_load phi2 q2  vbn vbp vdd 0 slice
-xload3  vh tap_load phi2 q3  vbn vbp vdd 0 slice
-xload4  vh tap_load phi2 q4  vbn vbp vdd 0 slice
-xload5  vh tap_load phi2 q5  vbn vbp vdd 0 slice
-xload6  vh tap_load phi2 q6  vbn vbp vdd 0 slice
-xload7  vh tap_load phi2 q7  vbn vbp vdd 0 slice
-xload8  vh tap_load phi2 q8  vbn vbp vdd 0 slice
-xload9  vh tap_load phi2 q9  vbn vbp vdd 0 slice
-xload10 vh tap_load phi2 q10 vbn vbp vdd 0 slice
-xload11 vh tap_load phi2 q11 vbn vbp vdd 0 slice
-xload12 vh tap_load phi2 q12 vbn vbp vdd 0 slice
-xload13 vh tap_load phi2 q13 vbn vbp vdd 0 slice
-xload14 vh tap_load phi2 q14 vbn vbp vdd 0 slice
+* the other eleven slices on VH and PHI2
+xload1  vh tap_load phi2 eqb ql1  vbn vbp vdd 0 slice
+xload2  vh tap_load phi2 eqb ql2  vbn vbp vdd 0 slice
+xload3  vh tap_load phi2 eqb ql3  vbn vbp vdd 0 slice
+xload4  vh tap_load phi2 eqb ql4  vbn vbp vdd 0 slice
+xload5  vh tap_load phi2 eqb ql5  vbn vbp vdd 0 slice
+xload6  vh tap_load phi2 eqb ql6  vbn vbp vdd 0 slice
+xload7  vh tap_load phi2 eqb ql7  vbn vbp vdd 0 slice
+xload8  vh tap_load phi2 eqb ql8  vbn vbp vdd 0 slice
+xload9  vh tap_load phi2 eqb ql9  vbn vbp vdd 0 slice
+xload10 vh tap_load phi2 eqb ql10 vbn vbp vdd 0 slice
+xload11 vh tap_load phi2 eqb ql11 vbn vbp vdd 0 slice
 
 .control
 set num_threads=1
