@@ -1,7 +1,7 @@
 * ==============================================================================
 * clock_gen.spice : non-overlapping track and latch clock phases
 * ==============================================================================
-.subckt clock_gen CLK PHI1 PHI1B PHI2 EQB VDD VSS
+.subckt clock_gen CLK PHI1 PHI1B PHI2 EQ EQB VDD VSS
 
 * The pfets are drawn at L 0.18 or longer. At L 0.15 a pfet_01v8 leaks
 * 52 nA/um at ff_hot, which would spend the power-down current budget here.
@@ -92,7 +92,7 @@ xp3_p    PHI2  q2    VDD   VDD sky130_fd_pr__pfet_01v8 w=52 l=0.18 nf=4
 * ------------------------------------------------------------------------------
 * Preamplifier equalize pulse
 * ------------------------------------------------------------------------------
-* EQB is low from the CLK rise until clkb has come through four slow
+* EQB is low from the PHI2 fall until clkb has come through four slow
 * inverters, which sets the pulse width
 
 * delay line
@@ -113,18 +113,31 @@ xeqd4_n  eqd4  eqd3  VSS   VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5
 xeqd4_p  eqd4  eqd3  VDD   VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.5
 + as=0.2436 ad=0.2436 ps=2.26 pd=2.26
 
-* pulse gate, low while CLK is high and the delayed clkb still high
+* pulse gate
+* Low while CLK is high, the delayed clkb still high and PHI2 low. Waiting for
+* PHI2 keeps the outputs from being shorted under a latch that still holds
+* its decision, which pulled every tap by 10 mV at ff_hot.
+xeqi_n   phi2b PHI2  VSS   VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
++ as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xeqi_p   phi2b PHI2  VDD   VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.18
++ as=0.2436 ad=0.2436 ps=2.26 pd=2.26
 xeqg_pa  eqn   CLK   VDD   VDD sky130_fd_pr__pfet_01v8 w=1 l=0.18
 + as=0.29 ad=0.29 ps=2.58 pd=2.58
 xeqg_pb  eqn   eqd4  VDD   VDD sky130_fd_pr__pfet_01v8 w=1 l=0.18
 + as=0.29 ad=0.29 ps=2.58 pd=2.58
-xeqg_na  eqn   CLK   eqm   VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15
+xeqg_pc  eqn   phi2b VDD   VDD sky130_fd_pr__pfet_01v8 w=1 l=0.18
 + as=0.29 ad=0.29 ps=2.58 pd=2.58
-xeqg_nb  eqm   eqd4  VSS   VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15
-+ as=0.29 ad=0.29 ps=2.58 pd=2.58
+xeqg_na  eqn   CLK   eqm   VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15
++ as=0.435 ad=0.435 ps=3.58 pd=3.58
+xeqg_nb  eqm   eqd4  eql   VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15
++ as=0.435 ad=0.435 ps=3.58 pd=3.58
+xeqg_nc  eql   phi2b VSS   VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15
++ as=0.435 ad=0.435 ps=3.58 pd=3.58
 
-* EQB drivers
-* 15 equalizer gates (30 fF) and 20 fF of bus
+* EQ and EQB drivers
+* Each drives 15 equalizer gates and 20 fF of bus. The two edges land within
+* 70 ps of each other (ss_cold), so the gate feedthrough of the nfet and pfet halves of
+* every equalizer cancels on the preamplifier outputs.
 xeqb1_n  eqp   eqn   VSS   VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15
 + as=0.29 ad=0.29 ps=2.58 pd=2.58
 xeqb1_p  eqp   eqn   VDD   VDD sky130_fd_pr__pfet_01v8 w=2 l=0.18
@@ -132,5 +145,17 @@ xeqb1_p  eqp   eqn   VDD   VDD sky130_fd_pr__pfet_01v8 w=2 l=0.18
 xeqb2_n  EQB   eqp   VSS   VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15
 + as=0.87 ad=0.87 ps=6.58 pd=6.58
 xeqb2_p  EQB   eqp   VDD   VDD sky130_fd_pr__pfet_01v8 w=6 l=0.18
++ as=1.74 ad=1.74 ps=12.58 pd=12.58
+xeq1_n   eqq   eqn   VSS   VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15
++ as=0.145 ad=0.145 ps=1.58 pd=1.58
+xeq1_p   eqq   eqn   VDD   VDD sky130_fd_pr__pfet_01v8 w=1 l=0.18
++ as=0.29 ad=0.29 ps=2.58 pd=2.58
+xeq2_n   eqr   eqq   VSS   VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15
++ as=0.29 ad=0.29 ps=2.58 pd=2.58
+xeq2_p   eqr   eqq   VDD   VDD sky130_fd_pr__pfet_01v8 w=2 l=0.18
++ as=0.58 ad=0.58 ps=4.58 pd=4.58
+xeq3_n   EQ    eqr   VSS   VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15
++ as=0.87 ad=0.87 ps=6.58 pd=6.58
+xeq3_p   EQ    eqr   VDD   VDD sky130_fd_pr__pfet_01v8 w=6 l=0.18
 + as=1.74 ad=1.74 ps=12.58 pd=12.58
 .ends

@@ -6,18 +6,18 @@
 
 * sampling and clocks
 xtrack VIN VH PHI1 PHI1B VDD VSS track_hold
-xclock CLK PHI1 PHI1B PHI2 EQB VDD VSS clock_gen
+xclock CLK PHI1 PHI1B PHI2 EQ EQB VDD VSS clock_gen
 xbias IBIAS PD VBN VBP LTOP VREFP VDD VSS bias
 
 * comparators, taps 1 to 12 in three cores
-xcore1 VH_A TAP1 TAP2  TAP3  TAP4  TAP5  PHI2_A EQB_A Q1 Q2 Q3 Q4 VBN VBP VDD VSS core
-xcore2 VH_B TAP5 TAP6  TAP7  TAP8  TAP9  PHI2_B EQB_B Q5 Q6 Q7 Q8 VBN VBP VDD VSS core
-xcore3 VH_C TAP9 TAP10 TAP11 TAP12 TAP13 PHI2_C EQB_C Q9 Q10 Q11 Q12 VBN VBP VDD VSS core
+xcore1 VH_A TAP1 TAP2  TAP3  TAP4  TAP5  PHI2_A EQ_A EQB_A Q1 Q2 Q3 Q4 VBN VBP VDD VSS core
+xcore2 VH_B TAP5 TAP6  TAP7  TAP8  TAP9  PHI2_B EQ_B EQB_B Q5 Q6 Q7 Q8 VBN VBP VDD VSS core
+xcore3 VH_C TAP9 TAP10 TAP11 TAP12 TAP13 PHI2_C EQ_C EQB_C Q9 Q10 Q11 Q12 VBN VBP VDD VSS core
 
 * comparators, taps 13 to 15
-xslice13 VH_D TAP13 PHI2_D EQB_D Q13 VBN VBP VDD VSS slice
-xslice14 VH_D TAP14 PHI2_D EQB_D Q14 VBN VBP VDD VSS slice
-xslice15 VH_D TAP15 PHI2_D EQB_D Q15 VBN VBP VDD VSS slice
+xslice13 VH_D TAP13 PHI2_D EQ_D EQB_D Q13 VBN VBP VDD VSS slice
+xslice14 VH_D TAP14 PHI2_D EQ_D EQB_D Q14 VBN VBP VDD VSS slice
+xslice15 VH_D TAP15 PHI2_D EQ_D EQB_D Q15 VBN VBP VDD VSS slice
 
 * ladder ends and top units
 * end units shortened by the 100 ohm reference sources, the top one by the switch too
@@ -52,7 +52,16 @@ cbus_phi2_b PHI2_B VSS 5f
 cbus_phi2_c PHI2_C VSS 5f
 cbus_phi2_d PHI2_D VSS 2.5f
 
-* EQB bus, 200 um beside the PHI2 bus
+* EQ and EQB buses, 200 um each beside the PHI2 bus
+rbus_eq_a  EQ    EQ_A  2
+rbus_eq_b  EQ_A  EQ_B  2
+rbus_eq_c  EQ_B  EQ_C  2
+rbus_eq_d  EQ_C  EQ_D  2
+cbus_eq    EQ    VSS 2.5f
+cbus_eq_a  EQ_A  VSS 5f
+cbus_eq_b  EQ_B  VSS 5f
+cbus_eq_c  EQ_C  VSS 5f
+cbus_eq_d  EQ_D  VSS 2.5f
 rbus_eqb_a EQB   EQB_A 2
 rbus_eqb_b EQB_A EQB_B 2
 rbus_eqb_c EQB_B EQB_C 2

@@ -1,7 +1,7 @@
 * ==============================================================================
 * preamp.spice : lvt differential preamplifier, diode loads with current sources
 * ==============================================================================
-.subckt preamp INP INN OUTP OUTN VBN VBP EQB VDD VSS
+.subckt preamp INP INN OUTP OUTN VBN VBP EQ EQB VDD VSS
 
 * input pair
 * W*L 4 um2 for 3.9 mV pair sigma at 22 fF of VH load, gm/ID 18 at 25 uA (tt)
@@ -9,6 +9,12 @@ xpair_p OUTN INP TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=12 l=0.33 nf=4
 + as=1.305 ad=0.87 ps=16.74 pd=10.74
 xpair_n OUTP INN TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=12 l=0.33 nf=4
 + as=1.305 ad=0.87 ps=16.74 pd=10.74
+
+* kick neutralization
+xneut_p OUTP INP OUTP VSS sky130_fd_pr__nfet_01v8_lvt w=6 l=0.33 nf=2
++ as=0.87 ad=0.87 ps=7.74 pd=7.74
+xneut_n OUTN INN OUTN VSS sky130_fd_pr__nfet_01v8_lvt w=6 l=0.33 nf=2
++ as=0.87 ad=0.87 ps=7.74 pd=7.74
 
 * load current sources
 * 17.5 uA of each 25 uA half-tail, so the diodes carry about 7 uA at a V_SG
@@ -35,8 +41,10 @@ xload_n OUTP OUTP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=5 l=0.5
 * millivolts of the tap, with the 7 uA that its source leaves, and the next
 * decision near the tap repeats the last one. 2 um keeps the equalizing time
 * constant near 40 ps at ss_cold, a pfet because the outputs sit near VDD.
-xeq OUTP EQB OUTN VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35
+xeq_p OUTP EQB OUTN VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35
 + as=0.58 ad=0.58 ps=4.58 pd=4.58
+xeq_n OUTP EQ  OUTN VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15
++ as=0.29 ad=0.29 ps=2.58 pd=2.58
 
 * tail, 2.5x the bias diode
 * 50 uA at V_dsat 0.09 V, saturated at tap 1 at ss_cold

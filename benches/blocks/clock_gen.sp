@@ -24,12 +24,14 @@ xdrv_p clk clk_in vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=
 * ------------------------------------------------------------------------------
 * Clock generator
 * ------------------------------------------------------------------------------
-xdut clk phi1 phi1b phi2 eqb vclock 0 clock_gen
+xdut clk phi1 phi1b phi2 eq eqb vclock 0 clock_gen
 
-* EQB bus: fifteen equalizer pfets between outputs near 1.2 V, 200 um of wire
+* EQ and EQB buses: fifteen equalizers between outputs near 1.2 V, 200 um of wire each
 veqo eqo 0 1.2
 xeq1  eqo eqb eqo vdd sky130_fd_pr__pfet_01v8_lvt w=30 l=0.35 as=8.7 ad=8.7 ps=60.6 pd=60.6
+xeq2  eqo eq  eqo 0   sky130_fd_pr__nfet_01v8_lvt w=15 l=0.15 as=4.35 ad=4.35 ps=30.6 pd=30.6
 ceqb  eqb 0 20f
+ceq   eq  0 20f
 
 * ------------------------------------------------------------------------------
 * Track and hold switch loads
@@ -87,7 +89,7 @@ xl15 phi2f inp inn vdd 0 latch_site
 
 .control
 set num_threads=1
-save v(vdd) v(clk) v(phi1) v(phi1b) v(phi2f) v(eqb) i(vclock)
+save v(vdd) v(clk) v(phi1) v(phi1b) v(phi2f) v(eqb) v(eq) i(vclock)
 let tstop = 5 * period
 tran 1p $&tstop 0 5p
 
@@ -121,6 +123,10 @@ meas tran t_clk_rise when v(clk)=$&half rise=1 td=$&t0
 meas tran t_eq_start when v(eqb)=$&half fall=1 td=$&t0
 meas tran t_eq_end when v(eqb)=$&half rise=1 td=$&t_eq_start
 let t_hold = -1
+let t_eq_on = -1
+let t_eq_off = -1
+meas tran t_eq_on when v(eq)=$&half rise=1 td=$&t0
+meas tran t_eq_off when v(eq)=$&half fall=1 td=$&t_eq_on
 meas tran t_hold when v(phi1)=$&half fall=1 td=$&t_eq_end
 
 * PHI2 10-90 edges
@@ -188,6 +194,13 @@ if t_clk_rise > 0 and t_eq_start > 0 and t_eq_end > 0 and t_hold > 0
   let eq_ns = (t_eq_end - t_eq_start) * 1e9
   let eq_to_hold_ns = (t_hold - t_eq_end) * 1e9
   print eq_start_ps eq_ns eq_to_hold_ns
+end
+if t_eq_on > 0 and t_eq_off > 0 and t_eq_start > 0 and t_eq_end > 0
+  let eq_skew_ps = abs(t_eq_on - t_eq_start) * 1e12
+  if abs(t_eq_off - t_eq_end) * 1e12 > eq_skew_ps
+    let eq_skew_ps = abs(t_eq_off - t_eq_end) * 1e12
+  end
+  print eq_skew_ps
 end
 if i_avg < 0
   let p_uw = -i_avg * supply * 1e6

@@ -50,25 +50,25 @@ vin_src vin_src 0 pwl(0 {hi}
 + 52.5n {dn} 52.55n {hi}  57.5n {hi} 57.55n {lo}  62.5n {lo} 62.55n {up})
 rvin vin_src vin 1k
 xtrack vin vh phi1 phi1b vdd 0 track_hold
-xclock clk phi1 phi1b phi2 eqb vdd 0 clock_gen
-xcore vh tap_bot tap1 tap tap3 tap_top phi2 eqb q_bot q1 q q3 vbn vbp vdd 0 core
+xclock clk phi1 phi1b phi2 eq eqb vdd 0 clock_gen
+xcore vh tap_bot tap1 tap tap3 tap_top phi2 eq eqb q_bot q1 q q3 vbn vbp vdd 0 core
 cq q 0 5f
 cq_bot q_bot 0 5f
 cq1 q1 0 5f
 cq3 q3 0 5f
 
 * the other eleven slices on VH and PHI2
-xload1  vh tap_load phi2 eqb ql1  vbn vbp vdd 0 slice
-xload2  vh tap_load phi2 eqb ql2  vbn vbp vdd 0 slice
-xload3  vh tap_load phi2 eqb ql3  vbn vbp vdd 0 slice
-xload4  vh tap_load phi2 eqb ql4  vbn vbp vdd 0 slice
-xload5  vh tap_load phi2 eqb ql5  vbn vbp vdd 0 slice
-xload6  vh tap_load phi2 eqb ql6  vbn vbp vdd 0 slice
-xload7  vh tap_load phi2 eqb ql7  vbn vbp vdd 0 slice
-xload8  vh tap_load phi2 eqb ql8  vbn vbp vdd 0 slice
-xload9  vh tap_load phi2 eqb ql9  vbn vbp vdd 0 slice
-xload10 vh tap_load phi2 eqb ql10 vbn vbp vdd 0 slice
-xload11 vh tap_load phi2 eqb ql11 vbn vbp vdd 0 slice
+xload1  vh tap_load phi2 eq eqb ql1  vbn vbp vdd 0 slice
+xload2  vh tap_load phi2 eq eqb ql2  vbn vbp vdd 0 slice
+xload3  vh tap_load phi2 eq eqb ql3  vbn vbp vdd 0 slice
+xload4  vh tap_load phi2 eq eqb ql4  vbn vbp vdd 0 slice
+xload5  vh tap_load phi2 eq eqb ql5  vbn vbp vdd 0 slice
+xload6  vh tap_load phi2 eq eqb ql6  vbn vbp vdd 0 slice
+xload7  vh tap_load phi2 eq eqb ql7  vbn vbp vdd 0 slice
+xload8  vh tap_load phi2 eq eqb ql8  vbn vbp vdd 0 slice
+xload9  vh tap_load phi2 eq eqb ql9  vbn vbp vdd 0 slice
+xload10 vh tap_load phi2 eq eqb ql10 vbn vbp vdd 0 slice
+xload11 vh tap_load phi2 eq eqb ql11 vbn vbp vdd 0 slice
 
 .control
 set num_threads=1

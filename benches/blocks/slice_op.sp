@@ -24,9 +24,9 @@ vdiff1  in1  tap1  0
 vdiff8  in8  tap8  0
 vdiff15 in15 tap15 0
 vclk clk 0 0
-x1  in1  tap1  clk vdd q1  vbn vbp vdd 0 slice
-x8  in8  tap8  clk vdd q8  vbn vbp vdd 0 slice
-x15 in15 tap15 clk vdd q15 vbn vbp vdd 0 slice
+x1  in1  tap1  clk 0 vdd q1  vbn vbp vdd 0 slice
+x8  in8  tap8  clk 0 vdd q8  vbn vbp vdd 0 slice
+x15 in15 tap15 clk 0 vdd q15 vbn vbp vdd 0 slice
 
 * latch pair threshold at the lowest common mode, source grounded
 xvth vdd x15.outp 0 0 sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58

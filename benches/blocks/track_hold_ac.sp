@@ -7,56 +7,56 @@ track-and-hold block bench: on-resistance, bandwidth and hold capacitance
 * Comparator row on VH
 * ------------------------------------------------------------------------------
 * Taps are ideal sources through 500 ohm. The bias cell feeds the tails and load sources.
-.subckt th_load VH EQB VDD VSS
+.subckt th_load VH EQ EQB VDD VSS
 iref    VDD ibias 20u
 vpd     pd    VSS 0
 vrefp   vrefp VSS 1.25
 xbias   ibias pd vbn vbp ltop vrefp VDD VSS bias
 vtap1  tapsrc1  VSS 0.78125
 rtap1  tapsrc1  tap1  500
-xpre1  VH tap1  outp1  outn1  vbn vbp EQB VDD VSS preamp
+xpre1  VH tap1  outp1  outn1  vbn vbp EQ EQB VDD VSS preamp
 vtap2  tapsrc2  VSS 0.81250
 rtap2  tapsrc2  tap2  500
-xpre2  VH tap2  outp2  outn2  vbn vbp EQB VDD VSS preamp
+xpre2  VH tap2  outp2  outn2  vbn vbp EQ EQB VDD VSS preamp
 vtap3  tapsrc3  VSS 0.84375
 rtap3  tapsrc3  tap3  500
-xpre3  VH tap3  outp3  outn3  vbn vbp EQB VDD VSS preamp
+xpre3  VH tap3  outp3  outn3  vbn vbp EQ EQB VDD VSS preamp
 vtap4  tapsrc4  VSS 0.87500
 rtap4  tapsrc4  tap4  500
-xpre4  VH tap4  outp4  outn4  vbn vbp EQB VDD VSS preamp
+xpre4  VH tap4  outp4  outn4  vbn vbp EQ EQB VDD VSS preamp
 vtap5  tapsrc5  VSS 0.90625
 rtap5  tapsrc5  tap5  500
-xpre5  VH tap5  outp5  outn5  vbn vbp EQB VDD VSS preamp
+xpre5  VH tap5  outp5  outn5  vbn vbp EQ EQB VDD VSS preamp
 vtap6  tapsrc6  VSS 0.93750
 rtap6  tapsrc6  tap6  500
-xpre6  VH tap6  outp6  outn6  vbn vbp EQB VDD VSS preamp
+xpre6  VH tap6  outp6  outn6  vbn vbp EQ EQB VDD VSS preamp
 vtap7  tapsrc7  VSS 0.96875
 rtap7  tapsrc7  tap7  500
-xpre7  VH tap7  outp7  outn7  vbn vbp EQB VDD VSS preamp
+xpre7  VH tap7  outp7  outn7  vbn vbp EQ EQB VDD VSS preamp
 vtap8  tapsrc8  VSS 1.00000
 rtap8  tapsrc8  tap8  500
-xpre8  VH tap8  outp8  outn8  vbn vbp EQB VDD VSS preamp
+xpre8  VH tap8  outp8  outn8  vbn vbp EQ EQB VDD VSS preamp
 vtap9  tapsrc9  VSS 1.03125
 rtap9  tapsrc9  tap9  500
-xpre9  VH tap9  outp9  outn9  vbn vbp EQB VDD VSS preamp
+xpre9  VH tap9  outp9  outn9  vbn vbp EQ EQB VDD VSS preamp
 vtap10 tapsrc10 VSS 1.06250
 rtap10 tapsrc10 tap10 500
-xpre10 VH tap10 outp10 outn10 vbn vbp EQB VDD VSS preamp
+xpre10 VH tap10 outp10 outn10 vbn vbp EQ EQB VDD VSS preamp
 vtap11 tapsrc11 VSS 1.09375
 rtap11 tapsrc11 tap11 500
-xpre11 VH tap11 outp11 outn11 vbn vbp EQB VDD VSS preamp
+xpre11 VH tap11 outp11 outn11 vbn vbp EQ EQB VDD VSS preamp
 vtap12 tapsrc12 VSS 1.12500
 rtap12 tapsrc12 tap12 500
-xpre12 VH tap12 outp12 outn12 vbn vbp EQB VDD VSS preamp
+xpre12 VH tap12 outp12 outn12 vbn vbp EQ EQB VDD VSS preamp
 vtap13 tapsrc13 VSS 1.15625
 rtap13 tapsrc13 tap13 500
-xpre13 VH tap13 outp13 outn13 vbn vbp EQB VDD VSS preamp
+xpre13 VH tap13 outp13 outn13 vbn vbp EQ EQB VDD VSS preamp
 vtap14 tapsrc14 VSS 1.18750
 rtap14 tapsrc14 tap14 500
-xpre14 VH tap14 outp14 outn14 vbn vbp EQB VDD VSS preamp
+xpre14 VH tap14 outp14 outn14 vbn vbp EQ EQB VDD VSS preamp
 vtap15 tapsrc15 VSS 1.21875
 rtap15 tapsrc15 tap15 500
-xpre15 VH tap15 outp15 outn15 vbn vbp EQB VDD VSS preamp
+xpre15 VH tap15 outp15 outn15 vbn vbp EQ EQB VDD VSS preamp
 * VH bus, 200 um
 cwire VH VSS 20f
 .ends
@@ -106,17 +106,17 @@ xdrv_trk2_p phi1b_trk clk_trk2 vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 nf=2 
 vsrc_low src_low 0 sin(0.75 10m 96.875meg)
 rsrc_low src_low vin_low 1k
 xdut_low vin_low vh_low phi1_trk phi1b_trk vdd vss track_hold
-xload_low vh_low vdd vdd vss th_load
+xload_low vh_low vss vdd vdd vss th_load
 
 vsrc_mid src_mid 0 sin(1.0 10m 96.875meg)
 rsrc_mid src_mid vin_mid 1k
 xdut_mid vin_mid vh_mid phi1_trk phi1b_trk vdd vss track_hold
-xload_mid vh_mid vdd vdd vss th_load
+xload_mid vh_mid vss vdd vdd vss th_load
 
 vsrc_high src_high 0 sin(1.25 10m 96.875meg)
 rsrc_high src_high vin_high 1k
 xdut_high vin_high vh_high phi1_trk phi1b_trk vdd vss track_hold
-xload_high vh_high vdd vdd vss th_load
+xload_high vh_high vss vdd vdd vss th_load
 
 * ------------------------------------------------------------------------------
 * Hold capacitance: open switch, current into VH
@@ -130,7 +130,7 @@ xdrv_off2_p phi1b_off clk_off2 vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 nf=2 
 vsrc_off src_off 0 1.0
 rsrc_off src_off vin_off 1k
 xoff vin_off vh_off phi1_off phi1b_off vdd vss track_hold
-xload_off vh_off vdd vdd vss th_load
+xload_off vh_off vss vdd vdd vss th_load
 vbias_off bias_off 0 1.0
 rbias_off bias_off vh_off 1g
 iinj 0 vh_off dc 0 ac 1
