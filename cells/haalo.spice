@@ -20,11 +20,12 @@ xslice14 VH_D TAP14 PHI2_D EQ_D EQB_D Q14 VBN VBP VDD VSS slice
 xslice15 VH_D TAP15 PHI2_D EQ_D EQB_D Q15 VBN VBP VDD VSS slice
 
 * ladder ends and top units
-* end units shortened by the 100 ohm reference sources, the top one by the switch too
-xunit_bottom VREFN TAP1  VSS sky130_fd_pr__res_high_po w=2.85 l=2.25
-xunit13      TAP13 TAP14 VSS sky130_fd_pr__res_high_po w=2.85 l=3.13
-xunit14      TAP14 TAP15 VSS sky130_fd_pr__res_high_po w=2.85 l=3.13
-xunit_top    TAP15 LTOP  VSS sky130_fd_pr__res_high_po w=2.85 l=1.75
+* 250 ohm units, the end ones shortened by the 100 ohm reference sources and
+* the top one by the 57 ohm switch too (tt)
+xunit_bottom VREFN TAP1  VSS sky130_fd_pr__res_high_po w=5.7 l=1.35
+xunit13      TAP13 TAP14 VSS sky130_fd_pr__res_high_po w=5.7 l=3.13
+xunit14      TAP14 TAP15 VSS sky130_fd_pr__res_high_po w=5.7 l=3.13
+xunit_top    TAP15 LTOP  VSS sky130_fd_pr__res_high_po w=11.4 l=1.98
 
 * tap decoupling of the top units, as in the ladder segments
 xdecap13 TAP13 VSS sky130_fd_pr__cap_mim_m3_1 w=6.5 l=6.5

@@ -3,18 +3,19 @@
 * ==============================================================================
 .subckt ladder BOT T1 T2 T3 TOP VSS
 
-* units of 500 ohm at tt, 62 uA of ladder current
-* Each unit is two parallel halves of the 2.85 um unit, drawn mirrored about
-* the segment centre so that a linear gradient cancels. Parallel halves keep
-* the unit at 489 ohm, where series halves add a contact pair and read 671.
-xunit1a BOT T1  VSS sky130_fd_pr__res_high_po w=1.41 l=3.13
-xunit1b BOT T1  VSS sky130_fd_pr__res_high_po w=1.41 l=3.13
-xunit2a T1  T2  VSS sky130_fd_pr__res_high_po w=1.41 l=3.13
-xunit2b T1  T2  VSS sky130_fd_pr__res_high_po w=1.41 l=3.13
-xunit3a T2  T3  VSS sky130_fd_pr__res_high_po w=1.41 l=3.13
-xunit3b T2  T3  VSS sky130_fd_pr__res_high_po w=1.41 l=3.13
-xunit4a T3  TOP VSS sky130_fd_pr__res_high_po w=1.41 l=3.13
-xunit4b T3  TOP VSS sky130_fd_pr__res_high_po w=1.41 l=3.13
+* units of 250 ohm at tt, 125 uA of ladder current
+* 250 rather than 500 ohm halves the tap bounce that the preamplifier gates
+* leave at the strobe with 90 fF of decoupling on every tap. Each unit is two
+* parallel 500 ohm halves, drawn mirrored about the segment centre so that a
+* linear gradient cancels; series halves would add a contact pair each.
+xunit1a BOT T1  VSS sky130_fd_pr__res_high_po w=2.85 l=3.13
+xunit1b BOT T1  VSS sky130_fd_pr__res_high_po w=2.85 l=3.13
+xunit2a T1  T2  VSS sky130_fd_pr__res_high_po w=2.85 l=3.13
+xunit2b T1  T2  VSS sky130_fd_pr__res_high_po w=2.85 l=3.13
+xunit3a T2  T3  VSS sky130_fd_pr__res_high_po w=2.85 l=3.13
+xunit3b T2  T3  VSS sky130_fd_pr__res_high_po w=2.85 l=3.13
+xunit4a T3  TOP VSS sky130_fd_pr__res_high_po w=2.85 l=3.13
+xunit4b T3  TOP VSS sky130_fd_pr__res_high_po w=2.85 l=3.13
 
 * tap decoupling, 90 fF each
 * The preamplifier tails follow VH, and each tap sees its tail through the

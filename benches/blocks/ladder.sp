@@ -12,13 +12,16 @@ vibias ibias 0 0
 xbias ibias pd vbn vbp ltop vrefp_pin vdd 0 bias
 
 * ladder as at the top level
-xunit_bottom vrefn_pin tap1 0 sky130_fd_pr__res_high_po w=2.85 l=2.25
+xunit_bottom vrefn_pin tap1 0 sky130_fd_pr__res_high_po w=5.7 l=1.35
 xsegment1 tap1 tap2 tap3 tap4 tap5 0 ladder
 xsegment2 tap5 tap6 tap7 tap8 tap9 0 ladder
 xsegment3 tap9 tap10 tap11 tap12 tap13 0 ladder
-xunit13 tap13 tap14 0 sky130_fd_pr__res_high_po w=2.85 l=3.13
-xunit14 tap14 tap15 0 sky130_fd_pr__res_high_po w=2.85 l=3.13
-xunit_top tap15 ltop 0 sky130_fd_pr__res_high_po w=2.85 l=1.75
+xunit13 tap13 tap14 0 sky130_fd_pr__res_high_po w=5.7 l=3.13
+xunit14 tap14 tap15 0 sky130_fd_pr__res_high_po w=5.7 l=3.13
+xunit_top tap15 ltop 0 sky130_fd_pr__res_high_po w=11.4 l=1.98
+xdecap13 tap13 0 sky130_fd_pr__cap_mim_m3_1 w=6.5 l=6.5
+xdecap14 tap14 0 sky130_fd_pr__cap_mim_m3_1 w=6.5 l=6.5
+xdecap15 tap15 0 sky130_fd_pr__cap_mim_m3_1 w=6.5 l=6.5
 c1  tap1  0 40f
 c2  tap2  0 40f
 c3  tap3  0 40f

@@ -29,13 +29,13 @@ xbias ibias_pin pd vbn vbp ltop vrefp vdd 0 bias
 
 * taps
 * The observed comparator is slice 2 of a drawn core, at the middle of its
-* segment, which hangs from the rest of the ladder (1.5 kohm either end), so
+* segment, which hangs from the rest of the ladder (750 ohm either end), so
 * its tap sits at tap_v at every corner. The eleven load slices share a stiff
 * tap, so their kick stays off the segment.
 vbot bot_src 0 {tap_v-5*lsb}
-rbot bot_src tap_bot 1.5k
+rbot bot_src tap_bot 750
 vtop top_src 0 {tap_v+5*lsb}
-rtop top_src tap_top 1.5k
+rtop top_src tap_top 750
 vtap_load tap_load 0 {tap_v}
 
 * input
