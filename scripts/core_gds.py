@@ -60,12 +60,15 @@ FINGER_MIN = 0.42
 # sees the same wiring as its partner. The OUTN side is on the left. A row of
 # odd length centres its middle device on the line, which must be a single
 # finger joining a net on its left to that net's partner on its right.
+# The neutralizers close the input pair rows where dummies would otherwise sit,
+# since they share the pair's length and unit width. The equalizer nfet is
+# placed over the top n-tap so that EQ runs across the slice close to EQB.
 SLICE_ROWS = [
     ["ptap"],
-    ["dummy preamp.xpair_p", "preamp.xpair_p", "preamp.xpair_n", "preamp.xpair_p",
-     "preamp.xpair_n", "dummy preamp.xpair_p"],
-    ["dummy preamp.xpair_p", "preamp.xpair_n", "preamp.xpair_p", "preamp.xpair_n",
-     "preamp.xpair_p", "dummy preamp.xpair_p"],
+    ["preamp.xneut_n", "preamp.xpair_p", "preamp.xpair_n", "preamp.xpair_p",
+     "preamp.xpair_n", "preamp.xneut_p"],
+    ["preamp.xneut_p", "preamp.xpair_n", "preamp.xpair_p", "preamp.xpair_n",
+     "preamp.xpair_p", "preamp.xneut_n"],
     ["ptap"],
     ["latch.xqn", "preamp.xtail", "preamp.xtail", "latch.xqn"],
     ["latch.xhma", "latch.xhmb", "latch.xtail", "latch.xtail", "latch.xhnb", "latch.xhna"],
@@ -78,13 +81,15 @@ SLICE_ROWS = [
     ["ntap"],
     ["latch.xhqa", "latch.xhqb", "latch.xqp", "latch.xqp", "latch.xhpb", "latch.xhpa"],
     ["preamp.xload_p", "preamp.xsrc_p", "preamp.xsrc_n", "preamp.xload_n"],
-    ["preamp.xeq"],
+    ["preamp.xeq_p"],
     ["ntap"],
+    ["preamp.xeq_n"],
 ]
 
 # mirror images across the centre line
 MIRROR = {
     "preamp.xpair_p": "preamp.xpair_n",
+    "preamp.xneut_p": "preamp.xneut_n",
     "preamp.xsrc_p":  "preamp.xsrc_n",
     "preamp.xload_p": "preamp.xload_n",
     "latch.xinp":     "latch.xinn",
@@ -103,6 +108,8 @@ MIRROR.update({value: key for key, value in list(MIRROR.items())})
 DRAWN = {
     "preamp.xpair_p": (4, 1),
     "preamp.xpair_n": (4, 1),
+    "preamp.xneut_p": (2, 1),
+    "preamp.xneut_n": (2, 1),
     "preamp.xtail":   (2, 2),
     "preamp.xsrc_p":  (1, 2),
     "preamp.xsrc_n":  (1, 2),
@@ -118,7 +125,7 @@ DRAWN = {
 # block ports as slice nets; TAP and Q leave the slice, the rest run across it
 BLOCK_NETS = {
     "preamp": dict(INP="VH", INN="TAP", OUTP="OUTP", OUTN="OUTN", VBN="VBN", VBP="VBP",
-                   EQB="EQB", VDD="VDD", VSS="VSS"),
+                   EQ="EQ", EQB="EQB", VDD="VDD", VSS="VSS"),
     "latch":  dict(INP="OUTP", INN="OUTN", CLK="CLK", Q="Q", VDD="VDD", VSS="VSS"),
 }
 
@@ -127,7 +134,7 @@ BLOCK_NETS = {
 # mirror about the row centre, so a linear gradient along the segment cancels.
 LADDER_ROW = ["dummy", "1a", "4b", "2a", "3b", "3a", "2b", "4a", "1b", "dummy"]
 
-GLOBAL_NETS = ["VH", "VBN", "VBP", "CLK", "EQB", "VDD", "VSS"]
+GLOBAL_NETS = ["VH", "VBN", "VBP", "CLK", "EQ", "EQB", "VDD", "VSS"]
 SLICES = 4
 
 # ------------------------------------------------------------------------------
@@ -633,10 +640,16 @@ def build_slice(blocks, cells, specs_of):
         rect(library_cell, MET2, x0, track["y"] - TRACK_WIDTH / 2, x1, track["y"] + TRACK_WIDTH / 2)
 
     # n-well over the p-channel rows and their taps, implants over each row
-    first_row = min(i for i, row in enumerate(rows) if any(
-        item.get("model", "").startswith("sky130_fd_pr__pfet") for item in row["items"]))
-    well_bottom = row_y[first_row] + min(item["bottom"] for item in rows[first_row]["items"]) - 0.6
-    rect(library_cell, NWELL, 0, well_bottom, pitch, row_y[-1] + 0.6)
+    in_well = [index for index, row in enumerate(rows) if any(
+        item.get("model", "").startswith("sky130_fd_pr__pfet") or item.get("tap") == "n"
+        for item in row["items"])]
+    lowest, highest = in_well[0], in_well[-1]
+    if in_well != list(range(lowest, highest + 1)) or "tap" in rows[lowest]["items"][0] \
+            or "tap" not in rows[highest]["items"][0]:
+        fail("the n-well rows must be adjacent, from a p-channel row up to an n-tap")
+    well_bottom = row_y[lowest] + min(item["bottom"] for item in rows[lowest]["items"]) - 0.6
+    well_top = row_y[highest] + 0.6
+    rect(library_cell, NWELL, 0, well_bottom, pitch, well_top)
     for index, row in enumerate(rows):
         for layer in IMPLANTS:
             boxes = []
@@ -652,7 +665,7 @@ def build_slice(blocks, cells, specs_of):
                 rect(library_cell, layer, min(b[0] for b in boxes), min(b[1] for b in boxes),
                      max(b[2] for b in boxes), max(b[3] for b in boxes))
 
-    well = (well_bottom, row_y[-1] + 0.6)
+    well = (well_bottom, well_top)
     return library_cell, pitch, height, tracks, columns, well
 
 
