@@ -23,21 +23,18 @@ xinn side_n INN tail VSS sky130_fd_pr__nfet_01v8_lvt
 + w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
 * matches xinp
 
-* Cross-coupled nfets
+* Cross-coupled pairs
+* Four times minimum area: at minimum size their mismatch put about 0.4 mV
+* more offset sigma at the preamplifier input (offset bench, tt and ff_hot).
+* lvt nfets turn on 0.12 V earlier than nfet_01v8 at ss_cold.
 xcnp out_p out_n side_p VSS sky130_fd_pr__nfet_01v8_lvt
-+ w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-* minimum, lvt turns on 0.12 V earlier than nfet_01v8 at ss_cold
++ w=0.84 l=0.3 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
 xcnn out_n out_p side_n VSS sky130_fd_pr__nfet_01v8_lvt
-+ w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-* matches xcnp
-
-* Cross-coupled pfets
++ w=0.84 l=0.3 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
 xcpp out_p out_n VDD VDD sky130_fd_pr__pfet_01v8
-+ w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-* pfet_01v8 at L 0.15 loads out less, lvt at L 0.35 misses 0.6 V ss_cold
++ w=0.84 l=0.3 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
 xcpn out_n out_p VDD VDD sky130_fd_pr__pfet_01v8
-+ w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-* matches xcpp
++ w=0.84 l=0.3 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
 
 * Reset pfets
 xrop out_p CLK VDD VDD sky130_fd_pr__pfet_01v8

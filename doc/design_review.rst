@@ -134,7 +134,109 @@ track window grows from 2.15 to 2.48 ns. The preamplifier pair shrank from
 6.6 um2 to 4 um2 (3.9 mV), and each preamplifier load carries a 3 uA bleed,
 to hold the input bandwidth and the kickback on the hold node.
 
-3. Open figures
+3. Review of the first landing
+==============================
+
+The converter of the first landing was read as netlists and waveforms at the
+corner named in each case. Each finding is the failing case shown then, with
+the change made and the run that covers it now.
+
+.. list-table:: Findings of the review of the first landing
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+   * - D1
+     - At ss_cold the preamplifier outputs sat at 0.59 to 0.64 V, 0.1 V above
+       the latch pair's threshold. Half an LSB never resolved, and the
+       wake-up settled at code 13.
+     - Serious
+     - A pfet current source beside each diode load carries 17.5 of the
+       25 uA half-tail. The outputs sit at 0.906 to 0.948 V at ss_cold,
+       with 0.301 V of latch overdrive and a gain of 5.29 to 6.84.
+     - ``benches/blocks/slice_op.sp`` and ``benches/blocks/q_timing.sp`` at
+       three corners; function, wake_code and offset_sigma rows.
+   * - D2
+     - The off-side preamplifier output floated on a 1.5 uA bleed and swung
+       +350/-233 mV at the PHI2 edges at ff_hot. Tap 8 followed with
+       +29/-41 mV.
+     - Serious
+     - The off side is held at VDD by its source. Every tap carries 90 fF of
+       MIM, a neutralizing device sits across each side of the pair, and the
+       output equalizer fires after the PHI2 fall. The row is still missed,
+       with three attempts in ``doc/failures.rst``.
+     - kickback row at every corner, on the extracted core;
+       ``signoff/pending``.
+   * - D3
+     - Track-and-hold at ss_cold: R_on 873 ohm, hold node 407 to 596 fF over
+       the window, gain at 31/64 fs down to -1.07 dB.
+     - Serious
+     - Bootstrapped nfet gate, 9 fF hold capacitor, hvt pfet filling the
+       hold-node drop. R_on 55 to 66 ohm, spread 1.12 to 1.15, gain -0.48 dB
+       or better over the window at every corner.
+     - ``benches/blocks/track_hold_ac.sp`` and
+       ``benches/blocks/track_hold.sp`` at three corners; function row.
+   * - D4
+     - wake_ns was timed to the last code, so a settled wrong code read as a
+       wake time, and a comparator with memory passed the ramp.
+     - Serious
+     - wake_ns counts to the first code from which every code equals 14,
+       and a record that never settles at 14 fails. q_timing alternates
+       full-scale conversions with quarter-LSB ones and counts the
+       decisions that do not follow. That count found the memory of the
+       current-source loads, which the output equalizer removes.
+     - ``tests/test_measure.py``; wakeup bench;
+       ``benches/blocks/q_timing.sp`` at three corners.
+   * - D5
+     - PHI1 rose before PHI2 fell, and the rising-edge capture came 0.24 ns
+       before a 1-LSB Q at ss_cold.
+     - Serious
+     - Tracking still starts on the CLK rise. The latch decides early
+       enough: q_timing prints the setup margin of a quarter-LSB decision
+       against the capture edge and PHI1, and the hold margin.
+     - ``benches/blocks/q_timing.sp`` and ``benches/blocks/clock_gen.sp`` at
+       three corners; ``signoff/pending`` (flow_q_constraint).
+
+4. Changes to the plan
+======================
+
+The corners and the drawn core changed the plan in these places. Each was
+made for the finding or failure named.
+
+.. list-table:: Changes to the plan
+   :header-rows: 1
+   :widths: 20 50 20
+
+   * - Block
+     - Change
+     - Reason
+   * - preamp
+     - Current sources beside the diode loads (VBP from the bias cell),
+       a transmission-gate output equalizer on EQ and EQB, and a
+       neutralizing device across each side of the pair
+     - D1, D2, D4
+   * - clock_gen
+     - EQ and EQB, a pulse from the PHI2 fall to about 1 ns after the CLK
+       rise (tt), and a shorter PHI1 to PHI2 gap
+     - D4, D5
+   * - track_hold
+     - Bootstrapped nfet gate and a linearizing hvt pfet on VH
+     - D3
+   * - ladder
+     - 250 ohm units with 90 fF of MIM on every tap
+     - D2, bounce on the sine
+   * - latch
+     - NAND SR latch at twice minimum width
+     - Q timing with the drawn wiring at ss_cold
+   * - core
+     - Drawn: four mirror-symmetric slices and their ladder segment
+     - Specification
+
+5. Open figures
 ===============
 
 The block benches show these misses. Each stands in ``signoff/pending`` where a
@@ -146,7 +248,7 @@ row depends on it.
 * R_on of the track-and-hold is above 150 ohm at ss_cold.
 * Kickback at tap 8 is 30 to 90 mV peak to peak against 8 mV.
 
-4. CPU time
+6. CPU time
 ===========
 
 The times below were read from the logs of one whole CI run (``.ci/run`` in a

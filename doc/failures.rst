@@ -2,8 +2,9 @@
 HAALO design failures
 =====================
 
-Each failure met while the first cut was designed is noted with its cause and
-its fix. Figures come from schematic runs of the bench named.
+Each failure met while the converter was designed is noted with its cause and
+its fix. Figures come from schematic runs of the bench named, unless a note
+says that the core was extracted.
 
 1. Converter
 ============
@@ -67,13 +68,109 @@ its fix. Figures come from schematic runs of the bench named.
    73 ps, and pfets at L 0.15 drew 3 uA at ff_hot with the clock held. Fixes:
    PHI1 one driver after its gate, PHI1B from its own gate, pfets at L 0.18.
 
-3. Tools
+3. Corners and the drawn core
+=============================
+
+3.1 Latch starved at ss_cold
+   The preamplifier outputs sat at 0.59 to 0.64 V at ss_cold, 0.1 V above the
+   latch pair's threshold, and half an LSB never resolved (q_timing). Cause:
+   the pfet_01v8_lvt diode loads carried the whole 25 uA half-tail. Fix: a
+   pfet current source beside each diode carries 17.5 uA from a new VBP line,
+   so the output common mode is 0.906 to 0.948 V and the latch overdrive
+   0.301 V at ss_cold, with a gain of 5.29 to 6.84 (slice_op).
+
+3.2 Load sources in triode at ff_hot
+   The first sources (4/1 um) sat 66 mV into triode at ff_hot, because the
+   diode drop falls by 0.37 V from ss_cold to ff_hot while their V_dsat does
+   not. Fix: sources of 8/1 um at 17.5 uA and diodes of 5/0.5 um, which keep
+   27 to 57 mV of margin at ff_hot (slice_op).
+
+3.3 Decisions that repeat the last one
+   After a full-scale input, a quarter LSB of the other sign was decided
+   wrongly at every corner (q_timing). Cause: the side left at VDD by the
+   current source comes down only once the input is within a few millivolts
+   of the tap, with the 7 uA that its source leaves. Fix: a transmission gate
+   between the outputs, pulsed by EQ and EQB for 0.3 to 0.6 ns after PHI2
+   falls. An equalizer that fired before PHI2 fell pulled every tap by 10 mV at
+   ff_hot and was moved behind the PHI2 fall.
+
+3.4 Kickback with the new preamplifier
+   Tap 8 moved 54 to 76 mV peak to peak at ff_hot (kickback). Cause: the
+   preamplifier tails follow VH, and each tap sees its tail and its output
+   through about 10 fF of pair capacitance against 27 fF of tap, at every VH
+   and latch edge. Three attempts are recorded in section 4.
+
+3.5 Track-and-hold slow at ss_cold
+   R_on was 873 ohm at ss_cold and the hold node spread from 407 to 596 fF
+   over the window (track_hold_ac). Fix: a bootstrapped nfet gate, a 9 fF hold
+   capacitor and an hvt pfet that fills the hold-node drop at the top of the
+   window. R_on is 55 to 66 ohm and the spread 1.12 to 1.15 at the three
+   corners.
+
+3.6 Extracted latch slow and offset
+   The first drawn core gave over 40 mV of offset at tt and never set Q at
+   ss_cold (offset bench on the extracted core). Cause: out_p carried about
+   2 fF more than out_n, CLK coupled to one side only, and the SR latch nodes
+   coupled 2.4 fF into the preamplifier outputs. Fix: every slice is drawn as
+   mirrored halves with CLK on the axis and a VSS screen between the
+   preamplifier outputs and the SR latch. The NAND SR latch went from minimum
+   width to 0.84 um, because its drawn wiring put Q 2.2 ns after the CLK fall
+   at ss_cold.
+
+3.7 Ladder units drawn in series halves
+   Cutting each 500 ohm unit into two series halves read 671 ohm after
+   extraction, 37 % high, from the extra contact pair. Fix: parallel halves.
+
+3.8 Slow ladder with decoupled taps
+   The 90 fF tap decoupling left 10 to 12 mV of signal-dependent bounce at the
+   strobe on the full-scale sine (kickback, bounce_strobe_mv), and the sine
+   fitted 7.22 to 7.35 codes. Fix: 250 ohm ladder units, which halve the
+   bounce and raise the fit to 7.34 at tt and 7.40 at ff_hot (sine).
+
+4. Kickback attempts
+====================
+
+The kickback row stays in ``signoff/pending`` with its best figure. These are
+its recorded attempts, each from the kickback bench at ff_hot, the worst
+corner, on the schematic.
+
+.. list-table:: Kickback attempts at ff_hot
+   :header-rows: 1
+   :widths: 8 50 20
+
+   * - Attempt
+     - Change
+     - Tap 8 peak to peak
+   * - 1
+     - 90 fF cap_mim_m3_1 on every tap
+     - 76 to 11.7 mV
+   * - 2
+     - Output equalizer as a transmission gate fired after the PHI2 fall,
+       and a cross-coupled neutralizing device on each side of the pair
+     - 22.2 to 15.4 mV
+   * - 3
+     - 250 ohm ladder units
+     - 15.4 to 15.0 mV
+
+What is left at ff_hot comes in three parts of 5 to 8 mV each: the track
+start (VH steps at the PHI1 edges, through the tails), the equalizer edges,
+and the latch's common-mode kick on the preamplifier outputs at the PHI2 rise,
+which the neutralizing devices double on the taps while they cancel the
+differential part.
+
+5. Tools
 ========
 
-3.1 Runner stopped on figure names
+5.1 Runner stopped on figure names
    The block runner failed any log holding the word error, such as
    tap_error_max_mv. Fix: only lines that start with Error or Fatal fail a run.
 
-3.2 Output redirection in control blocks
+5.2 Output redirection in control blocks
    ``let both = (a > b)`` failed in an ngspice control block because ``>`` is
    read as redirection. Fix: ``gt``.
+
+5.3 Measures that fail on purpose
+   The q_timing and offset benches search for a Q edge that a wrong decision
+   does not make, and a failed measure voids a signoff run. Fix: those
+   measures are listed in the bench's may_fail, and each bench checks them
+   before it uses them.
