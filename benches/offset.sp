@@ -58,11 +58,11 @@ cq8 q8 0 5f
 set num_threads=1
 save q8 tap8 phi2 xcore.xlatch3.out_p xcore.xlatch3.out_n
 
-* bisection over +-40 mV to 0.16 mV, one conversion at the 5 ns CLK fall each
+* bisection over +-40 mV to 0.6 mV, one conversion at the 5 ns CLK fall each
 let low = -0.04
 let high = 0.04
 let middle = 0
-repeat 9
+repeat 7
   let middle = (low + high) / 2
   alter vin_step dc = middle
   tran 20p 7.25n 0 20p
