@@ -59,15 +59,17 @@ set num_threads=1
 save q8 tap8 phi2 xcore.xlatch3.out_p xcore.xlatch3.out_n
 
 * bisection over +-40 mV to 0.6 mV, one conversion at the 5 ns CLK fall each
+* Q is read 50 ps before the capture edge, because the drawn core at ss_cold
+* sets Q about 2.4 ns after the CLK fall.
 let low = -0.04
 let high = 0.04
 let middle = 0
 repeat 7
   let middle = (low + high) / 2
   alter vin_step dc = middle
-  tran 20p 7.25n 0 20p
+  tran 20p 7.5n 0 20p
   let decided = 0
-  meas tran decided find v(q8) at=7.2n
+  meas tran decided find v(q8) at=7.45n
   if decided > 0.9
     let high = middle
   else
@@ -87,11 +89,11 @@ if fall_n < fall_p
   let settled = fall_n
 end
 let decision_ns = (settled - 5n) * 1e9
-let read_ns = 7.2 - 5
+let read_ns = 7.45 - 5
 echo "decision_ns = $&decision_ns"
 echo "read_ns = $&read_ns"
 
-meas tran tap avg v(tap8) from=5n to=7.2n
+meas tran tap avg v(tap8) from=5n to=7.45n
 let offset = 1000 * (1.0 + (low + high) / 2 - tap)
 echo "offset_mv = $&offset"
 .endc

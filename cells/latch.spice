@@ -37,18 +37,17 @@ xcpn out_n out_p VDD VDD sky130_fd_pr__pfet_01v8
 + w=0.84 l=0.3 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
 
 * Reset pfets
+* Every pfet_01v8 of the latch is drawn at L 0.18. At L 0.15 the fifteen
+* latches leaked 1.7 uA of the power-down current at ff_hot (pd bench), at
+* L 0.18 the whole macro draws 0.6 uA.
 xrop out_p CLK VDD VDD sky130_fd_pr__pfet_01v8
-+ w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-* minimum, 0.45 fF on CLK against 1.1 fF for lvt at L 0.35
++ w=0.42 l=0.18 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 xron out_n CLK VDD VDD sky130_fd_pr__pfet_01v8
-+ w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-* as xrop
++ w=0.42 l=0.18 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 xrsp side_p CLK VDD VDD sky130_fd_pr__pfet_01v8
-+ w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-* as xrop
++ w=0.42 l=0.18 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 xrsn side_n CLK VDD VDD sky130_fd_pr__pfet_01v8
-+ w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-* as xrop
++ w=0.42 l=0.18 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 
 * ------------------------------------------------------------------------------
 * NAND SR latch
@@ -63,9 +62,9 @@ xrsn side_n CLK VDD VDD sky130_fd_pr__pfet_01v8
 
 * hold_p = not (out_p and hold_n)
 xhpa hold_p out_p  VDD    VDD sky130_fd_pr__pfet_01v8
-+ w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
++ w=0.84 l=0.18 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
 xhpb hold_p hold_n VDD    VDD sky130_fd_pr__pfet_01v8
-+ w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
++ w=0.84 l=0.18 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
 xhnb hold_p hold_n stack_p VSS sky130_fd_pr__nfet_01v8
 + w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
 xhna stack_p out_p VSS    VSS sky130_fd_pr__nfet_01v8
@@ -73,9 +72,9 @@ xhna stack_p out_p VSS    VSS sky130_fd_pr__nfet_01v8
 
 * hold_n = not (out_n and hold_p)
 xhqa hold_n out_n  VDD    VDD sky130_fd_pr__pfet_01v8
-+ w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
++ w=0.84 l=0.18 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
 xhqb hold_n hold_p VDD    VDD sky130_fd_pr__pfet_01v8
-+ w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
++ w=0.84 l=0.18 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
 xhmb hold_n hold_p stack_n VSS sky130_fd_pr__nfet_01v8
 + w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
 xhma stack_n out_n VSS    VSS sky130_fd_pr__nfet_01v8
@@ -86,9 +85,7 @@ xhma stack_n out_n VSS    VSS sky130_fd_pr__nfet_01v8
 * ------------------------------------------------------------------------------
 xqn Q hold_n VSS VSS sky130_fd_pr__nfet_01v8
 + w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
-* 5 fF encoder load to VDD/2 in about 15 ps at ss_cold
 xqp Q hold_n VDD VDD sky130_fd_pr__pfet_01v8
-+ w=1.68 l=0.15 as=0.4872 ad=0.4872 ps=3.94 pd=3.94
-* twice xqn for equal edges
++ w=1.68 l=0.18 as=0.4872 ad=0.4872 ps=3.94 pd=3.94
 
 .ends

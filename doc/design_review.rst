@@ -132,7 +132,8 @@ the CLK rise, while PHI2 falls about 0.25 ns later at tt. The latches decided
 about 2 ns earlier and hold full-rail, so the late fall costs nothing, and the
 track window grows from 2.15 to 2.48 ns. The preamplifier pair shrank from
 6.6 um2 to 4 um2 (3.9 mV), and each preamplifier load carries a 3 uA bleed,
-to hold the input bandwidth and the kickback on the hold node.
+to hold the input bandwidth and the kickback on the hold node. The load
+current sources of section 4 replace the bleeds.
 
 3. Review of the first landing
 ==============================
@@ -169,7 +170,7 @@ the change made and the run that covers it now.
        MIM, a neutralizing device sits across each side of the pair, and the
        output equalizer fires after the PHI2 fall. The row is still missed,
        with three attempts in ``doc/failures.rst``.
-     - kickback row at every corner, on the extracted core;
+     - kickback row at every corner, on the schematic core;
        ``signoff/pending``.
    * - D3
      - Track-and-hold at ss_cold: R_on 873 ohm, hold node 407 to 596 fF over
@@ -195,9 +196,11 @@ the change made and the run that covers it now.
      - PHI1 rose before PHI2 fell, and the rising-edge capture came 0.24 ns
        before a 1-LSB Q at ss_cold.
      - Serious
-     - Tracking still starts on the CLK rise. The latch decides early
-       enough: q_timing prints the setup margin of a quarter-LSB decision
-       against the capture edge and PHI1, and the hold margin.
+     - Tracking still starts on the CLK rise. q_timing prints the setup
+       margin of a quarter-LSB decision against the capture edge and PHI1,
+       and the hold margin. On the schematic core the margins hold; with
+       the drawn core at ss_cold Q settles about 2.4 ns after the CLK fall
+       (offset bench), which misses the 0.3 ns setup margin and is listed.
      - ``benches/blocks/q_timing.sp`` and ``benches/blocks/clock_gen.sp`` at
        three corners; ``signoff/pending`` (flow_q_constraint).
 
@@ -239,14 +242,17 @@ made for the finding or failure named.
 5. Open figures
 ===============
 
-The block benches show these misses. Each stands in ``signoff/pending`` where a
-row depends on it.
+These misses stand in ``signoff/pending`` with their figures.
 
-* The latch needs 2.4 to 3.2 ns from the CLK fall to Q at ss_cold (q_timing),
-  because the preamplifier output common mode there is 0.63 V. The sine row
-  fails at ss_cold.
-* R_on of the track-and-hold is above 150 ohm at ss_cold.
-* Kickback at tap 8 is 30 to 90 mV peak to peak against 8 mV.
+* Kickback at tap 8 is 9.3 mV at tt and 15.0 mV at ff_hot peak to peak on the
+  schematic core, after three recorded attempts.
+* Offset sigma is 6.34 mV at ff_hot on the schematic core, against 6 mV.
+* The converter benches simulate the core's schematic. The drawn core is
+  checked and simulated alone in ``signoff/core.toml``.
+* After a full-scale input the track-and-hold leaves about 9 mV at the hold,
+  so a quarter LSB of the other sign is decided wrongly (q_timing).
+* Two bootstrap devices of the track-and-hold see 2.19 V for about 15 ps at
+  ff_hot.
 
 6. CPU time
 ===========

@@ -3,10 +3,10 @@ latch block bench
 * latch.sp : StrongARM latch decisions, kickback and power
 * ==============================================================================
 
-* The input common mode follows the supply across the corners (0.6 V at
-* 1.62 V, 0.75 V at 1.8 V, 0.9 V at 1.98 V), so ss_cold sees the low end of
-* the preamplifier output range.
-.param vcm = {0.6 + (vdd - 1.62) * 0.8333}
+* The input common mode follows the preamplifier's output common mode over
+* the supply (0.906 V at 1.62 V, 1.256 V at 1.8 V, 1.61 V at 1.98 V in the
+* slice_op bench), so ss_cold sees the low end of the range.
+.param vcm = {0.906 + (vdd - 1.62) * 1.96}
 .param rsrc = 6k
 .param csrc = 10f
 
