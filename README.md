@@ -1,54 +1,62 @@
 # HAALO
 
 HAALO is a 4-bit, 200 MS/s flash ADC hard macro in SKY130 that digitises one analog
-compute-in-memory column voltage per conversion. A transmission-gate track-and-hold holds the
-input on a MIM capacitor, fifteen comparators compare it with the taps of a res_high_po ladder,
-and a bubble-corrected Gray ROM encoder turns the thermometer code into four bits. Each
-comparator is an nfet_01v8_lvt preamplifier ahead of a StrongARM latch. The preamplifier is
-there to keep the latch kick off the ladder taps and to divide the latch offset by its gain. The
-kick that still reaches the taps is the largest open figure below. A power-down pin stops
-the bias, opens the bias input and opens the ladder.
+compute-in-memory column voltage per conversion. A bootstrapped transmission-gate track-and-hold
+holds the input on VH, fifteen comparators compare it with the taps of a res_high_po ladder, and
+a bubble-corrected Gray ROM encoder turns the thermometer code into four bits. Each comparator is
+an nfet_01v8_lvt preamplifier ahead of a StrongARM latch. The preamplifier keeps the latch kick
+off the ladder taps and divides the latch offset by its gain of 5 to 7. Its pfet diode loads share
+their current with pfet current sources, which lifts the output common mode to 0.9 V at the slow
+corner for the nfet latch, and an equalizer shorts its outputs after every decision so that the
+next one starts from balance. A power-down pin stops the bias, opens the bias input and opens the
+ladder. The comparator core (four slices and their ladder segment) is drawn.
 
 ```
- VIN --1k-- track_hold --VH bus--------------------------------+
-             ^ PHI1, PHI1B                                     |
- CLK --> clock_gen --PHI2 bus-------------------------------+  |
-                                                            v  v
+ VIN --1k-- track_hold --VH bus--------------------------------------+
+             ^ PHI1, PHI1B (bootstrapped nfet gate)                   |
+ CLK --> clock_gen --PHI2, EQ, EQB buses-------------------------+    |
+                                                                 v    v
  VREFP --100R-- bias (PD switch) -- ladder, 16 units -- tap k -> preamp -> latch -> Q[k]
- VREFN --100R-------------------------'                                  (k = 1 .. 15)
- IBIAS (20 uA) --> bias --> VBN (preamplifier tails and bleeds)           |
- PD ------------> bias, mirror off, IBIAS open, ladder open   Q[15:1] -> haalo_encoder -> D[3:0]
+ VREFN --100R-------------------------'  (90 fF per tap)                  (k = 1 .. 15)
+ IBIAS (20 uA) --> bias --> VBN (tails), VBP (load sources)                |
+ PD ------------> bias, mirrors off, IBIAS open, ladder open  Q[15:1] -> haalo_encoder -> D[3:0]
 ```
 
 ## 1. Results
 
-Every figure below comes from one `signoff run signoff/haalo.toml` of 19 December 2026 on the
-schematic netlists with estimated wire loads (no block is drawn yet), read from its
-`spec/values.csv`. The model rows have no bench yet. Open items and their reasons are in
-`signoff/pending`.
+The figures below come from `signoff sim` runs of 20 December 2026 on the committed
+netlists, each bench at the three corners. The converter benches and the offset bench simulate
+the comparator core's schematic; the drawn core is extracted and judged alone in
+`signoff/core.toml` (DRC, LVS and its own offset row). Open items and their reasons are in
+`signoff/pending`; the model, logic and flow rows are not built yet.
 
 | row | limit | tt | ss_cold | ff_hot | state |
 |---|---|---|---|---|---|
-| function_tt, sine bad codes | 0 | 0 | | | met |
-| function, sine bad codes | 0 | 0 | 64 | 0 | open at ss_cold |
-| missing_codes | 0 | 0 | 0 | 0 | met on the schematic |
-| dnl | 0.35 LSB | 0.117 | 0.068 | 0.117 | met on the schematic |
-| kickback, tap 8 | 8 mV | 64.5 | 30.7 | 92.5 | open |
-| wake_time | 100 ns | 32.0 | 31.9 | 32.0 | met |
-| wake_code | 0 codes | 0 | 1 | 0 | open at ss_cold |
-| pd_current | 2 uA | 0.14 | 0.13 | 1.12 | met |
-| power, 200 MS/s | 6 mW | 1.99 | | | met |
-| offset_sigma, 30 samples | 6 mV | 5.2 | 15.8 | 5.9 | open at ss_cold |
-| offset_sigma_stretch | 4 mV | 5.2 | 15.8 | 5.9 | stretch, missed |
-| missing_codes_250, 250 MS/s | 0 | 0 | | | stretch, met |
-| dnl_250, 250 MS/s | 0.35 LSB | 0.109 | | | stretch, met |
+| function_tt, function (sine bad codes) | 0 | 0 | 0 | 0 | met, schematic core |
+| missing_codes | 0 | 0 | 0 | 0 | met, schematic core |
+| dnl | 0.35 LSB | 0 | 0.125 | 0 | met, schematic core |
+| kickback, tap 8 peak to peak | 8 mV | 9.3 | 8.2 | 15.0 | open, schematic core |
+| wake_time | 100 ns | 32.0 | 36.9 | 27.0 | met, schematic core |
+| wake_code | 0 codes | 0 | 0 | 0 | met, schematic core |
+| pd_current | 2 uA | | | 0.60 | met, schematic core |
+| power, 200 MS/s | 6 mW | 2.08 | | | met, schematic core |
+| offset_sigma, 30 samples | 6 mV | 5.66 | 6.03 | 6.23 | open, schematic core |
+| offset_sigma_stretch | 4 mV | 5.66 | 6.03 | 6.23 | stretch, missed |
+| missing_codes_250, dnl_250 | 0, 0.35 LSB | 0, 0.135 | | | stretch, met |
+| core offset_systematic (core.toml) | 4.7 mV | -1.57 | -0.94 | -4.69 | met, extracted core |
 | sndr, model_check | 22 dB, 0.15 LSB | | | | model not built |
 | logic, reset test, flow | | | | | not built |
 
-The block benches (`make blocks`, schematic) give the figures behind these rows. At tt the
-preamplifier gain is 3.94 to 4.02 over taps 1, 8 and 15, every device of the slice is saturated
-at ss_cold with at least 38 mV to spare, the hold node is 437 fF and the track-and-hold loses
-0.52 dB at 31/64 fs. The full-scale sine at tt fits 7.36 codes of amplitude centred at 7.50.
+The kickback figures come from the kickback runs of the last three kickback attempts, the pd
+figure from the pd run after the latch pfets went to L 0.18, and power from the power run before
+the 250 ohm ladder (2.08 mW). The sine fits 7.34 codes of amplitude at tt, 7.31 at ss_cold and
+7.40 at ff_hot. The core measures 52.33 x 93.96 um, core.area_um2 = 4917 from its LVS check.
+
+The block benches (`make blocks`, schematic) give the figures behind these rows. The
+preamplifier gain is 5.29 to 6.84 at ss_cold over taps 1, 8 and 15 with the output common
+mode at 0.906 V or more and 0.301 V of latch overdrive; every device of the slice is saturated
+at the three corners (least margin 27 mV, a load source at ff_hot). The track-and-hold loses
+0.48 dB at 31/64 fs at worst (ss_cold, mid-scale) with 55 to 66 ohm of on-resistance.
 
 ## 2. Set-up
 
@@ -68,7 +76,8 @@ these tools on PATH, and the SKY130 kit (sky130A) under `PDK_ROOT`.
 | ngspice 45 | every simulation, with the encoder in d_cosim |
 | Verilator | builds the encoder library for d_cosim (`ngspice vlnggen`) |
 | g++ | links that library |
-| Python 3 with numpy and pytest | measurement code and its tests, installed by `make test` |
+| Python 3 with numpy, pytest and gdstk | measurement code and its tests, and the core layout script, installed by `make test` |
+| Magic, netgen, KLayout | DRC, LVS and extraction of the core, run by `signoff` |
 
 ## 3. Commands
 
@@ -82,7 +91,8 @@ The Makefile holds the commands below.
 | `mc` | the offset bench on one core, 30 fixed seeds |
 | `blocks` | every bench of signoff/haalo.toml with its deck in benches/blocks, at the three corners, and clock_gen again at 250 MS/s, in build/blocks |
 | `test` | installs what is missing, builds, runs the measurement tests and `signoff run` on every configuration, then prints `signoff/pending` |
-| `core-gds`, `model-check`, `datasheet` | not built yet, listed in `signoff/pending` |
+| `core-gds` | draws the core with scripts/core_gds.py into build/gds/core.gds, then runs its DRC and LVS through `signoff run signoff/core.toml --only drc,lvs` |
+| `model-check`, `datasheet` | not built yet, listed in `signoff/pending` |
 
 ## 4. Files
 
@@ -90,9 +100,9 @@ The Makefile holds the commands below.
 |---|---|
 | cells/ | one subcircuit a file: track_hold, ladder, preamp, latch, clock_gen, bias, and the levels slice, core and haalo |
 | rtl/ | haalo_encoder and its d_cosim wrapper |
-| benches/ | whole-converter and offset decks for `signoff`, their measurement scripts, and block benches in benches/blocks |
-| haalo/ | tables, block runner and measurement code |
-| scripts/ | sizing scripts, which read the tables |
-| signoff/ | the configuration, the copy of the locked limits, and `pending`, the list of open items |
+| benches/ | whole-converter and offset decks for `signoff`, their measurement scripts, block benches in benches/blocks, and benches/crossed/crossed.toml, which runs the block benches at crossed corners |
+| haalo/ | tables bench and measurement code |
+| scripts/ | sizing scripts, which read the tables, and the core layout script |
+| signoff/ | the converter's configuration, the core's (drawn, kind analog), the copy of the locked limits, and `pending`, the list of open items |
 | doc/ | design review and failure notes |
-| tests/ | measurement tests, with their inputs in tests/cases |
+| tests/ | measurement tests, with their inputs in tests/cases, and the planted faults in tests/faults |
