@@ -239,14 +239,62 @@ made for the finding or failure named.
      - Drawn: four mirror-symmetric slices and their ladder segment
      - Specification
 
-5. Open figures
+5. Crossed corners
+==================
+
+The shortest bench of each block was run once at crossings inside the
+specification's ranges, with ``signoff sim benches/crossed/crossed.toml``
+(schematic, 20 December 2026). The crossings are ss at 85 C and 1.62 V, ss at
+-20 C and 1.98 V, ff at 85 C and 1.62 V, ff at -20 C and 1.98 V, ss with low
+passives, ff with high passives, and sf and fs at -20 C and 1.62 V.
+
+.. list-table:: Block benches at the crossings
+   :header-rows: 1
+   :widths: 16 44 40
+
+   * - Bench
+     - Result
+     - Action
+   * - slice_op
+     - Every device saturated, least margin 27 mV (load source, ff with high
+       passives) and 37.6 mV (tail at tap 1, fs). Gain 4.9 to 6.2 at tap 15,
+       latch overdrive 0.30 V or more.
+     - None.
+   * - clock_gen
+     - PHI2 high 2.50 to 2.51 ns, PHI1 to PHI2 gap 180 to 360 ps, equalize
+       pulse 0.28 to 0.64 ns ending 1.15 ns or more before the hold.
+     - None.
+   * - bias_wake
+     - VBN within 1 % 25.1 to 28.2 ns after the release, ladder switch 45 to
+       69 ohm.
+     - None.
+   * - ladder
+     - Largest tap error 4.19 mV (ss with low passives), 0.13 LSB, from the
+       ideal 100 ohm reference sources against low-corner units.
+     - None; under the 0.15 LSB budget for systematic error.
+   * - track_hold_ac
+     - Gain at 31/64 fs at 0.75 V is -0.56 dB at sf, -0.52 dB at ss and
+       85 C, against the -0.5 dB block target; the hold-node spread stays
+       1.04 to 1.18.
+     - Listed in ``signoff/pending`` (crossed_track_hold).
+   * - latch
+     - A 4 mV decision completes in 0.62 to 1.06 ns at six crossings. At ff
+       with 1.98 V (-20 C, and 85 C with high passives) the bench's 6 kohm
+       source lets 183 mV of kick swamp the 4 mV input and no decision is
+       made. q_timing, which drives the latch from the real preamplifier,
+       was not run at the crossings.
+     - Listed in ``signoff/pending`` (crossed_latch).
+
+6. Open figures
 ===============
 
 These misses stand in ``signoff/pending`` with their figures.
 
-* Kickback at tap 8 is 9.3 mV at tt and 15.0 mV at ff_hot peak to peak on the
-  schematic core, after three recorded attempts.
-* Offset sigma is 6.34 mV at ff_hot on the schematic core, against 6 mV.
+* Kickback at tap 8 is 8.9 mV at tt and 14.5 mV at ff_hot peak to peak on the
+  schematic core (CI run), after three recorded attempts.
+* Offset sigma is 6.03 mV at ss_cold and 6.23 mV at ff_hot on the schematic
+  core (CI run), against 6 mV.
+* CI took 125 CPU minutes against a target of 60 (section 7).
 * The converter benches simulate the core's schematic. The drawn core is
   checked and simulated alone in ``signoff/core.toml``.
 * After a full-scale input the track-and-hold leaves about 9 mV at the hold,
@@ -254,14 +302,19 @@ These misses stand in ``signoff/pending`` with their figures.
 * Two bootstrap devices of the track-and-hold see 2.19 V for about 15 ps at
   ff_hot.
 
-6. CPU time
+7. CPU time
 ===========
 
-The times below were read from the logs of one whole CI run (``.ci/run`` in a
-fresh clone, 8 cores, 19 December 2026), as the time from each run's deck to
-its last log. Every ngspice run is single-threaded, so the times are CPU time
-within the load of eight runs at once. The run took 10.3 minutes of wall time
-and 53 CPU minutes.
+The times below were read from the run folders of one whole CI run (``.ci/run``
+in a fresh clone beside a copy of the shared folder, empty HOME, 8 cores,
+20 December 2026), as the time from each run's deck to its last file. Every
+ngspice run is single-threaded, so the times are CPU time within the load of
+eight runs at once. The run took 25.5 minutes of wall time and 125 CPU minutes
+(``time``), against 53 for the first landing on a faster machine and a target
+of 60. The track-and-hold's bootstrap and the equalizer edges make every
+converter deck slower, and the drawn core, simulated in place of the schematic,
+made a single sine run take over 16 CPU minutes, which is why the converter
+benches still run the schematic core.
 
 .. list-table:: CPU time per bench
    :header-rows: 1
@@ -273,35 +326,32 @@ and 53 CPU minutes.
      - Longest run
    * - ramp
      - 4
-     - 19.2
-     - 312 s
-   * - offset
-     - 90
-     - 15.7
-     - 15.1 s
+     - 49.2
+     - 814 s
    * - sine
      - 3
-     - 7.6
-     - 163 s
+     - 24.9
+     - 519 s
+   * - offset
+     - 90
+     - 15.1
+     - 15 s
    * - wakeup
      - 3
-     - 4.8
-     - 101 s
+     - 13.5
+     - 286 s
    * - kickback
      - 3
-     - 3.7
-     - 87 s
+     - 12.3
+     - 253 s
    * - power
      - 1
-     - 1.5
-     - 92 s
+     - 4.7
+     - 279 s
    * - pd
      - 3
-     - 0.7
-     - 15 s
+     - 2.4
+     - 51 s
 
-The ramp misses its budget of 4 CPU minutes a corner by about 1.2 minutes. A
-run at tt with the largest time step at 50 ps instead of 20 ps took 3.1
-minutes and gave the same missing codes and DNL at 200 and 250 MS/s. That
-change is not in this run. The offset runs sit at the 15 s budget under full
-load and took 8.5 s each with two runs at once.
+The pd fault reruns pd at three corners (50 s) and the core configuration took
+under a minute in all.

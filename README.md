@@ -24,33 +24,33 @@ ladder. The comparator core (four slices and their ladder segment) is drawn.
 
 ## 1. Results
 
-The figures below come from `signoff sim` runs of 20 December 2026 on the committed
-netlists, each bench at the three corners. The converter benches and the offset bench simulate
-the comparator core's schematic; the drawn core is extracted and judged alone in
-`signoff/core.toml` (DRC, LVS and its own offset row). Open items and their reasons are in
-`signoff/pending`; the model, logic and flow rows are not built yet.
+Every figure below comes from the `signoff run` of `.ci/run` on a fresh clone of 20 December
+2026, read from its `spec/values.csv`. The converter benches and the offset bench simulate the
+comparator core's schematic (netlist "schematic" in that file); the drawn core is extracted and
+judged alone in `signoff/core.toml`, which passed whole (DRC, LVS, extraction, its offset row and
+its planted fault). Open items and their reasons are in `signoff/pending`.
 
 | row | limit | tt | ss_cold | ff_hot | state |
 |---|---|---|---|---|---|
 | function_tt, function (sine bad codes) | 0 | 0 | 0 | 0 | met, schematic core |
 | missing_codes | 0 | 0 | 0 | 0 | met, schematic core |
-| dnl | 0.35 LSB | 0 | 0.125 | 0 | met, schematic core |
-| kickback, tap 8 peak to peak | 8 mV | 9.3 | 8.2 | 15.0 | open, schematic core |
-| wake_time | 100 ns | 32.0 | 36.9 | 27.0 | met, schematic core |
+| dnl | 0.35 LSB | 0 | 0.125 | 0.117 | met, schematic core |
+| kickback, tap 8 peak to peak | 8 mV | 8.89 | 5.86 | 14.54 | open, schematic core |
+| wake_time | 100 ns | 27.0 | 36.9 | 32.0 | met, schematic core |
 | wake_code | 0 codes | 0 | 0 | 0 | met, schematic core |
-| pd_current | 2 uA | | | 0.60 | met, schematic core |
-| power, 200 MS/s | 6 mW | 2.08 | | | met, schematic core |
+| pd_current | 2 uA | 0.11 | 0.07 | 0.60 | met, schematic core |
+| power, 200 MS/s | 6 mW | 2.41 | | | met, schematic core |
 | offset_sigma, 30 samples | 6 mV | 5.66 | 6.03 | 6.23 | open, schematic core |
 | offset_sigma_stretch | 4 mV | 5.66 | 6.03 | 6.23 | stretch, missed |
-| missing_codes_250, dnl_250 | 0, 0.35 LSB | 0, 0.135 | | | stretch, met |
+| missing_codes_250, dnl_250 | 0, 0.35 LSB | 0, 0.117 | | | stretch, met |
 | core offset_systematic (core.toml) | 4.7 mV | -1.57 | -0.94 | -4.69 | met, extracted core |
 | sndr, model_check | 22 dB, 0.15 LSB | | | | model not built |
 | logic, reset test, flow | | | | | not built |
 
-The kickback figures come from the kickback runs of the last three kickback attempts, the pd
-figure from the pd run after the latch pfets went to L 0.18, and power from the power run before
-the 250 ohm ladder (2.08 mW). The sine fits 7.34 codes of amplitude at tt, 7.31 at ss_cold and
-7.40 at ff_hot. The core measures 52.33 x 93.96 um, core.area_um2 = 4917 from its LVS check.
+The planted fault on the ladder switch gate was caught by pd_current, and the one that swaps two
+taps of the drawn ladder segment by LVS. The core measures 52.33 x 93.96 um (core.area_um2 =
+4917 from its LVS check). In the same run the sine fitted 7.36 codes of amplitude at tt, 7.31
+at ss_cold and 7.42 at ff_hot.
 
 The block benches (`make blocks`, schematic) give the figures behind these rows. The
 preamplifier gain is 5.29 to 6.84 at ss_cold over taps 1, 8 and 15 with the output common
