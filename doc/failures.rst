@@ -127,6 +127,20 @@ says that the core was extracted.
    fitted 7.22 to 7.35 codes. Fix: 250 ohm ladder units, which halve the
    bounce and raise the fit to 7.34 at tt and 7.40 at ff_hot (sine).
 
+3.9 Power-down current at ff_hot
+   With the SR latch at twice minimum width and the new clock logic the pd
+   bench read 2.34 uA at ff_hot with the clock held low, against 2 uA. Cause:
+   pfet_01v8 at L 0.15 leaks about 50 nA/um at ff_hot, and the fifteen
+   latches held about 1.7 uA of it. Fix: every latch pfet at L 0.18, which
+   gives 0.60 uA (pd bench, CI run).
+
+3.10 Drawn core too slow for the converter benches
+   With the extracted core in place of its schematic, one full-scale sine run
+   took over 16 CPU minutes and had not finished, and at ss_cold Q settled
+   about 2.4 ns after the CLK fall (offset bench on the extracted core). No fix
+   yet: the converter benches run the core's schematic and the item stands in
+   ``signoff/pending`` (core_extracted).
+
 4. Kickback attempts
 ====================
 
