@@ -11,6 +11,9 @@ xpair_n OUTP INN TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=12 l=0.33 nf=4
 + as=1.305 ad=0.87 ps=16.74 pd=10.74
 
 * kick neutralization
+* Gate on one input, source and drain on the opposite output, so each cancels
+* the gate-drain capacitance of the pair device on the other side for the
+* differential swing of the outputs.
 xneut_p OUTP INP OUTP VSS sky130_fd_pr__nfet_01v8_lvt w=6 l=0.33 nf=2
 + as=0.87 ad=0.87 ps=7.74 pd=7.74
 xneut_n OUTN INN OUTN VSS sky130_fd_pr__nfet_01v8_lvt w=6 l=0.33 nf=2
@@ -36,11 +39,12 @@ xload_n OUTP OUTP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=5 l=0.5
 + as=1.45 ad=1.45 ps=10.58 pd=10.58
 
 * output equalizer
-* Shorts the outputs for the first 0.6 ns of tracking. A side left at VDD by
-* a full-scale input otherwise comes down only once the input is within a few
-* millivolts of the tap, with the 7 uA that its source leaves, and the next
-* decision near the tap repeats the last one. 2 um keeps the equalizing time
-* constant near 40 ps at ss_cold, a pfet because the outputs sit near VDD.
+* Shorts the outputs for 0.3 to 0.6 ns after the PHI2 fall. A side left at
+* VDD by a full-scale input otherwise comes down only once the input is
+* within a few millivolts of the tap, with the 7 uA that its source leaves,
+* and the next decision near the tap repeats the last one. The pfet carries
+* the outputs near VDD; the nfet is there to cancel the pfet's gate
+* feedthrough, which pulled every tap at the EQB edges.
 xeq_p OUTP EQB OUTN VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35
 + as=0.58 ad=0.58 ps=4.58 pd=4.58
 xeq_n OUTP EQ  OUTN VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15
