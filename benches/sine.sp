@@ -13,7 +13,7 @@ vpd_src  pd_src  0 0
 vrst_src rst_src 0 pwl(0 0 {1.8*period} 0 {1.8*period+30p} {vdd})
 vin_src  vin_src 0 sin(1.0 0.25 {fin} 0 0 0)
 
-.tran 20p {72*period} 0 20p
+.tran 20p {72*period} 0 100p
 .control
 set num_threads=1
 save clk d3 d2 d1 d0

@@ -24,12 +24,13 @@ xclamp VBN PD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15
 + as=0.29 ad=0.29 ps=2.58 pd=2.58
 
 * load source reference
-* Four times the 17.5 uA of one preamplifier load source, because VBP carries
-* 30 source gates (2.5 pF) and must slew from VDD after power-down.
-xvbp_n VBP VBN VSS VSS sky130_fd_pr__nfet_01v8 w=22.4 l=0.5 nf=2
-+ as=3.25 ad=3.25 ps=26.2 pd=26.2
-xvbp_p VBP VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=32 l=1 nf=4
-+ as=5.8 ad=4.64 ps=40.9 pd=34.3
+* Seven times the 19.7 uA of one preamplifier load source at the same
+* current density, because VBP carries 30 source gates (about 5 pF) and must
+* slew from VDD after power-down.
+xvbp_n VBP VBN VSS VSS sky130_fd_pr__nfet_01v8 w=44.8 l=0.5 nf=4
++ as=6.5 ad=6.5 ps=52.4 pd=52.4
+xvbp_p VBP VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=128 l=1 nf=16
++ as=19.72 ad=18.56 ps=152.5 pd=144.3
 
 * VBP clamp in power-down, turns the load sources off
 xvbp_clamp VBP PD_B VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.18

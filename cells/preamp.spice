@@ -20,19 +20,19 @@ xneut_n OUTN INN OUTN VSS sky130_fd_pr__nfet_01v8_lvt w=6 l=0.33 nf=2
 + as=0.87 ad=0.87 ps=7.74 pd=7.74
 
 * load current sources
-* 17.5 uA of each 25 uA half-tail, so the diodes carry about 7 uA at a V_SG
-* near 0.7 V at ss_cold. That lifts the output common mode to 0.9 V for the
-* latch and raises the gain above 5. A side whose pair is off is held at VDD
-* by its source in triode, not left floating for the latch kick.
-* W 8 keeps V_dsat under the 0.4 V diode drop at ff_hot, L 1 keeps the pair
-* of sources at 1.7 mV of input-referred mismatch.
-xsrc_p OUTN VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=1
-+ as=2.32 ad=2.32 ps=16.58 pd=16.58
-xsrc_n OUTP VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=1
-+ as=2.32 ad=2.32 ps=16.58 pd=16.58
+* 19.7 uA of each 25 uA half-tail, so the diodes carry about 3.5 uA. That
+* lifts the output common mode to 0.94 V at ss_cold for the latch and puts the
+* gain at 7 to 8.5, which divides the latch offset. A side whose pair is off is
+* held at VDD by its source in triode, not left floating for the latch kick.
+* W 18 at L 1 keeps V_dsat 48 mV under the diode drop at ff_hot, and the area
+* holds the pair of sources to about 1.5 mV of input-referred mismatch.
+xsrc_p OUTN VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=18 l=1 nf=2
++ as=2.61 ad=2.61 ps=20.32 pd=20.32
+xsrc_n OUTP VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=18 l=1 nf=2
++ as=2.61 ad=2.61 ps=20.32 pd=20.32
 
 * diode loads
-* 1.2 uA/um, gm/ID 12 at ss_cold, against the pair's gm/ID 18 at 25 uA
+* 0.7 uA/um, so the diode gm is about a tenth of the pair's
 xload_p OUTN OUTN VDD VDD sky130_fd_pr__pfet_01v8_lvt w=5 l=0.5
 + as=1.45 ad=1.45 ps=10.58 pd=10.58
 xload_n OUTP OUTP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=5 l=0.5

@@ -136,10 +136,36 @@ says that the core was extracted.
 
 3.10 Drawn core too slow for the converter benches
    With the extracted core in place of its schematic, one full-scale sine run
-   took over 16 CPU minutes and had not finished, and at ss_cold Q settled
-   about 2.4 ns after the CLK fall (offset bench on the extracted core). No fix
-   yet: the converter benches run the core's schematic and the item stands in
-   ``signoff/pending`` (core_extracted).
+   took 1235 CPU seconds at tt against 584 for the schematic core (sine), so
+   the whole set of converter benches would not fit CI's time. The extracted
+   core holds 232 transistors against 128 in its schematic, from the split
+   pair units and the dummies. No fix yet: the converter benches run the core's
+   schematic and the item stands in ``signoff/pending`` (core_extracted).
+
+3.11 Converter memory with the drawn core
+   With the extracted core (and the preamplifier of section 3) the sine at tt
+   fitted 6.61 codes and every sample counted as bad (sine, extracted core).
+   A schematic run with the drawn VH and CLK wiring added as capacitors
+   fitted 6.79 codes, while its held VH fitted 231.5 mV, 0.67 dB under the
+   source, which alone would give 7.41 codes. Every wrong code lay one code
+   towards the previous sample, with VH up to 15 mV past the tap. Causes: the
+   drawn core carries 33.5 fF of wiring on each preamplifier output, which
+   doubles the output time constant from 0.55 to 1.13 ns at tt (ac run of the
+   preamplifier with its latch), and 37 fF on VH per core, which slows the
+   track phase. A slice whose tap is near the new sample sees VH cross late
+   in the track phase, and its output is still on the old side at the
+   strobe. A gap 100 ps longer from the hold to the strobe gave 6.83 codes.
+   No fix yet: the floorplan must bring the loads and the equalizer next to
+   the pair, and the item stands in ``signoff/pending`` (core_extracted).
+
+3.12 Q timed after a wrong decision
+   The q_timing bench read a full-scale Q delay of 16 ns with the extracted
+   core. Cause: after a wrong decision Q already held the next expected level,
+   and the bench timed the first crossing after that. Fix: a Q change is timed
+   only where the previous decision was right. With the fix the extracted core
+   sets a quarter-LSB Q 2.05 ns after the CLK fall at ss_cold, 0.58 ns before
+   the capture edge. The 2.4 ns read earlier came from the offset bench, whose
+   search ends within a fraction of a millivolt of the threshold.
 
 4. Kickback attempts
 ====================
@@ -172,18 +198,51 @@ and the latch's common-mode kick on the preamplifier outputs at the PHI2 rise,
 which the neutralizing devices double on the taps while they cancel the
 differential part.
 
-5. Tools
+5. Offset attempts
+==================
+
+The offset_sigma row missed at ff_hot and ss_cold with the first preamplifier
+of section 3. These attempts were made, each judged by the offset bench with
+30 fixed seeds on the schematic core. The pair alone gives 3.9 mV at 4 um2, and
+its area is held by the hold-node load.
+
+.. list-table:: Offset attempts
+   :header-rows: 1
+   :widths: 8 52 30
+
+   * - Attempt
+     - Change
+     - Offset sigma, tt / ss_cold / ff_hot
+   * - 1
+     - Latch cross-coupled pairs at four times minimum area
+     - 5.66 / 6.03 / 6.23 mV (from 6.54 mV at ff_hot)
+   * - 2
+     - Latch input pair 2/0.5 um. Not kept, because it doubled the kickback
+       at ff_hot from 14.5 to 29.1 mV (kickback).
+     - 5.35 / not run / 5.86 mV
+   * - 3
+     - Load sources 18/1 um at 19.7 uA from a reference of 128/1 um at
+       140 uA, so the diodes carry about 3.5 uA and the gain at tap 8 rises
+       from 5.5 to 7.0 at ff_hot (slice_op). Kept.
+     - 5.24 / 5.36 / 5.68 mV; 5.18 mV at ff_hot with the extracted core
+
+The third attempt lengthens the preamplifier's output time constant from
+about 0.4 to 0.55 ns at tt (an ac run of the preamplifier with its latch),
+which takes 0.05 to 0.08 codes off the fitted sine (7.28, 7.27 and 7.38 codes
+at tt, ss_cold and ff_hot, sine).
+
+6. Tools
 ========
 
-5.1 Runner stopped on figure names
+6.1 Runner stopped on figure names
    The block runner failed any log holding the word error, such as
    tap_error_max_mv. Fix: only lines that start with Error or Fatal fail a run.
 
-5.2 Output redirection in control blocks
+6.2 Output redirection in control blocks
    ``let both = (a > b)`` failed in an ngspice control block because ``>`` is
    read as redirection. Fix: ``gt``.
 
-5.3 Measures that fail on purpose
+6.3 Measures that fail on purpose
    The q_timing and offset benches search for a Q edge that a wrong decision
    does not make, and a failed measure voids a signoff run. Fix: those
    measures are listed in the bench's may_fail, and each bench checks them

@@ -89,6 +89,7 @@ let quarter_phi1 = 99
 let hold = 99
 let timed_quarter = 0
 let timed_full = 0
+let last_wrong = 0
 let m = 1
 while m le 13
   let fall = m * 5n
@@ -99,10 +100,10 @@ while m le 13
   let wrong = decided ne expect[m - 1]
   let errors = errors + wrong
 
-  * timing, where Q changes to the right decision
+  * timing, where Q changes to the right decision from a right one
   if m gt 1
     if expect[m - 1] ne expect[m - 2]
-      if wrong eq 0
+      if wrong + last_wrong eq 0
         let change = 0
         meas tran change when v(q)=$&half cross=1 td=$&fall
         if change lt fall
@@ -143,6 +144,7 @@ while m le 13
     end
   end
   let previous_rise = rise
+  let last_wrong = wrong
   let m = m + 1
 end
 
