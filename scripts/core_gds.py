@@ -61,29 +61,33 @@ FINGER_MIN = 0.42
 # odd length centres its middle device on the line, which must be a single
 # finger joining a net on its left to that net's partner on its right.
 # The neutralizers close the input pair rows where dummies would otherwise sit,
-# since they share the pair's length and unit width. The equalizer nfet is
-# placed over the top n-tap so that EQ runs across the slice close to EQB.
+# since they share the pair's length and unit width. The preamplifier loads
+# and equalizer sit right over the input pair and under the latch inputs, so
+# the outputs cover only the middle of the slice. The loads and the latch
+# p-channel rows get a well each, and the tap rows keep every diffusion within
+# the 15 um latch-up distance of a tap.
 SLICE_ROWS = [
+    ["preamp.xtail", "preamp.xtail"],
     ["ptap"],
     ["preamp.xneut_n", "preamp.xpair_p", "preamp.xpair_n", "preamp.xpair_p",
      "preamp.xpair_n", "preamp.xneut_p"],
     ["preamp.xneut_p", "preamp.xpair_n", "preamp.xpair_p", "preamp.xpair_n",
      "preamp.xpair_p", "preamp.xneut_n"],
+    ["preamp.xload_p", "preamp.xsrc_p", "preamp.xsrc_n", "preamp.xload_n"],
+    ["ntap"],
+    ["preamp.xeq_p"],
     ["ptap"],
-    ["latch.xqn", "preamp.xtail", "preamp.xtail", "latch.xqn"],
-    ["latch.xhma", "latch.xhmb", "latch.xtail", "latch.xtail", "latch.xhnb", "latch.xhna"],
-    ["latch.xcnn", "dummy latch.xinp", "latch.xinn", "latch.xinp", "dummy latch.xinp",
-     "latch.xcnp"],
+    ["preamp.xeq_n"],
     ["dummy latch.xinp", "dummy latch.xinp", "latch.xinp", "latch.xinn", "dummy latch.xinp",
      "dummy latch.xinp"],
+    ["latch.xcnn", "dummy latch.xinp", "latch.xinn", "latch.xinp", "dummy latch.xinp",
+     "latch.xcnp"],
+    ["latch.xqn", "latch.xhma", "latch.xhmb", "latch.xtail", "latch.xtail", "latch.xhnb",
+     "latch.xhna", "latch.xqn"],
     ["ptap"],
     ["latch.xron", "latch.xrsn", "latch.xcpn", "latch.xcpp", "latch.xrsp", "latch.xrop"],
     ["ntap"],
     ["latch.xhqa", "latch.xhqb", "latch.xqp", "latch.xqp", "latch.xhpb", "latch.xhpa"],
-    ["preamp.xload_p", "preamp.xsrc_p", "preamp.xsrc_n", "preamp.xload_n"],
-    ["preamp.xeq_p"],
-    ["ntap"],
-    ["preamp.xeq_n"],
 ]
 
 # mirror images across the centre line
@@ -584,20 +588,26 @@ def build_slice(blocks, cells, specs_of):
         if net in partner and net not in left_nets:
             net = image
         side[net] = (low, high)
-    # Rails take the outer lanes, so the preamplifier outputs of neighbouring
-    # slices do not face each other, and a VSS column runs beside each output
-    # to screen it from the SR latch.
+    # Rails take the outer lanes. Each preamplifier output keeps the lanes on
+    # both sides of its column empty over its span, because a neighbour at one
+    # lane pitch doubles the column capacitance.
     outputs = [net for net in side if net in ("OUTP", "OUTN")]
     entries = [(net, net, *side[net]) for net in side]
-    entries += [(f"{net} shield", "VSS", *side[net]) for net in outputs]
-    rank = {"VSS": 0, "VDD": 0, "OUTP": 1, "OUTN": 1, "OUTP shield": 2, "OUTN shield": 2}
-    entries.sort(key=lambda entry: (rank.get(entry[0], 3), entry[2]))
+    entries += [(f"{net} {edge}", None, *side[net])
+                for net in outputs for edge in ("inner", "outer")]
+    rank = {"VSS": 0, "VDD": 0, "OUTP inner": 1, "OUTN inner": 1, "OUTP": 2, "OUTN": 2,
+            "OUTP outer": 3, "OUTN outer": 3}
+    entries.sort(key=lambda entry: (rank.get(entry[0], 4), entry[2]))
+    # TAP has no mirror image, so it takes the innermost free lane, as far
+    # from both outputs as it can get.
+    entries.sort(key=lambda entry: entry[0] == "TAP")
     lanes, lane_of = [], {}
     for name, net, low, high in entries:
-        for index, used in enumerate(lanes):
+        order = range(len(lanes) - 1, -1, -1) if name == "TAP" else range(len(lanes))
+        for index in order:
             if all(low > other_high + 1.0 or high < other_low - 1.0
-                   for other_low, other_high in used):
-                used.append((low, high))
+                   for other_low, other_high in lanes[index]):
+                lanes[index].append((low, high))
                 lane_of[name] = index
                 break
         else:
@@ -610,6 +620,8 @@ def build_slice(blocks, cells, specs_of):
     columns = {}
     placements = []
     for name, net, low, high in entries:
+        if net is None:
+            continue
         x = snap(first + lane_of[name] * step)
         placements.append((net, x, low, high))
         if net != "TAP":
@@ -639,17 +651,31 @@ def build_slice(blocks, cells, specs_of):
             x0, x1 = min(xs) - 0.2, max(xs) + 0.2
         rect(library_cell, MET2, x0, track["y"] - TRACK_WIDTH / 2, x1, track["y"] + TRACK_WIDTH / 2)
 
-    # n-well over the p-channel rows and their taps, implants over each row
+    # n-wells over the p-channel rows and their taps, implants over each row
     in_well = [index for index, row in enumerate(rows) if any(
         item.get("model", "").startswith("sky130_fd_pr__pfet") or item.get("tap") == "n"
         for item in row["items"])]
-    lowest, highest = in_well[0], in_well[-1]
-    if in_well != list(range(lowest, highest + 1)) or "tap" in rows[lowest]["items"][0] \
-            or "tap" not in rows[highest]["items"][0]:
-        fail("the n-well rows must be adjacent, from a p-channel row up to an n-tap")
-    well_bottom = row_y[lowest] + min(item["bottom"] for item in rows[lowest]["items"]) - 0.6
-    well_top = row_y[highest] + 0.6
-    rect(library_cell, NWELL, 0, well_bottom, pitch, well_top)
+    groups = []
+    for index in in_well:
+        if groups and groups[-1][-1] == index - 1:
+            groups[-1].append(index)
+        else:
+            groups.append([index])
+    wells = []
+    for group in groups:
+        taps = ["tap" in rows[index]["items"][0] for index in group]
+        if all(taps) or not any(taps):
+            fail("each n-well must hold p-channel rows and an n-tap")
+        edges = []
+        for index in (group[0], group[-1]):
+            items = rows[index]["items"]
+            if "tap" in items[0]:
+                edges.append((row_y[index] - 0.6, row_y[index] + 0.6))
+            else:
+                edges.append((row_y[index] + min(item["bottom"] for item in items) - 0.6,
+                              row_y[index] + max(item["top"] for item in items) + 0.6))
+        wells.append((snap(edges[0][0]), snap(edges[1][1])))
+        rect(library_cell, NWELL, 0, wells[-1][0], pitch, wells[-1][1])
     for index, row in enumerate(rows):
         for layer in IMPLANTS:
             boxes = []
@@ -665,8 +691,7 @@ def build_slice(blocks, cells, specs_of):
                 rect(library_cell, layer, min(b[0] for b in boxes), min(b[1] for b in boxes),
                      max(b[2] for b in boxes), max(b[3] for b in boxes))
 
-    well = (well_bottom, well_top)
-    return library_cell, pitch, height, tracks, columns, well
+    return library_cell, pitch, height, tracks, columns, wells
 
 
 # ------------------------------------------------------------------------------
@@ -854,14 +879,15 @@ def main():
         specs_of[f"ladder.{name}"] = key
 
     cells = generate(specs)
-    slice_cell, pitch, height, tracks, columns, well = build_slice(blocks, cells, specs_of)
+    slice_cell, pitch, height, tracks, columns, wells = build_slice(blocks, cells, specs_of)
 
     top = gdstk.Cell("core")
     for index in range(SLICES):
         top.add(gdstk.Reference(slice_cell, (index * pitch, 0)))
 
     # the n-taps run to the slice edges, so the end slices need more well
-    rect(top, NWELL, -0.3, well[0], SLICES * pitch + 0.3, well[1])
+    for bottom, top_edge in wells:
+        rect(top, NWELL, -0.3, bottom, SLICES * pitch + 0.3, top_edge)
 
     # ladder and tap decoupling under the slices
     ladder = build_ladder(top, taps, halves, cells,
