@@ -28,7 +28,7 @@ block_list := import tomllib; config = tomllib.load(open("$(CONFIG)", "rb")); \
 BLOCK_BENCHES = $(shell $(PYTHON) -c '$(block_list)')
 corner_names  = $(subst $(comma), ,$(CORNERS))
 
-.PHONY: all install cosim tables sim mc blocks measure-tests test core-gds model-check datasheet clean
+.PHONY: all install cosim tables sim mc blocks extracted measure-tests test core-gds model-check datasheet clean
 
 all: cosim $(CORE_GDS)
 
@@ -77,6 +77,16 @@ sim: install cosim $(CORE_GDS)
 	$(SIGNOFF) sim $(CONFIG) ramp --corner $(corner_$(CORNER)) $(at_args)
 	@find build/signoff/haalo.sim.ramp -name ramp_codes.txt -exec sh -c \
 		'echo "input_v code ($$1)"; cat "$$1"' _ {} \;
+
+# converter benches with the drawn core extracted, too long for CI
+EXTRACTED := benches/extracted/extracted.toml
+extracted: cosim $(CORE_GDS)
+	status=0; \
+	$(SIGNOFF) sim $(EXTRACTED) sine ramp kickback wakeup pd power q_timing --corner $(CORNERS) \
+		$(JOBS) --out build/extracted/converter || status=1; \
+	$(SIGNOFF) sim $(EXTRACTED) offset --corner $(CORNERS) --samples 30 $(JOBS) \
+		--out build/extracted/offset || status=1; \
+	exit $$status
 
 mc: cosim $(CORE_GDS)
 	$(SIGNOFF) sim $(CONFIG) offset --corner $(corner_$(CORNER)) --samples 30

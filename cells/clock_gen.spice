@@ -93,24 +93,26 @@ xp3_p    PHI2  q2    VDD   VDD sky130_fd_pr__pfet_01v8 w=52 l=0.18 nf=4
 * Preamplifier equalize pulse
 * ------------------------------------------------------------------------------
 * EQB is low from the PHI2 fall until clkb has come through four slow
-* inverters, which sets the pulse width
+* inverters, which sets the pulse width. The pulse ends 0.5 ns (ss_cold) to
+* 1.4 ns (ff_hot) before the hold, so an output that VH drove to the old side
+* early in the track phase is balanced again once VH is near its new value.
 
 * delay line
-xeqd1_n  eqd1  clkb  VSS   VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5
+xeqd1_n  eqd1  clkb  VSS   VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.7
 + as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-xeqd1_p  eqd1  clkb  VDD   VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.5
+xeqd1_p  eqd1  clkb  VDD   VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.7
 + as=0.2436 ad=0.2436 ps=2.26 pd=2.26
-xeqd2_n  eqd2  eqd1  VSS   VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5
+xeqd2_n  eqd2  eqd1  VSS   VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.7
 + as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-xeqd2_p  eqd2  eqd1  VDD   VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.5
+xeqd2_p  eqd2  eqd1  VDD   VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.7
 + as=0.2436 ad=0.2436 ps=2.26 pd=2.26
-xeqd3_n  eqd3  eqd2  VSS   VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5
+xeqd3_n  eqd3  eqd2  VSS   VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.7
 + as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-xeqd3_p  eqd3  eqd2  VDD   VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.5
+xeqd3_p  eqd3  eqd2  VDD   VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.7
 + as=0.2436 ad=0.2436 ps=2.26 pd=2.26
-xeqd4_n  eqd4  eqd3  VSS   VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5
+xeqd4_n  eqd4  eqd3  VSS   VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.7
 + as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-xeqd4_p  eqd4  eqd3  VDD   VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.5
+xeqd4_p  eqd4  eqd3  VDD   VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.7
 + as=0.2436 ad=0.2436 ps=2.26 pd=2.26
 
 * pulse gate

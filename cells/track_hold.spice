@@ -41,17 +41,10 @@ xkick      PHI1B VH    sky130_fd_pr__cap_mim_m3_1 w=1.35 l=1.35
 * ------------------------------------------------------------------------------
 * hold capacitor, about 9 fF
 * The comparator row already holds up to 340 fF, so more linear capacitance
-* only costs tracking bandwidth.
+* only costs tracking bandwidth. For the same reason the hold node is left to
+* vary by 1.34 to 1.41 times over the window: a pfet that evened it out cost
+* 0.3 codes of fitted sine with the drawn core.
 xhold      VH    VSS   sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-
-* hold-node linearizer
-* The comparator row drops to about 200 fF above the top tap, because every
-* input device then follows with its tail. This hvt pfet inverts from about
-* 1.0 V up and fills that drop, which keeps the hold node within 1.16x from
-* 0.75 to 1.25 V at all corners. It is on in track too, so it costs some
-* mid-scale gain.
-xcomp      VH    VSS   VH    VDD sky130_fd_pr__pfet_01v8_hvt w=10  l=1.5  nf=2
-+ as=2.9   ad=1.45  ps=21.16 pd=10.58
 
 * ------------------------------------------------------------------------------
 * Gate bootstrap

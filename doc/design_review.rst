@@ -198,9 +198,11 @@ the change made and the run that covers it now.
      - Serious
      - Tracking still starts on the CLK rise. q_timing prints the setup
        margin of a quarter-LSB decision against the capture edge and PHI1,
-       and the hold margin. On the schematic core the margins hold; with
-       the drawn core at ss_cold Q settles about 2.4 ns after the CLK fall
-       (offset bench), which misses the 0.3 ns setup margin and is listed.
+       and the hold margin, timing only changes from a right decision. On
+       the schematic core the least setup margin is 1.59 ns (ss_cold) and
+       the least hold margin 2.95 ns (ff_hot). With the extracted core a
+       full-scale Q changes 1.97 ns after the CLK fall at ss_cold, 0.66 ns
+       before the capture edge (``make extracted``).
      - ``benches/blocks/q_timing.sp`` and ``benches/blocks/clock_gen.sp`` at
        three corners; ``signoff/pending`` (flow_q_constraint).
 
@@ -235,9 +237,15 @@ made for the finding or failure named.
    * - latch
      - NAND SR latch at twice minimum width
      - Q timing with the drawn wiring at ss_cold
+   * - preamp, bias
+     - Load sources of 18/1 um at 19.7 uA from a 128/1 um reference at
+       140 uA, which raises the gain at tap 8 to 7.0 to 8.5
+     - offset_sigma at ff_hot and ss_cold
    * - core
-     - Drawn: four mirror-symmetric slices and their ladder segment
-     - Specification
+     - Drawn: four mirror-symmetric slices and their ladder segment, with
+       the loads, sources and equalizer over the input pair, so that each
+       preamplifier output carries 25.6 fF of wiring instead of 36.8 fF
+     - Specification; converter memory with the drawn core
 
 5. Crossed corners
 ==================

@@ -91,6 +91,7 @@ The Makefile holds the commands below.
 | `mc` | the offset bench on one core, 30 fixed seeds |
 | `blocks` | every bench of signoff/haalo.toml with its deck in benches/blocks, at the three corners, and clock_gen again at 250 MS/s, in build/blocks |
 | `test` | installs what is missing, builds, runs the measurement tests and `signoff run` on every configuration, then prints `signoff/pending` |
+| `extracted` | the converter benches, q_timing and the offset bench with the drawn core extracted, at the three corners, in build/extracted; too long for CI, so its figures are recorded in doc/design_review.rst |
 | `core-gds` | draws the core with scripts/core_gds.py into build/gds/core.gds, then runs its DRC and LVS through `signoff run signoff/core.toml --only drc,lvs` |
 | `model-check`, `datasheet` | not built yet, listed in `signoff/pending` |
 
@@ -100,7 +101,7 @@ The Makefile holds the commands below.
 |---|---|
 | cells/ | one subcircuit a file: track_hold, ladder, preamp, latch, clock_gen, bias, and the levels slice, core and haalo |
 | rtl/ | haalo_encoder and its d_cosim wrapper |
-| benches/ | whole-converter and offset decks for `signoff`, their measurement scripts, block benches in benches/blocks, and benches/crossed/crossed.toml, which runs the block benches at crossed corners |
+| benches/ | whole-converter and offset decks for `signoff`, their measurement scripts, block benches in benches/blocks, benches/crossed/crossed.toml, which runs the block benches at crossed corners, and benches/extracted/extracted.toml, which runs the converter benches with the drawn core extracted |
 | haalo/ | tables bench and measurement code |
 | scripts/ | sizing scripts, which read the tables, and the core layout script |
 | signoff/ | the converter's configuration, the core's (drawn, kind analog), the copy of the locked limits, and `pending`, the list of open items |
