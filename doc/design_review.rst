@@ -176,9 +176,13 @@ the change made and the run that covers it now.
      - Track-and-hold at ss_cold: R_on 873 ohm, hold node 407 to 596 fF over
        the window, gain at 31/64 fs down to -1.07 dB.
      - Serious
-     - Bootstrapped nfet gate, 9 fF hold capacitor, hvt pfet filling the
-       hold-node drop. R_on 55 to 66 ohm, spread 1.12 to 1.15, gain -0.48 dB
-       or better over the window at every corner.
+     - Bootstrapped nfet gate and a 9 fF hold capacitor. R_on is 55 to
+       66 ohm and the gain -0.37 dB or better over the window at every
+       corner. An hvt pfet that held the hold-node spread to 1.12 to 1.15
+       was taken out again, because its capacitance cost 0.3 codes of
+       fitted sine with the drawn core, so the spread is 1.34 to 1.41
+       against the 1.2 aimed at, and the sine fits 7.47 codes or more on
+       the schematic core.
      - ``benches/blocks/track_hold_ac.sp`` and
        ``benches/blocks/track_hold.sp`` at three corners; function row.
    * - D4
@@ -199,10 +203,10 @@ the change made and the run that covers it now.
      - Tracking still starts on the CLK rise. q_timing prints the setup
        margin of a quarter-LSB decision against the capture edge and PHI1,
        and the hold margin, timing only changes from a right decision. On
-       the schematic core the least setup margin is 1.59 ns (ss_cold) and
+       the schematic core the least setup margin is 1.60 ns (ss_cold) and
        the least hold margin 2.95 ns (ff_hot). With the extracted core a
-       full-scale Q changes 1.97 ns after the CLK fall at ss_cold, 0.66 ns
-       before the capture edge (``make extracted``).
+       quarter-LSB Q changes 1.92 ns after the CLK fall at ss_cold, 0.71 ns
+       before the capture edge (q_timing of ``make extracted``).
      - ``benches/blocks/q_timing.sp`` and ``benches/blocks/clock_gen.sp`` at
        three corners; ``signoff/pending`` (flow_q_constraint).
 
@@ -229,7 +233,7 @@ made for the finding or failure named.
        rise (tt), and a shorter PHI1 to PHI2 gap
      - D4, D5
    * - track_hold
-     - Bootstrapped nfet gate and a linearizing hvt pfet on VH
+     - Bootstrapped nfet gate
      - D3
    * - ladder
      - 250 ohm units with 90 fF of MIM on every tap
@@ -254,7 +258,11 @@ The shortest bench of each block was run once at crossings inside the
 specification's ranges, with ``signoff sim benches/crossed/crossed.toml``
 (schematic, 20 December 2026). The crossings are ss at 85 C and 1.62 V, ss at
 -20 C and 1.98 V, ff at 85 C and 1.62 V, ff at -20 C and 1.98 V, ss with low
-passives, ff with high passives, and sf and fs at -20 C and 1.62 V.
+passives, ff with high passives, and sf and fs at -20 C and 1.62 V. slice_op,
+clock_gen and track_hold_ac were run again after the last changes to the
+preamplifier, the equalizer timing and the track-and-hold. The latch,
+bias_wake and ladder rows come from the first run, before the load-source
+reference in the bias cell was enlarged, and were not run again.
 
 .. list-table:: Block benches at the crossings
    :header-rows: 1
@@ -264,27 +272,29 @@ passives, ff with high passives, and sf and fs at -20 C and 1.62 V.
      - Result
      - Action
    * - slice_op
-     - Every device saturated, least margin 27 mV (load source, ff with high
-       passives) and 37.6 mV (tail at tap 1, fs). Gain 4.9 to 6.2 at tap 15,
-       latch overdrive 0.30 V or more.
+     - Every device saturated, least margin 38 mV (tail at tap 1, fs) and
+       48 mV (load source, ff with high passives); the pair at tap 1 keeps
+       63 mV with VH at 1.25 V (sf). Gain 6.2 to 8.4 at tap 15, latch
+       overdrive 0.335 V or more.
      - None.
    * - clock_gen
-     - PHI2 high 2.50 to 2.51 ns, PHI1 to PHI2 gap 180 to 360 ps, equalize
-       pulse 0.28 to 0.64 ns ending 1.15 ns or more before the hold.
+     - PHI2 high 2.50 to 2.52 ns, PHI1 to PHI2 gap 181 to 361 ps, no
+       sampling overlap, equalize pulse 0.58 to 1.27 ns ending 0.51 to
+       1.55 ns before the hold.
      - None.
    * - bias_wake
      - VBN within 1 % 25.1 to 28.2 ns after the release, ladder switch 45 to
-       69 ohm.
+       69 ohm (first run).
      - None.
    * - ladder
      - Largest tap error 4.19 mV (ss with low passives), 0.13 LSB, from the
        ideal 100 ohm reference sources against low-corner units.
      - None; under the 0.15 LSB budget for systematic error.
    * - track_hold_ac
-     - Gain at 31/64 fs at 0.75 V is -0.56 dB at sf, -0.52 dB at ss and
-       85 C, against the -0.5 dB block target; the hold-node spread stays
-       1.04 to 1.18.
-     - Listed in ``signoff/pending`` (crossed_track_hold).
+     - Gain at 31/64 fs -0.43 dB at worst (sf, 0.75 V), R_on 40 to 90 ohm,
+       hold-node spread 1.31 to 1.40. In the first run, with the hvt pfet on
+       VH, the gain fell to -0.56 dB at sf.
+     - None; the first run's miss went with the hvt pfet.
    * - latch
      - A 4 mV decision completes in 0.62 to 1.06 ns at six crossings. At ff
        with 1.98 V (-20 C, and 85 C with high passives) the bench's 6 kohm
@@ -298,15 +308,15 @@ passives, ff with high passives, and sf and fs at -20 C and 1.62 V.
 
 These misses stand in ``signoff/pending`` with their figures.
 
-* Kickback at tap 8 is 8.9 mV at tt and 14.5 mV at ff_hot peak to peak on the
+* Kickback at tap 8 is 9.0 mV at tt and 17.4 mV at ff_hot peak to peak on the
   schematic core (CI run), after three recorded attempts.
-* Offset sigma is 6.03 mV at ss_cold and 6.23 mV at ff_hot on the schematic
-  core (CI run), against 6 mV.
-* CI took 125 CPU minutes against a target of 60 (section 7).
-* The converter benches simulate the core's schematic. The drawn core is
-  checked and simulated alone in ``signoff/core.toml``.
-* After a full-scale input the track-and-hold leaves about 9 mV at the hold,
-  so a quarter LSB of the other sign is decided wrongly (q_timing).
+* The converter benches simulate the core's schematic in CI. With the
+  extracted core (section 8) the sine fits 7.19 codes at tt, 0.01 under the
+  floor of the function row.
+* CI took more CPU time than the target of 60 minutes (section 7).
+* After a full-scale input a quarter LSB of the other sign is decided wrongly
+  up to 3 times in 13 conversions on the schematic core (q_timing). With VH
+  driven from an ideal source there is no such error.
 * Two bootstrap devices of the track-and-hold see 2.19 V for about 15 ps at
   ff_hot.
 
@@ -317,12 +327,16 @@ The times below were read from the run folders of one whole CI run (``.ci/run``
 in a fresh clone beside a copy of the shared folder, empty HOME, 8 cores,
 20 December 2026), as the time from each run's deck to its last file. Every
 ngspice run is single-threaded, so the times are CPU time within the load of
-eight runs at once. The run took 25.5 minutes of wall time and 125 CPU minutes
-(``time``), against 53 for the first landing on a faster machine and a target
-of 60. The track-and-hold's bootstrap and the equalizer edges make every
-converter deck slower, and the drawn core, simulated in place of the schematic,
-made a single sine run take over 16 CPU minutes, which is why the converter
-benches still run the schematic core.
+eight runs at once. The run took 30.1 minutes of wall time and 148 CPU minutes
+(``time``), against 125 in the run before the changes of this section's date
+and a target of 60. The larger preamplifier sources and the longer equalize
+pulse made every converter deck slower, although the sine's step limit went
+from 20 to 100 ps, which left its figures unchanged at tt. The ramp bench
+allows 60 minutes a run, because its longest run took 18.
+
+An earlier CI run of the same day, made while ``make extracted`` loaded the
+machine, failed when the ramp at ss_cold passed the 30 minutes that a run was
+then allowed.
 
 .. list-table:: CPU time per bench
    :header-rows: 1
@@ -334,32 +348,84 @@ benches still run the schematic core.
      - Longest run
    * - ramp
      - 4
-     - 49.2
-     - 814 s
+     - 61.1
+     - 1055 s
    * - sine
      - 3
-     - 24.9
-     - 519 s
+     - 25.8
+     - 525 s
    * - offset
      - 90
-     - 15.1
-     - 15 s
+     - 18.0
+     - 18 s
    * - wakeup
      - 3
-     - 13.5
-     - 286 s
+     - 17.9
+     - 365 s
    * - kickback
      - 3
-     - 12.3
-     - 253 s
+     - 16.7
+     - 337 s
    * - power
      - 1
-     - 4.7
-     - 279 s
+     - 6.0
+     - 363 s
    * - pd
      - 3
-     - 2.4
-     - 51 s
+     - 3.3
+     - 69 s
 
-The pd fault reruns pd at three corners (50 s) and the core configuration took
+The pd fault reruns pd at three corners (51 s) and the core configuration took
 under a minute in all.
+
+8. Extracted core
+=================
+
+``make extracted`` runs the converter benches, q_timing and the offset bench
+with the drawn core extracted (parasitics "c") in place of its schematic, and
+the other blocks as schematics. One conversion of the three cores takes about
+twice the CPU time of their schematic, so these runs are kept out of CI. The
+run of 20 December 2026 was stopped once the sine and two kickback corners had
+finished, because its load on the machine made a CI ramp run time out. The
+ramp, wake-up, power-down, power, q_timing and offset runs of that invocation
+did not finish; q_timing was run alone afterwards. The other rows have no
+extracted figure from the final design.
+
+.. list-table:: Rows with the extracted core
+   :header-rows: 1
+   :widths: 24 14 14 14 34
+
+   * - Row
+     - tt
+     - ss_cold
+     - ff_hot
+     - Note
+   * - function, sine fit
+     - 7.19 codes, missed
+     - 7.24 codes, met
+     - 7.24 codes, met
+     - ``make extracted``; the row's floor is 7.2 codes
+   * - kickback
+     - 9.7 mV, missed
+     - 6.1 mV, met
+     - not finished
+     - ``make extracted``
+   * - offset_sigma
+     - not run
+     - not run
+     - 5.18 mV
+     - offset bench on the extracted core, 30 samples, before the
+       equalizer and track-and-hold changes of ``doc/failures.rst`` 3.11
+   * - Latest quarter-LSB Q after the CLK fall
+     - 1.61 ns
+     - 1.92 ns
+     - 1.18 ns
+     - q_timing on the extracted core, run alone after the stopped
+       invocation; least setup margin 0.71 ns (ss_cold), earliest Q
+       0.82 ns after the fall (ff_hot), 2 to 3 decisions in 13 that do
+       not follow the input
+   * - offset_systematic (core.toml)
+     - see README
+     - see README
+     - see README
+     - CI run, slice 2 of the core alone without mismatch

@@ -102,10 +102,10 @@ says that the core was extracted.
 
 3.5 Track-and-hold slow at ss_cold
    R_on was 873 ohm at ss_cold and the hold node spread from 407 to 596 fF
-   over the window (track_hold_ac). Fix: a bootstrapped nfet gate, a 9 fF hold
-   capacitor and an hvt pfet that fills the hold-node drop at the top of the
-   window. R_on is 55 to 66 ohm and the spread 1.12 to 1.15 at the three
-   corners.
+   over the window (track_hold_ac). Fix: a bootstrapped nfet gate and a 9 fF
+   hold capacitor, which give 55 to 66 ohm at the three corners. An hvt pfet
+   that filled the hold-node drop at the top of the window was later taken
+   out (3.11).
 
 3.6 Extracted latch slow and offset
    The first drawn core gave over 40 mV of offset at tt and never set Q at
@@ -155,16 +155,26 @@ says that the core was extracted.
    track phase. A slice whose tap is near the new sample sees VH cross late
    in the track phase, and its output is still on the old side at the
    strobe. A gap 100 ps longer from the hold to the strobe gave 6.83 codes.
-   No fix yet: the floorplan must bring the loads and the equalizer next to
-   the pair, and the item stands in ``signoff/pending`` (core_extracted).
+   Fixes: the floorplan puts the loads, sources and equalizer over the input
+   pair (25.6 fF per output), the equalize pulse ends 0.5 to 1.4 ns before the
+   hold instead of 1.15 to 1.8 ns, and the hvt pfet that evened out the hold
+   node is gone. Added one after the other, they gave 6.67, 6.87 and 7.19
+   codes on the extracted core at tt (sine, extracted core).
+   A lower-gain preamplifier gave 7.28 codes but fails offset_sigma, and a
+   later equalizer release, narrower load sources and a smaller nfet dummy in
+   the track-and-hold gave 7.16 to 7.19. The extracted core now fits 7.19,
+   7.24 and 7.24 codes at tt, ss_cold and ff_hot (``make extracted``), so
+   function still misses at tt with the drawn core by 0.01 codes, and the
+   item stands in ``signoff/pending`` (core_extracted). On the schematic core
+   the fit rose to 7.47 codes or more (CI run).
 
 3.12 Q timed after a wrong decision
    The q_timing bench read a full-scale Q delay of 16 ns with the extracted
    core. Cause: after a wrong decision Q already held the next expected level,
    and the bench timed the first crossing after that. Fix: a Q change is timed
    only where the previous decision was right. With the fix the extracted core
-   sets a quarter-LSB Q 2.05 ns after the CLK fall at ss_cold, 0.58 ns before
-   the capture edge. The 2.4 ns read earlier came from the offset bench, whose
+   of the final design sets a quarter-LSB Q 1.92 ns after the CLK fall at
+   ss_cold, 0.71 ns before the capture edge. The 2.4 ns read earlier came from the offset bench, whose
    search ends within a fraction of a millivolt of the threshold.
 
 4. Kickback attempts
@@ -196,7 +206,8 @@ What is left at ff_hot comes in three parts of 5 to 8 mV each: the track
 start (VH steps at the PHI1 edges, through the tails), the equalizer edges,
 and the latch's common-mode kick on the preamplifier outputs at the PHI2 rise,
 which the neutralizing devices double on the taps while they cancel the
-differential part.
+differential part. The later equalizer release of 3.11 raised the figure at
+ff_hot from 15.4 to 17.4 mV (CI run).
 
 5. Offset attempts
 ==================
@@ -228,8 +239,9 @@ its area is held by the hold-node load.
 
 The third attempt lengthens the preamplifier's output time constant from
 about 0.4 to 0.55 ns at tt (an ac run of the preamplifier with its latch),
-which takes 0.05 to 0.08 codes off the fitted sine (7.28, 7.27 and 7.38 codes
-at tt, ss_cold and ff_hot, sine).
+which took 0.05 to 0.08 codes off the fitted sine (7.28, 7.27 and 7.38 codes
+at tt, ss_cold and ff_hot, sine). With the later equalizer release of 3.11
+the row reads 4.71, 5.06 and 5.17 mV (CI run, schematic core).
 
 6. Tools
 ========
@@ -247,3 +259,10 @@ at tt, ss_cold and ff_hot, sine).
    does not make, and a failed measure voids a signoff run. Fix: those
    measures are listed in the bench's may_fail, and each bench checks them
    before it uses them.
+
+6.4 Ramp time-out under load
+   A CI run failed when the ramp at ss_cold was still running after the
+   30 minutes that signoff allows a run by default. Cause: ``make extracted``
+   ran beside it and doubled the load on the machine. Fix: the ramp bench
+   allows 60 minutes, about three times its longest run in CI, and
+   ``make extracted`` is not run beside CI.

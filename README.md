@@ -3,13 +3,14 @@
 HAALO is a 4-bit, 200 MS/s flash ADC hard macro in SKY130 that digitises one analog
 compute-in-memory column voltage per conversion. A bootstrapped transmission-gate track-and-hold
 holds the input on VH, fifteen comparators compare it with the taps of a res_high_po ladder, and
-a bubble-corrected Gray ROM encoder turns the thermometer code into four bits. Each comparator is
-an nfet_01v8_lvt preamplifier ahead of a StrongARM latch. The preamplifier keeps the latch kick
-off the ladder taps and divides the latch offset by its gain of 5 to 7. Its pfet diode loads share
-their current with pfet current sources, which lifts the output common mode to 0.9 V at the slow
-corner for the nfet latch, and an equalizer shorts its outputs after every decision so that the
-next one starts from balance. A power-down pin stops the bias, opens the bias input and opens the
-ladder. The comparator core (four slices and their ladder segment) is drawn.
+a bubble-corrected Gray ROM encoder turns the thermometer code into four bits. Each comparator
+is an nfet_01v8_lvt preamplifier ahead of a StrongARM latch. The preamplifier keeps the latch
+kick off the ladder taps and divides the latch offset by its gain, 7 to 8.5 at mid-scale. Its
+pfet diode loads share their current with pfet current sources, which lifts the output common
+mode to 0.9 V at the slow corner for the nfet latch, and an equalizer shorts its outputs through
+the first part of every track phase, so that each decision starts from balance once VH is near
+its new value. A power-down pin stops the bias, opens the bias input and opens the ladder. The
+comparator core (four slices and their ladder segment) is drawn.
 
 ```
  VIN --1k-- track_hold --VH bus--------------------------------------+
@@ -25,38 +26,45 @@ ladder. The comparator core (four slices and their ladder segment) is drawn.
 ## 1. Results
 
 Every figure below comes from the `signoff run` of `.ci/run` on a fresh clone of 20 December
-2026, read from its `spec/values.csv`. The converter benches and the offset bench simulate the
-comparator core's schematic (netlist "schematic" in that file); the drawn core is extracted and
-judged alone in `signoff/core.toml`, which passed whole (DRC, LVS, extraction, its offset row and
-its planted fault). Open items and their reasons are in `signoff/pending`.
+2026 (commit "Pending figures for kickback and the extracted core"), read from its
+`spec/values.csv`. The converter benches and the offset bench simulate the comparator core's
+schematic (netlist "schematic" in that file); the drawn core is extracted and judged alone in
+`signoff/core.toml`, which passed whole (DRC, LVS, extraction, its offset row and its planted
+fault). The column "extracted core" gives the figures of `make extracted`, which runs the
+converter benches on the extracted core outside CI (doc/design_review.rst section 8); that run
+was stopped before all of its benches finished. Open items and their reasons are in
+`signoff/pending`.
 
-| row | limit | tt | ss_cold | ff_hot | state |
-|---|---|---|---|---|---|
-| function_tt, function (sine bad codes) | 0 | 0 | 0 | 0 | met, schematic core |
-| missing_codes | 0 | 0 | 0 | 0 | met, schematic core |
-| dnl | 0.35 LSB | 0 | 0.125 | 0.117 | met, schematic core |
-| kickback, tap 8 peak to peak | 8 mV | 8.89 | 5.86 | 14.54 | open, schematic core |
-| wake_time | 100 ns | 27.0 | 36.9 | 32.0 | met, schematic core |
-| wake_code | 0 codes | 0 | 0 | 0 | met, schematic core |
-| pd_current | 2 uA | 0.11 | 0.07 | 0.60 | met, schematic core |
-| power, 200 MS/s | 6 mW | 2.41 | | | met, schematic core |
-| offset_sigma, 30 samples | 6 mV | 5.66 | 6.03 | 6.23 | open, schematic core |
-| offset_sigma_stretch | 4 mV | 5.66 | 6.03 | 6.23 | stretch, missed |
-| missing_codes_250, dnl_250 | 0, 0.35 LSB | 0, 0.117 | | | stretch, met |
-| core offset_systematic (core.toml) | 4.7 mV | -1.57 | -0.94 | -4.69 | met, extracted core |
-| sndr, model_check | 22 dB, 0.15 LSB | | | | model not built |
-| logic, reset test, flow | | | | | not built |
+| row | limit | tt | ss_cold | ff_hot | extracted core | state |
+|---|---|---|---|---|---|---|
+| function_tt, function (sine bad codes) | 0 | 0 | 0 | 0 | 64 at tt, 0 at ss_cold and ff_hot | met on the schematic core |
+| missing_codes | 0 | 0 | 0 | 0 | not finished | met, schematic core |
+| dnl | 0.35 LSB | 0 | 0.117 | 0.109 | not finished | met, schematic core |
+| kickback, tap 8 peak to peak | 8 mV | 8.99 | 6.67 | 17.35 | 9.7 tt, 6.1 ss_cold | open, schematic core |
+| wake_time | 100 ns | 32.0 | 46.9 | 27.0 | not finished | met, schematic core |
+| wake_code | 0 codes | 0 | 0 | 0 | not finished | met, schematic core |
+| pd_current | 2 uA | 0.08 | 0.06 | 0.60 | not finished | met, schematic core |
+| power, 200 MS/s | 6 mW | 2.55 | | | not finished | met, schematic core |
+| offset_sigma, 30 samples | 6 mV | 4.71 | 5.06 | 5.17 | 5.18 ff_hot (earlier design) | met, schematic core |
+| offset_sigma_stretch | 4 mV | 4.71 | 5.06 | 5.17 | | stretch, missed |
+| missing_codes_250, dnl_250 | 0, 0.35 LSB | 0, 0 | | | | stretch, met |
+| core offset_systematic (core.toml) | 4.7 mV | -0.31 | -0.31 | -1.56 | all extracted | met, extracted core |
+| sndr, model_check | 22 dB, 0.15 LSB | | | | | model not built |
+| logic, reset test, flow | | | | | | not built |
 
 The planted fault on the ladder switch gate was caught by pd_current, and the one that swaps two
-taps of the drawn ladder segment by LVS. The core measures 52.33 x 93.96 um (core.area_um2 =
-4917 from its LVS check). In the same run the sine fitted 7.36 codes of amplitude at tt, 7.31
-at ss_cold and 7.42 at ff_hot.
+taps of the drawn ladder segment by LVS. The core measures 52.33 x 97.84 um (core.area_um2 =
+5120 from its LVS check). In the same run the sine fitted 7.47 codes of amplitude at tt, 7.62
+at ss_cold and 7.55 at ff_hot; with the extracted core it fitted 7.19, 7.24 and 7.24 codes, and
+7.2 is the floor below which the function row counts every code as bad.
 
-The block benches (`make blocks`, schematic) give the figures behind these rows. The
-preamplifier gain is 5.29 to 6.84 at ss_cold over taps 1, 8 and 15 with the output common
-mode at 0.906 V or more and 0.301 V of latch overdrive; every device of the slice is saturated
-at the three corners (least margin 27 mV, a load source at ff_hot). The track-and-hold loses
-0.48 dB at 31/64 fs at worst (ss_cold, mid-scale) with 55 to 66 ohm of on-resistance.
+The block benches of `make blocks` (schematic) give the figures behind these rows; slice_op and
+track_hold_ac were run at the three corners on 20 December 2026 for the figures below. The
+preamplifier gain at tap 8 is 8.5 at tt, 7.8 at ss_cold and 7.0 at ff_hot, with the output
+common mode at 0.94 V or more and 0.335 V of latch overdrive at ss_cold; every device of the
+slice is saturated at the three corners (least margin 43 mV, the tail at tap 1 at ss_cold, and
+48 mV, a load source at ff_hot). The track-and-hold loses 0.37 dB at 31/64 fs at worst with 55
+to 66 ohm of on-resistance.
 
 ## 2. Set-up
 
