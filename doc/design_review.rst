@@ -404,7 +404,8 @@ extracted figure from the final design.
      - 7.19 codes, missed
      - 7.24 codes, met
      - 7.24 codes, met
-     - ``make extracted``; the row's floor is 7.2 codes
+     - ``make extracted``; below a fit of 7.2 codes the sine measurement
+       counts every code as bad
    * - kickback
      - 9.7 mV, missed
      - 6.1 mV, met
@@ -425,7 +426,7 @@ extracted figure from the final design.
        0.82 ns after the fall (ff_hot), 2 to 3 decisions in 13 that do
        not follow the input
    * - offset_systematic (core.toml)
-     - see README
-     - see README
-     - see README
+     - -0.31 mV
+     - -0.31 mV
+     - -1.56 mV
      - CI run, slice 2 of the core alone without mismatch
