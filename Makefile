@@ -28,7 +28,7 @@ block_list := import tomllib; config = tomllib.load(open("$(CONFIG)", "rb")); \
 BLOCK_BENCHES = $(shell $(PYTHON) -c '$(block_list)')
 corner_names  = $(subst $(comma), ,$(CORNERS))
 
-.PHONY: all install cosim tables sim mc blocks extracted measure-tests test core-gds model-check datasheet clean
+.PHONY: all install cosim tables sim mc blocks measure-tests test core-gds model-check datasheet clean
 
 all: cosim $(CORE_GDS)
 
@@ -53,7 +53,7 @@ cosim: $(COSIM)
 # ------------------------------------------------------------------------------
 # Design
 # ------------------------------------------------------------------------------
-tables:
+tables: $(CORE_GDS)
 	rm -rf build/tables
 	$(SIGNOFF) sim $(CONFIG) tables --corner $(CORNERS) $(JOBS) --out build/tables/sim
 	@set -e; for corner in $(corner_names); do \
@@ -63,7 +63,7 @@ tables:
 		build/tables/sim/spec/tables/$(corner)/delay_$(corner).csv) > build/tables/delay.csv
 
 # The 250 MS/s clock run goes ahead after a failed bench, and the target fails at the end.
-blocks: cosim
+blocks: cosim $(CORE_GDS)
 	@test -n "$(BLOCK_BENCHES)" || { echo "make blocks: no block benches in $(CONFIG)"; exit 1; }
 	status=0; \
 	$(SIGNOFF) sim $(CONFIG) $(BLOCK_BENCHES) --corner $(CORNERS) $(JOBS) --out build/blocks/sim \
@@ -77,16 +77,6 @@ sim: install cosim $(CORE_GDS)
 	$(SIGNOFF) sim $(CONFIG) ramp --corner $(corner_$(CORNER)) $(at_args)
 	@find build/signoff/haalo.sim.ramp -name ramp_codes.txt -exec sh -c \
 		'echo "input_v code ($$1)"; cat "$$1"' _ {} \;
-
-# converter benches with the drawn core extracted, too long for CI
-EXTRACTED := benches/extracted/extracted.toml
-extracted: cosim $(CORE_GDS)
-	status=0; \
-	$(SIGNOFF) sim $(EXTRACTED) sine ramp kickback wakeup pd power q_timing --corner $(CORNERS) \
-		$(JOBS) --out build/extracted/converter || status=1; \
-	$(SIGNOFF) sim $(EXTRACTED) offset --corner $(CORNERS) --samples 30 $(JOBS) \
-		--out build/extracted/offset || status=1; \
-	exit $$status
 
 mc: cosim $(CORE_GDS)
 	$(SIGNOFF) sim $(CONFIG) offset --corner $(corner_$(CORNER)) --samples 30

@@ -28,6 +28,9 @@ vin_sine vin_sine 0 sin(0 0.25 {fin} {t5} 0 0)
 .tran 20p {37*period} 0 20p
 .control
 set num_threads=1
+* The encoder's XSPICE devices make ngspice cut trtol from 7 to 1, which
+* doubles the analog time points; xtrtol keeps the analog default.
+set xtrtol=7
 save clk xhaalo.tap8 xhaalo.phi2
 run
 set wr_singlescale

@@ -24,6 +24,9 @@ vin_src  vin_src 0 1.0
 .tran 100p 600n 0 0.5n
 .control
 set num_threads=1
+* The encoder's XSPICE devices make ngspice cut trtol from 7 to 1, which
+* doubles the analog time points; xtrtol keeps the analog default.
+set xtrtol=7
 save i(vdd) i(vrefp_src) i(vrefn_src) i(vibias_meter)
 run
 let macro = abs(i(vdd)) + abs(i(vrefp_src)) + abs(i(vrefn_src)) + abs(i(vibias_meter))

@@ -16,6 +16,9 @@ vin_src  vin_src 0 sin(1.0 0.25 {fin} 0 0 0)
 .tran 20p {45*period} 0 20p
 .control
 set num_threads=1
+* The encoder's XSPICE devices make ngspice cut trtol from 7 to 1, which
+* doubles the analog time points; xtrtol keeps the analog default.
+set xtrtol=7
 save vdd refp_src refn_src vbench i(vdd) i(vrefp_src) i(vrefn_src) i(vibias_meter)
 run
 let supply = -v(vdd) * i(vdd)

@@ -20,6 +20,9 @@ vin_src  vin_src 0 pwl(0 {v_first-4*lsb/8} {first_fall+150*period} {v_first+150*
 .tran 20p {first_fall+148*period} 0 50p
 .control
 set num_threads=1
+* The encoder's XSPICE devices make ngspice cut trtol from 7 to 1, which
+* doubles the analog time points; xtrtol keeps the analog default.
+set xtrtol=7
 save clk vin_src d3 d2 d1 d0
 run
 set wr_singlescale

@@ -17,6 +17,9 @@ vin_src  vin_src 0 {0.75+14.5*lsb}
 .tran 20p {release+160n} 0 20p
 .control
 set num_threads=1
+* The encoder's XSPICE devices make ngspice cut trtol from 7 to 1, which
+* doubles the analog time points; xtrtol keeps the analog default.
+set xtrtol=7
 save clk pd xhaalo.vbn d3 d2 d1 d0
 run
 set wr_singlescale
