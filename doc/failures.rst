@@ -192,6 +192,21 @@ says that the core was extracted.
    ss_cold, 0.71 ns before the capture edge. The 2.4 ns read earlier came from the offset bench, whose
    search ends within a fraction of a millivolt of the threshold.
 
+3.13 Offset at ff_hot with the extracted core
+   With the extracted core the offset bench gave a sigma of 5.36, 5.10 and
+   7.12 mV at tt, ss_cold and ff_hot over the row's 30 samples, against 4.71,
+   5.06 and 5.17 mV on the core's schematic, so offset_sigma misses at ff_hot.
+   Runs of 90 samples at ff_hot gave 6.16 mV extracted (7.12, 6.24 and
+   5.16 mV for the three sets of 30) and 5.64 mV on the schematic, so the
+   first 30 seeds lie high, and the extracted design sits near the limit
+   even so. A fit of each sample's ff_hot offset against its tt offset has a
+   slope of 1.28 with the extracted core and 1.06 on the schematic. The static
+   budget at tap 8 (operating point with the kit's mismatch coefficients) is
+   3.9 mV from the pair, 1.4 to 1.6 mV from the load sources and 0.9 to
+   1.0 mV from the diodes at every corner, so the extra spread at ff_hot comes
+   from the decision's dynamics in the drawn core, not from the bias point.
+   No fix yet. The item stands in ``signoff/pending`` (offset_sigma).
+
 3.14 Bootstrap overstress on the track edge
    On the track edge of a full-scale step at ff_hot the boost capacitor's TOP
    rose to 2.39 V while GATE was still near ground, so xcharge (gate to drain)
@@ -209,6 +224,31 @@ says that the core was extracted.
    a worse pedestal. No fix yet. A local non-overlap that engages xpass_start
    and xfollow_n one inverter after PHI1B falls is the next step. The item
    stands in ``signoff/pending`` (track_hold_overstress).
+
+3.15 Decisions that follow a full-scale input
+   With the extracted core a quarter LSB of one sign after a full-scale input
+   of the other was decided wrongly 2, 3 and 2 times in 13 conversions at tt,
+   ss_cold and ff_hot (q_timing). At tt the equalizer released with VH still
+   17 mV short of the tap, and the common-mode step of the released outputs
+   pulled VH back through the 1 kohm source, so the output that VH drove to
+   the old side had not turned by the strobe. At ff_hot the release came
+   1.42 ns before the hold with VH 36 to 50 mV on the old side. At ss_cold VH
+   itself is 8 to 16 mV short of the input at the hold, whenever the
+   equalizer releases, and an ideal VH source gives no error there. Releases
+   from an ideal source showed error-free windows of 0.24 to 0.64 ns before
+   the hold at tt and 0.73 to 0.93 ns at ff_hot. Two delay lines were run on
+   the extracted core:
+
+   * L 0.93 (release 0.48 ns before the hold at tt, 0.88 ns at ff_hot, after
+     the hold at ss_cold) gave 0, 3 and 0 errors and a sine fit of 7.40,
+     7.27 and 7.40 codes, but an offset sigma of 6.29, 6.58 and 8.00 mV,
+     because the preamplifier has less time to divide the latch offset.
+   * lvt devices at L 1.2 (0.64, 0.14 and 0.89 ns before the hold) gave 0, 3
+     and 0 errors, but the sine at ss_cold fitted 7.18 codes and failed.
+
+   Both were dropped, and the delay line stays at L 0.7. A fix needs VH to
+   settle closer to the input before the release or a faster preamplifier
+   output, so the item stands in ``signoff/pending`` (q_timing_memory).
 
 4. Kickback attempts
 ====================
