@@ -170,7 +170,7 @@ the change made and the run that covers it now.
        MIM, a neutralizing device sits across each side of the pair, and the
        output equalizer fires after the PHI2 fall. The row is still missed,
        with three attempts in ``doc/failures.rst``.
-     - kickback row at every corner, on the schematic core;
+     - kickback row at every corner, with the extracted core;
        ``signoff/pending``.
    * - D3
      - Track-and-hold at ss_cold: R_on 873 ohm, hold node 407 to 596 fF over
@@ -206,7 +206,7 @@ the change made and the run that covers it now.
        the schematic core the least setup margin is 1.60 ns (ss_cold) and
        the least hold margin 2.95 ns (ff_hot). With the extracted core a
        quarter-LSB Q changes 1.92 ns after the CLK fall at ss_cold, 0.71 ns
-       before the capture edge (q_timing of ``make extracted``).
+       before the capture edge (q_timing).
      - ``benches/blocks/q_timing.sp`` and ``benches/blocks/clock_gen.sp`` at
        three corners; ``signoff/pending`` (flow_q_constraint).
 
@@ -306,37 +306,40 @@ reference in the bias cell was enlarged, and were not run again.
 6. Open figures
 ===============
 
-These misses stand in ``signoff/pending`` with their figures.
+These misses stand in ``signoff/pending`` with their figures, all with the
+extracted core.
 
-* Kickback at tap 8 is 9.0 mV at tt and 17.4 mV at ff_hot peak to peak on the
-  schematic core (CI run), after three recorded attempts.
-* The converter benches simulate the core's schematic in CI. With the
-  extracted core (section 8) the sine fits 7.19 codes at tt, 0.01 under the
-  floor of the function row.
+* Kickback at tap 8 is 9.6 mV at tt and 14.2 mV at ff_hot peak to peak (CI
+  run), after three recorded attempts.
+* offset_sigma is 7.12 mV at ff_hot over the row's 30 samples, and 6.16 mV
+  over 90 samples (``doc/failures.rst`` 3.13).
 * CI took more CPU time than the target of 60 minutes (section 7).
 * After a full-scale input a quarter LSB of the other sign is decided wrongly
-  up to 3 times in 13 conversions on the schematic core (q_timing). With VH
-  driven from an ideal source there is no such error.
-* Two bootstrap devices of the track-and-hold see 2.19 V for about 15 ps at
-  ff_hot.
+  2 to 3 times in 13 conversions (q_timing). A later equalizer release
+  removes the errors at tt and ff_hot but raises the offset sigma
+  (``doc/failures.rst`` 3.15).
+* Four bootstrap devices of the track-and-hold see up to 2.52 V on the track
+  edge at ff_hot and 2.32 V at tt (``doc/failures.rst`` 3.14).
 
 7. CPU time
 ===========
 
 The times below were read from the run folders of one whole CI run (``.ci/run``
 in a fresh clone beside a copy of the shared folder, empty HOME, 8 cores,
-20 December 2026), as the time from each run's deck to its last file. Every
-ngspice run is single-threaded, so the times are CPU time within the load of
-eight runs at once. The run took 30.1 minutes of wall time and 148 CPU minutes
-(``time``), against 125 in the run before the changes of this section's date
-and a target of 60. The larger preamplifier sources and the longer equalize
-pulse made every converter deck slower, although the sine's step limit went
-from 20 to 100 ps, which left its figures unchanged at tt. The ramp bench
-allows 60 minutes a run, because its longest run took 18.
+20 December 2026, commit "Failure notes for the offset and memory with the
+extracted core and the bootstrap overstress"), as the time from each run's
+deck to its last file. Every ngspice run is single-threaded, so the times are
+CPU time within the load of eight runs at once. The run took 33.6 minutes of
+wall time and about 170 CPU minutes, with the core extracted in every
+converter and offset run. The run before the extracted core went in took
+30.1 minutes and 148 CPU minutes with the core's schematic.
 
-An earlier CI run of the same day, made while ``make extracted`` loaded the
-machine, failed when the ramp at ss_cold passed the 30 minutes that a run was
-then allowed.
+Two changes set these times. With the encoder's XSPICE devices in a deck,
+ngspice cuts its truncation-error tolerance from 7 to 1, which doubled the
+time points of every converter run; each converter deck now keeps the analog
+value (``doc/failures.rst`` 3.10). The extracted core, with its split devices
+and coupling capacitance, takes that time back: one converter run costs about
+as much as before both changes.
 
 .. list-table:: CPU time per bench
    :header-rows: 1
@@ -348,85 +351,93 @@ then allowed.
      - Longest run
    * - ramp
      - 4
-     - 61.1
-     - 1055 s
-   * - sine
-     - 3
-     - 25.8
-     - 525 s
+     - 59.6
+     - 962 s
    * - offset
      - 90
-     - 18.0
-     - 18 s
+     - 34.6
+     - 33 s
+   * - sine
+     - 3
+     - 21.9
+     - 449 s
    * - wakeup
      - 3
-     - 17.9
-     - 365 s
+     - 20.8
+     - 423 s
    * - kickback
      - 3
-     - 16.7
-     - 337 s
+     - 18.5
+     - 373 s
    * - power
      - 1
-     - 6.0
-     - 363 s
+     - 7.9
+     - 475 s
    * - pd
      - 3
-     - 3.3
-     - 69 s
+     - 3.2
+     - 74 s
 
-The pd fault reruns pd at three corners (51 s) and the core configuration took
-under a minute in all.
+The pd fault reruns pd at three corners (51 s), and the core configuration
+took under two minutes in all. The target of 60 CPU minutes was set on the
+machine that measured 53 for the first landing. On this machine the first
+landing's ramp at tt took 660 s under the same load, against 312 s for the
+longest of its ramp runs there, so this machine is at least 2.1 times slower
+and the run comes to at most about 81 minutes on that one, still over the
+target.
 
 8. Extracted core
 =================
 
-``make extracted`` runs the converter benches, q_timing and the offset bench
-with the drawn core extracted (parasitics "c") in place of its schematic, and
-the other blocks as schematics. One conversion of the three cores takes about
-twice the CPU time of their schematic, so these runs are kept out of CI. The
-run of 20 December 2026 was stopped once the sine and two kickback corners had
-finished, because its load on the machine made a CI ramp run time out. The
-ramp, wake-up, power-down, power, q_timing and offset runs of that invocation
-did not finish; q_timing was run alone afterwards. The other rows have no
-extracted figure from the final design.
+signoff/haalo.toml gives the core its layout key, so every converter bench,
+the offset bench and the block benches that hold a core (q_timing) simulate
+the core extracted by Magic with its wiring capacitance, and the other blocks
+from their schematics. The table compares the CI runs before and after that
+change.
 
-.. list-table:: Rows with the extracted core
+.. list-table:: Rows with the core's schematic and with the extracted core
    :header-rows: 1
-   :widths: 24 14 14 14 34
+   :widths: 24 24 24 28
 
    * - Row
-     - tt
-     - ss_cold
-     - ff_hot
+     - Schematic core (3031620)
+     - Extracted core (this CI run)
      - Note
    * - function, sine fit
-     - 7.19 codes, missed
-     - 7.24 codes, met
-     - 7.24 codes, met
-     - ``make extracted``; below a fit of 7.2 codes the sine measurement
+     - 7.47, 7.62, 7.55 codes
+     - 7.21, 7.32, 7.24 codes
+     - tt, ss_cold, ff_hot; below a fit of 7.2 codes the sine measurement
        counts every code as bad
+   * - dnl
+     - 0, 0.117, 0.109 LSB
+     - 0.117, 0.117, 0.109 LSB
+     - within the ramp's eighth-LSB step
    * - kickback
-     - 9.7 mV, missed
-     - 6.1 mV, met
-     - not finished
-     - ``make extracted``
+     - 8.99, 6.67, 17.35 mV
+     - 9.61, 6.19, 14.15 mV
+     - missed at tt and ff_hot
+   * - wake_time
+     - 32.0, 46.9, 27.0 ns
+     - 32.0, 41.9, 32.0 ns
+     -
+   * - pd_current
+     - 0.08, 0.06, 0.60 uA
+     - 0.16, 0.14, 0.67 uA
+     -
+   * - power
+     - 2.55 mW
+     - 2.85 mW
+     - tt
    * - offset_sigma
-     - not run
-     - not run
-     - 5.18 mV
-     - offset bench on the extracted core, 30 samples, before the
-       equalizer and track-and-hold changes of ``doc/failures.rst`` 3.11
+     - 4.71, 5.06, 5.17 mV
+     - 5.36, 5.10, 7.12 mV
+     - missed at ff_hot; 90 samples give 5.64 and 6.16 mV there
    * - Latest quarter-LSB Q after the CLK fall
-     - 1.61 ns
+     - 1.03 ns
      - 1.92 ns
-     - 1.18 ns
-     - q_timing on the extracted core, run alone after the stopped
-       invocation; least setup margin 0.71 ns (ss_cold), earliest Q
-       0.82 ns after the fall (ff_hot), 2 to 3 decisions in 13 that do
-       not follow the input
+     - q_timing at ss_cold; least setup margin 1.60 and 0.71 ns, 2 to 3
+       decisions in 13 that do not follow the input
    * - offset_systematic (core.toml)
-     - -0.31 mV
-     - -0.31 mV
-     - -1.56 mV
-     - CI run, slice 2 of the core alone without mismatch
+     -
+     - -0.31, -0.31, -1.56 mV
+     - slice 2 of the core alone without mismatch

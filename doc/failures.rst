@@ -335,7 +335,7 @@ the row reads 4.71, 5.06 and 5.17 mV (CI run, schematic core).
 
 6.4 Ramp time-out under load
    A CI run failed when the ramp at ss_cold was still running after the
-   30 minutes that signoff allows a run by default. Cause: ``make extracted``
-   ran beside it and doubled the load on the machine. Fix: the ramp bench
-   allows 60 minutes, about three times its longest run in CI, and
-   ``make extracted`` is not run beside CI.
+   30 minutes that signoff allows a run by default. Cause: a run of the
+   converter benches on the extracted core (then outside CI) ran beside it
+   and doubled the load on the machine. Fix: the ramp bench allows 60 minutes,
+   and no other simulation is run beside CI.

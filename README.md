@@ -26,45 +26,50 @@ comparator core (four slices and their ladder segment) is drawn.
 ## 1. Results
 
 Every figure below comes from the `signoff run` of `.ci/run` on a fresh clone of 20 December
-2026 (commit "Pending figures for kickback and the extracted core"), read from its
-`spec/values.csv`. The converter benches and the offset bench simulate the comparator core's
-schematic (netlist "schematic" in that file); the drawn core is extracted and judged alone in
-`signoff/core.toml`, which passed whole (DRC, LVS, extraction, its offset row and its planted
-fault). The column "extracted core" gives the figures of `make extracted`, which runs the
-converter benches on the extracted core outside CI (doc/design_review.rst section 8); that run
-was stopped before all of its benches finished. Open items and their reasons are in
-`signoff/pending`.
+2026 at commit "Failure notes for the offset and memory with the extracted core and the
+bootstrap overstress", read from its `spec/values.csv` and run logs. The converter benches and
+the offset bench simulate the comparator core (four slices and their ladder segment, three
+times in the converter) extracted from its layout with its wiring capacitance, and the other
+blocks from their schematics, so every figure of the table is an extracted-core figure;
+signoff labels such a run "schematic" in its netlist column because some blocks have no
+layout. `signoff/core.toml` passed whole (DRC, LVS, extraction, its offset row and its planted
+fault). Open items and their reasons are in `signoff/pending`.
 
-| row | limit | tt | ss_cold | ff_hot | extracted core | state |
-|---|---|---|---|---|---|---|
-| function_tt, function (sine bad codes) | 0 | 0 | 0 | 0 | 64 at tt, 0 at ss_cold and ff_hot | met on the schematic core |
-| missing_codes | 0 | 0 | 0 | 0 | not finished | met, schematic core |
-| dnl | 0.35 LSB | 0 | 0.117 | 0.109 | not finished | met, schematic core |
-| kickback, tap 8 peak to peak | 8 mV | 8.99 | 6.67 | 17.35 | 9.7 tt, 6.1 ss_cold | open, schematic core |
-| wake_time | 100 ns | 32.0 | 46.9 | 27.0 | not finished | met, schematic core |
-| wake_code | 0 codes | 0 | 0 | 0 | not finished | met, schematic core |
-| pd_current | 2 uA | 0.08 | 0.06 | 0.60 | not finished | met, schematic core |
-| power, 200 MS/s | 6 mW | 2.55 | | | not finished | met, schematic core |
-| offset_sigma, 30 samples | 6 mV | 4.71 | 5.06 | 5.17 | 5.18 ff_hot (earlier design) | met, schematic core |
-| offset_sigma_stretch | 4 mV | 4.71 | 5.06 | 5.17 | | stretch, missed |
-| missing_codes_250, dnl_250 | 0, 0.35 LSB | 0, 0 | | | | stretch, met |
-| core offset_systematic (core.toml) | 4.7 mV | -0.31 | -0.31 | -1.56 | all extracted | met, extracted core |
-| sndr, model_check | 22 dB, 0.15 LSB | | | | | model not built |
-| logic, reset test, flow | | | | | | not built |
+| row | limit | tt | ss_cold | ff_hot | state |
+|---|---|---|---|---|---|
+| function_tt, function (sine bad codes) | 0 | 0 | 0 | 0 | met |
+| missing_codes | 0 | 0 | 0 | 0 | met |
+| dnl | 0.35 LSB | 0.117 | 0.117 | 0.109 | met |
+| kickback, tap 8 peak to peak | 8 mV | 9.61 | 6.19 | 14.15 | open, three attempts |
+| wake_time | 100 ns | 32.0 | 41.9 | 32.0 | met |
+| wake_code | 0 codes | 0 | 0 | 0 | met |
+| pd_current | 2 uA | 0.16 | 0.14 | 0.67 | met |
+| power, 200 MS/s | 6 mW | 2.85 | | | met |
+| offset_sigma, 30 samples | 6 mV | 5.36 | 5.10 | 7.12 | open at ff_hot |
+| offset_sigma_stretch | 4 mV | 5.36 | 5.10 | 7.12 | stretch, missed |
+| missing_codes_250, dnl_250 | 0, 0.35 LSB | 0, 0.135 | | | stretch, met |
+| core offset_systematic (core.toml) | 4.7 mV | -0.31 | -0.31 | -1.56 | met |
+| sndr, model_check | 22 dB, 0.15 LSB | | | | model not built |
+| logic, reset test, flow | | | | | not built |
 
 The planted fault on the ladder switch gate was caught by pd_current, and the one that swaps two
 taps of the drawn ladder segment by LVS. The core measures 52.33 x 97.84 um (core.area_um2 =
-5120 from its LVS check). In the same run the sine fitted 7.47 codes of amplitude at tt, 7.62
-at ss_cold and 7.55 at ff_hot; with the extracted core it fitted 7.19, 7.24 and 7.24 codes, and
-7.2 is the floor below which the function row counts every code as bad.
+5120 from its LVS check). In the same run the sine fitted 7.21 codes of amplitude at tt, 7.32 at
+ss_cold and 7.24 at ff_hot, and 7.2 is the floor below which the function row counts every code
+as bad. The CI run before it (3031620), which simulated the core's schematic, fitted 7.47, 7.62
+and 7.55 codes and gave an offset sigma of 4.71, 5.06 and 5.17 mV. The drawn core's wiring
+costs about 0.3 codes of fit (doc/failures.rst 3.11). At ff_hot the offset sigma over 90 seeds
+rises from 5.64 mV on the core's schematic to 6.16 mV extracted, and the row's first 30 seeds
+read high (doc/failures.rst 3.13).
 
-The block benches of `make blocks` (schematic) give the figures behind these rows; slice_op and
-track_hold_ac were run at the three corners on 20 December 2026 for the figures below. The
-preamplifier gain at tap 8 is 8.5 at tt, 7.8 at ss_cold and 7.0 at ff_hot, with the output
-common mode at 0.94 V or more and 0.335 V of latch overdrive at ss_cold; every device of the
-slice is saturated at the three corners (least margin 43 mV, the tail at tap 1 at ss_cold, and
-48 mV, a load source at ff_hot). The track-and-hold loses 0.37 dB at 31/64 fs at worst with 55
-to 66 ohm of on-resistance.
+The block benches of `make blocks` give the figures behind these rows; slice_op and
+track_hold_ac (schematic blocks) were run at the three corners on 20 December 2026 for the
+figures below. The preamplifier gain at tap 8 is 8.5 at tt, 7.8 at ss_cold and 7.0 at ff_hot,
+with the output common mode at 0.94 V or more and 0.335 V of latch overdrive at ss_cold; every
+device of the slice is saturated at the three corners (least margin 43 mV, the tail at tap 1 at
+ss_cold, and 48 mV, a load source at ff_hot). The track-and-hold loses 0.37 dB at 31/64 fs at
+worst with 55 to 66 ohm of on-resistance. q_timing (extracted core, 20 December 2026) sets a
+quarter-LSB Q 1.92 ns after the CLK fall at ss_cold, 0.71 ns before the capture edge.
 
 ## 2. Set-up
 
@@ -99,7 +104,6 @@ The Makefile holds the commands below.
 | `mc` | the offset bench on one core, 30 fixed seeds |
 | `blocks` | every bench of signoff/haalo.toml with its deck in benches/blocks, at the three corners, and clock_gen again at 250 MS/s, in build/blocks |
 | `test` | installs what is missing, builds, runs the measurement tests and `signoff run` on every configuration, then prints `signoff/pending` |
-| `extracted` | the converter benches, q_timing and the offset bench with the drawn core extracted, at the three corners, in build/extracted; too long for CI, so its figures are recorded in doc/design_review.rst |
 | `core-gds` | draws the core with scripts/core_gds.py into build/gds/core.gds, then runs its DRC and LVS through `signoff run signoff/core.toml --only drc,lvs` |
 | `model-check`, `datasheet` | not built yet, listed in `signoff/pending` |
 
@@ -109,7 +113,7 @@ The Makefile holds the commands below.
 |---|---|
 | cells/ | one subcircuit a file: track_hold, ladder, preamp, latch, clock_gen, bias, and the levels slice, core and haalo |
 | rtl/ | haalo_encoder and its d_cosim wrapper |
-| benches/ | whole-converter and offset decks for `signoff`, their measurement scripts, block benches in benches/blocks, benches/crossed/crossed.toml, which runs the block benches at crossed corners, and benches/extracted/extracted.toml, which runs the converter benches with the drawn core extracted |
+| benches/ | whole-converter and offset decks for `signoff`, their measurement scripts, block benches in benches/blocks and benches/crossed/crossed.toml, which runs the block benches at crossed corners |
 | haalo/ | tables bench and measurement code |
 | scripts/ | sizing scripts, which read the tables, and the core layout script |
 | signoff/ | the converter's configuration, the core's (drawn, kind analog), the copy of the locked limits, and `pending`, the list of open items |
