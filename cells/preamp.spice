@@ -42,8 +42,8 @@ xload_n OUTP OUTP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=5 l=0.5
 * Shorts the outputs from the PHI2 fall until late in the track phase. A
 * side left at VDD by a full-scale input otherwise comes down only once the
 * input is within a few millivolts of the tap, with the 7 uA that its source
-* leaves, and the next decision near the tap repeats the last one. The pfet carries
-* the outputs near VDD; the nfet is there to cancel the pfet's gate
+* leaves, and the next decision near the tap repeats the last one. The pfet
+* carries the outputs near VDD; the nfet is there to cancel the pfet's gate
 * feedthrough, which pulled every tap at the EQB edges.
 xeq_p OUTP EQB OUTN VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35
 + as=0.58 ad=0.58 ps=4.58 pd=4.58
