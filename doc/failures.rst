@@ -221,9 +221,17 @@ says that the core was extracted.
    only while the phases overlap, a wider xground or xpass_up, and a cascode
    on xpass_start. The discharge path kept TOP at 2.0 V but moved the
    pedestal by up to 8 mV, and none of the others removed the stress without
-   a worse pedestal. No fix yet. A local non-overlap that engages xpass_start
-   and xfollow_n one inverter after PHI1B falls is the next step. The item
-   stands in ``signoff/pending`` (track_hold_overstress).
+   a worse pedestal. A local non-overlap came next: BOTTOM held at ground by
+   an nfet on a phase two inverters after PHI1B, until GATE has charged from
+   TOP. It brought TOP to GATE down to 1.98 V at tt, 1.76 V at ss_cold and
+   2.19 V at ff_hot, but the anchor's capacitance on BOTTOM moved the
+   pedestal at the top of the range from 0.19 to -1.69 mV at tt and from
+   -0.65 to -2.34 mV at ff_hot, which costs about 0.008 codes of fitted sine
+   at tt, more than the 0.005 codes the function row has there. GATE also
+   dips 0.12 V below ground on the track edge from the charge that xoff
+   releases, and xoff_guard sees 2.08 to 2.14 V from drain to source on the
+   hold edge at every corner. No fix yet. The item stands in
+   ``signoff/pending`` (track_hold_overstress).
 
 3.15 Decisions that follow a full-scale input
    With the extracted core a quarter LSB of one sign after a full-scale input
