@@ -312,7 +312,9 @@ extracted core.
 * Kickback at tap 8 is 9.6 mV at tt and 14.2 mV at ff_hot peak to peak (CI
   run), after three recorded attempts.
 * offset_sigma is 7.12 mV at ff_hot over the row's 30 samples, and 6.16 mV
-  over 90 samples (``doc/failures.rst`` 3.13).
+  over 90 samples. The latch's share doubles there, because the drawn
+  preamplifier outputs are still rising at the strobe (``doc/failures.rst``
+  3.13).
 * CI took more CPU time than the target of 60 minutes (section 7).
 * After a full-scale input a quarter LSB of the other sign is decided wrongly
   2 to 3 times in 13 conversions (q_timing). A later equalizer release

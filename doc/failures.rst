@@ -203,9 +203,27 @@ says that the core was extracted.
    slope of 1.28 with the extracted core and 1.06 on the schematic. The static
    budget at tap 8 (operating point with the kit's mismatch coefficients) is
    3.9 mV from the pair, 1.4 to 1.6 mV from the load sources and 0.9 to
-   1.0 mV from the diodes at every corner, so the extra spread at ff_hot comes
-   from the decision's dynamics in the drawn core, not from the bias point.
-   No fix yet. The item stands in ``signoff/pending`` (offset_sigma).
+   1.0 mV from the diodes at every corner.
+   A copy of the offset bench that records the preamplifier outputs at the
+   strobe split each seed's offset into a preamplifier part and a latch part.
+   The preamplifier part is 4.3 mV at every corner in both netlists. The
+   latch part is 5.2 mV at ff_hot extracted against 2.6 mV at tt and 2.9 mV
+   on the schematic core, for two reasons. The extracted outputs carry
+   25.6 fF of wiring each (7 fF to VDD, 5 fF to VSS, 4.5 fF to the preamplifier
+   tail, 3.2 fF between them), so at ff_hot the gain at the strobe is 5.5
+   against 7.0 on the schematic, still rising with a time constant of about
+   1 ns. And at the 1.72 V output common mode of ff_hot the latch alone needs
+   28.5 mV at its input against 19.8 mV at tt, from its decision dynamics
+   rather than its pair (a four times larger pair gave 25.6 mV, a narrower
+   tail 21.2 mV). Trials on the extracted core, over the row's 30 seeds at
+   ff_hot: 1.5 and 2 times the preamplifier current from the bias cell gave
+   6.34 and 6.04 mV (the latter 4.91 and 4.70 mV at tt and ss_cold, sine fit
+   7.27, 7.41 and 7.40 codes, but a quarter-LSB Q 2.50 ns after the CLK fall
+   at ss_cold with 0.13 ns of setup margin); a latch tail of 0.84 um instead
+   of 2 um, as an edit of the extracted netlist, gave 6.47 mV, and both
+   together 5.64 mV. No fix yet: the narrower tail needs the core redrawn,
+   and power, kickback and the Q timing must be run with it. The item stands
+   in ``signoff/pending`` (offset_sigma).
 
 3.14 Bootstrap overstress on the track edge
    On the track edge of a full-scale step at ff_hot the boost capacitor's TOP
