@@ -9,21 +9,25 @@ vdd    vdd    0 {vdd}
 vbench vbench 0 {vdd}
 
 * bias, as in the bias cell
-* A 20 uA nfet diode for the tails and a 70 uA pfet lvt diode for the load sources.
+* A 20 uA nfet diode for the tails, a 70 uA pfet lvt diode for the load
+* sources and a 0.9 VDD divider for the cascodes.
 iref vbench vbn 20u
-xvbn_diode vbn vbn 0 0 sky130_fd_pr__nfet_01v8 w=6.4 l=0.5
-+ as=1.86 ad=1.86 ps=13.38 pd=13.38
-xvbp_n vbp vbn 0 0 sky130_fd_pr__nfet_01v8 w=22.4 l=0.5 nf=2
-+ as=3.25 ad=3.25 ps=26.2 pd=26.2
-xvbp_p vbp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=1 nf=4
-+ as=5.8 ad=4.64 ps=40.9 pd=34.3
+xvbn_diode vbn vbn 0 0 sky130_fd_pr__nfet_01v8 w=12.8 l=0.5 nf=2
++ as=3.71 ad=1.86 ps=26.78 pd=13.39
+xvbp_n vbp vbn 0 0 sky130_fd_pr__nfet_01v8 w=44.8 l=0.5 nf=4
++ as=6.5 ad=6.5 ps=52.4 pd=52.4
+xvbp_p vbp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=88 l=1 nf=8
++ as=12.95 ad=12.2 ps=100 pd=94.7
+xvbc_top vdd vbc 0 sky130_fd_pr__res_high_po w=0.69 l=8
+xvbc_bot vbc 0   0 sky130_fd_pr__res_high_po w=0.69 l=72
+xvbc_cap vbc 0 sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 
 * phases through inverter pairs
-* One conversion: equalize 0.4 to 0.8 ns, latch from 5.35 ns, Q read 3.1 ns
+* One conversion: equalized until 5 ns, latch from 5.8 ns, Q read 2.65 ns
 * later, after the slowest decision near the flip at ss_cold.
-vphi2_src phi2_src 0 pwl(0 0 5.35n 0 5.38n {vdd})
-veq_src   eq_src   0 pwl(0 0 0.4n 0 0.43n {vdd} 0.8n {vdd} 0.83n 0)
-veqb_src  eqb_src  0 pwl(0 {vdd} 0.4n {vdd} 0.43n 0 0.8n 0 0.83n {vdd})
+vphi2_src phi2_src 0 pwl(0 0 5.8n 0 5.83n {vdd})
+veq_src   eq_src   0 pwl(0 0 0.1n 0 0.13n {vdd} 5n {vdd} 5.03n 0)
+veqb_src  eqb_src  0 pwl(0 {vdd} 0.1n {vdd} 0.13n 0 5n 0 5.03n {vdd})
 xphi2_drive1 phi2_src phi2_mid vbench bench_inverter
 xphi2_drive2 phi2_mid phi2     vbench bench_inverter
 xeq_drive1   eq_src   eq_mid   vbench bench_inverter
@@ -45,7 +49,7 @@ vin_base vin_base 0 1.0
 vin_step vin_src vin_base 0
 rvin vin_src vh 60
 
-xcore vh bot t1 t2 t3 top phi2 eq eqb q0 q1 q2 q3 vbn vbp vdd 0 core
+xcore vh bot t1 t2 t3 top phi2 eq eqb q0 q1 q2 q3 vbn vbp vbc vdd 0 core
 cq0 q0 0 5f
 cq1 q1 0 5f
 cq2 q2 0 5f

@@ -36,12 +36,12 @@ rvin_src vin_src vin_pin 1k
 xtrack vin_pin vh phi1 phi1b vdd 0 track_hold
 xclock clk phi1 phi1b phi2 eq eqb vdd 0 clock_gen
 vpd pd 0 0
-xbias ibias_pin pd vbn vbp ltop vrefp_pin vdd 0 bias
+xbias ibias_pin pd vbn vbp vbc ltop vrefp_pin vdd 0 bias
 
 * ladder, with the core at taps 5 to 8
 xunit_bottom vrefn_pin tap1 0 sky130_fd_pr__res_high_po w=5.7 l=1.35
 xsegment1 tap1 tap2 tap3 tap4 tap5 0 ladder
-xcore vh tap5 tap6 tap7 tap8 tap9 phi2 eq eqb q5 q6 q7 q8 vbn vbp vdd 0 core
+xcore vh tap5 tap6 tap7 tap8 tap9 phi2 eq eqb q5 q6 q7 q8 vbn vbp vbc vdd 0 core
 xsegment3 tap9 tap10 tap11 tap12 tap13 0 ladder
 xunit13 tap13 tap14 0 sky130_fd_pr__res_high_po w=5.7 l=3.13
 xunit14 tap14 tap15 0 sky130_fd_pr__res_high_po w=5.7 l=3.13

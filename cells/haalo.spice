@@ -7,17 +7,17 @@
 * sampling and clocks
 xtrack VIN VH PHI1 PHI1B VDD VSS track_hold
 xclock CLK PHI1 PHI1B PHI2 EQ EQB VDD VSS clock_gen
-xbias IBIAS PD VBN VBP LTOP VREFP VDD VSS bias
+xbias IBIAS PD VBN VBP VBC LTOP VREFP VDD VSS bias
 
 * comparators, taps 1 to 12 in three cores
-xcore1 VH_A TAP1 TAP2  TAP3  TAP4  TAP5  PHI2_A EQ_A EQB_A Q1 Q2 Q3 Q4 VBN VBP VDD VSS core
-xcore2 VH_B TAP5 TAP6  TAP7  TAP8  TAP9  PHI2_B EQ_B EQB_B Q5 Q6 Q7 Q8 VBN VBP VDD VSS core
-xcore3 VH_C TAP9 TAP10 TAP11 TAP12 TAP13 PHI2_C EQ_C EQB_C Q9 Q10 Q11 Q12 VBN VBP VDD VSS core
+xcore1 VH_A TAP1 TAP2  TAP3  TAP4  TAP5  PHI2_A EQ_A EQB_A Q1 Q2 Q3 Q4 VBN VBP VBC VDD VSS core
+xcore2 VH_B TAP5 TAP6  TAP7  TAP8  TAP9  PHI2_B EQ_B EQB_B Q5 Q6 Q7 Q8 VBN VBP VBC VDD VSS core
+xcore3 VH_C TAP9 TAP10 TAP11 TAP12 TAP13 PHI2_C EQ_C EQB_C Q9 Q10 Q11 Q12 VBN VBP VBC VDD VSS core
 
 * comparators, taps 13 to 15
-xslice13 VH_D TAP13 PHI2_D EQ_D EQB_D Q13 VBN VBP VDD VSS slice
-xslice14 VH_D TAP14 PHI2_D EQ_D EQB_D Q14 VBN VBP VDD VSS slice
-xslice15 VH_D TAP15 PHI2_D EQ_D EQB_D Q15 VBN VBP VDD VSS slice
+xslice13 VH_D TAP13 PHI2_D EQ_D EQB_D Q13 VBN VBP VBC VDD VSS slice
+xslice14 VH_D TAP14 PHI2_D EQ_D EQB_D Q14 VBN VBP VBC VDD VSS slice
+xslice15 VH_D TAP15 PHI2_D EQ_D EQB_D Q15 VBN VBP VBC VDD VSS slice
 
 * ladder ends and top units
 * 250 ohm units, the end ones shortened by the 100 ohm reference sources and
@@ -78,5 +78,6 @@ cwire_phi1  PHI1  VSS 5f
 cwire_phi1b PHI1B VSS 5f
 cwire_vbn   VBN   VSS 20f
 cwire_vbp   VBP   VSS 20f
+cwire_vbc   VBC   VSS 20f
 cwire_ltop  LTOP  VSS 5f
 .ends

@@ -9,32 +9,30 @@
 * out_p and out_n are active low: out_p falls when INP wins.
 
 * Clocked tail
+* 1 um limits the current, which lengthens the pair's integration at the
+* 1.6 V input common mode of ff_hot: 10 mV of latch offset sigma there
+* against 14 mV at 1.5 um.
 xtail tail CLK VSS VSS sky130_fd_pr__nfet_01v8
-+ w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
-* 640 uA at ss_cold, twice the ff_hot pair peak, 1.8 fF on CLK
++ w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
 
 * Input pair
+* 2 um2 sets most of the latch offset at a high input common mode. Its kick
+* stays on the preamplifier outputs, behind the cascodes.
 xinp side_p INP tail VSS sky130_fd_pr__nfet_01v8_lvt
-+ w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
-* 11 mV pair sigma at 0.5 um2, 2.9 mV at the preamp input
-* Kept small because its gate charge kicks the preamp outputs and, through
-* the preamp pair, the hold node and the taps: 4 um wide put 95 mV on VH.
++ w=4 l=0.5 nf=2 as=1.16 ad=0.58 ps=8.58 pd=4.29
 xinn side_n INN tail VSS sky130_fd_pr__nfet_01v8_lvt
-+ w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
-* matches xinp
++ w=4 l=0.5 nf=2 as=1.16 ad=0.58 ps=8.58 pd=4.29
 
 * Cross-coupled pairs
-* Four times minimum area: at minimum size their mismatch put about 0.4 mV
-* more offset sigma at the preamplifier input (offset bench, tt and ff_hot).
-* lvt nfets turn on 0.12 V earlier than nfet_01v8 at ss_cold.
+* lvt nfets turn on 0.12 V earlier than nfet_01v8 at ss_cold
 xcnp out_p out_n side_p VSS sky130_fd_pr__nfet_01v8_lvt
-+ w=0.84 l=0.3 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
++ w=1.2 l=0.3 as=0.348 ad=0.348 ps=2.98 pd=2.98
 xcnn out_n out_p side_n VSS sky130_fd_pr__nfet_01v8_lvt
-+ w=0.84 l=0.3 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
++ w=1.2 l=0.3 as=0.348 ad=0.348 ps=2.98 pd=2.98
 xcpp out_p out_n VDD VDD sky130_fd_pr__pfet_01v8
-+ w=0.84 l=0.3 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
++ w=1.2 l=0.3 as=0.348 ad=0.348 ps=2.98 pd=2.98
 xcpn out_n out_p VDD VDD sky130_fd_pr__pfet_01v8
-+ w=0.84 l=0.3 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
++ w=1.2 l=0.3 as=0.348 ad=0.348 ps=2.98 pd=2.98
 
 * Reset pfets
 * Every pfet_01v8 of the latch is drawn at L 0.18. At L 0.15 the fifteen

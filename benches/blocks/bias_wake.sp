@@ -23,7 +23,7 @@ xpd_p2 pd     pd_mid vdrive vdrive sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad
 * bias, the ladder below LTOP as its 7.5 kohm to the bottom reference
 vrefp_src refp_src 0 {vrefp}
 rrefp_src refp_src vrefp_pin 100
-xbias ibias_pin pd vbn vbp ltop vrefp_pin vdd 0 bias
+xbias ibias_pin pd vbn vbp vbc ltop vrefp_pin vdd 0 bias
 rladder ltop ladder_bottom 7.5k
 vrefn_src ladder_bottom 0 {vrefn}
 cltop ltop 0 40f
@@ -31,21 +31,21 @@ cvbn vbn 0 20f
 
 * fifteen preamplifier tails on VBN
 vin in 0 1.0
-x1  in in o1p  o1n  vbn vbp 0 vdd vdd 0 preamp
-x2  in in o2p  o2n  vbn vbp 0 vdd vdd 0 preamp
-x3  in in o3p  o3n  vbn vbp 0 vdd vdd 0 preamp
-x4  in in o4p  o4n  vbn vbp 0 vdd vdd 0 preamp
-x5  in in o5p  o5n  vbn vbp 0 vdd vdd 0 preamp
-x6  in in o6p  o6n  vbn vbp 0 vdd vdd 0 preamp
-x7  in in o7p  o7n  vbn vbp 0 vdd vdd 0 preamp
-x8  in in o8p  o8n  vbn vbp 0 vdd vdd 0 preamp
-x9  in in o9p  o9n  vbn vbp 0 vdd vdd 0 preamp
-x10 in in o10p o10n vbn vbp 0 vdd vdd 0 preamp
-x11 in in o11p o11n vbn vbp 0 vdd vdd 0 preamp
-x12 in in o12p o12n vbn vbp 0 vdd vdd 0 preamp
-x13 in in o13p o13n vbn vbp 0 vdd vdd 0 preamp
-x14 in in o14p o14n vbn vbp 0 vdd vdd 0 preamp
-x15 in in o15p o15n vbn vbp 0 vdd vdd 0 preamp
+x1  in in o1p  o1n  vbn vbp vbc 0 vdd vdd 0 preamp
+x2  in in o2p  o2n  vbn vbp vbc 0 vdd vdd 0 preamp
+x3  in in o3p  o3n  vbn vbp vbc 0 vdd vdd 0 preamp
+x4  in in o4p  o4n  vbn vbp vbc 0 vdd vdd 0 preamp
+x5  in in o5p  o5n  vbn vbp vbc 0 vdd vdd 0 preamp
+x6  in in o6p  o6n  vbn vbp vbc 0 vdd vdd 0 preamp
+x7  in in o7p  o7n  vbn vbp vbc 0 vdd vdd 0 preamp
+x8  in in o8p  o8n  vbn vbp vbc 0 vdd vdd 0 preamp
+x9  in in o9p  o9n  vbn vbp vbc 0 vdd vdd 0 preamp
+x10 in in o10p o10n vbn vbp vbc 0 vdd vdd 0 preamp
+x11 in in o11p o11n vbn vbp vbc 0 vdd vdd 0 preamp
+x12 in in o12p o12n vbn vbp vbc 0 vdd vdd 0 preamp
+x13 in in o13p o13n vbn vbp vbc 0 vdd vdd 0 preamp
+x14 in in o14p o14n vbn vbp vbc 0 vdd vdd 0 preamp
+x15 in in o15p o15n vbn vbp vbc 0 vdd vdd 0 preamp
 
 .control
 set num_threads=1

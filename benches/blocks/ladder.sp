@@ -9,7 +9,7 @@ vrefn_src refn_src 0 {vrefn}
 rrefn_src refn_src vrefn_pin 100
 vpd pd 0 0
 vibias ibias 0 0
-xbias ibias pd vbn vbp ltop vrefp_pin vdd 0 bias
+xbias ibias pd vbn vbp vbc ltop vrefp_pin vdd 0 bias
 
 * ladder as at the top level
 xunit_bottom vrefn_pin tap1 0 sky130_fd_pr__res_high_po w=5.7 l=1.35

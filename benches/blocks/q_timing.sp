@@ -25,7 +25,7 @@ xbias_out ibias_pin ibias_ref vdrive vdrive sky130_fd_pr__pfet_01v8 w=8 l=1
 + as=2.32 ad=2.32 ps=16.58 pd=16.58
 vpd pd 0 0
 vrefp vrefp 0 1.25
-xbias ibias_pin pd vbn vbp ltop vrefp vdd 0 bias
+xbias ibias_pin pd vbn vbp vbc ltop vrefp vdd 0 bias
 
 * taps
 * The observed comparator is slice 2 of a drawn core, at the middle of its
@@ -51,24 +51,24 @@ vin_src vin_src 0 pwl(0 {hi}
 rvin vin_src vin 1k
 xtrack vin vh phi1 phi1b vdd 0 track_hold
 xclock clk phi1 phi1b phi2 eq eqb vdd 0 clock_gen
-xcore vh tap_bot tap1 tap tap3 tap_top phi2 eq eqb q_bot q1 q q3 vbn vbp vdd 0 core
+xcore vh tap_bot tap1 tap tap3 tap_top phi2 eq eqb q_bot q1 q q3 vbn vbp vbc vdd 0 core
 cq q 0 5f
 cq_bot q_bot 0 5f
 cq1 q1 0 5f
 cq3 q3 0 5f
 
 * the other eleven slices on VH and PHI2
-xload1  vh tap_load phi2 eq eqb ql1  vbn vbp vdd 0 slice
-xload2  vh tap_load phi2 eq eqb ql2  vbn vbp vdd 0 slice
-xload3  vh tap_load phi2 eq eqb ql3  vbn vbp vdd 0 slice
-xload4  vh tap_load phi2 eq eqb ql4  vbn vbp vdd 0 slice
-xload5  vh tap_load phi2 eq eqb ql5  vbn vbp vdd 0 slice
-xload6  vh tap_load phi2 eq eqb ql6  vbn vbp vdd 0 slice
-xload7  vh tap_load phi2 eq eqb ql7  vbn vbp vdd 0 slice
-xload8  vh tap_load phi2 eq eqb ql8  vbn vbp vdd 0 slice
-xload9  vh tap_load phi2 eq eqb ql9  vbn vbp vdd 0 slice
-xload10 vh tap_load phi2 eq eqb ql10 vbn vbp vdd 0 slice
-xload11 vh tap_load phi2 eq eqb ql11 vbn vbp vdd 0 slice
+xload1  vh tap_load phi2 eq eqb ql1  vbn vbp vbc vdd 0 slice
+xload2  vh tap_load phi2 eq eqb ql2  vbn vbp vbc vdd 0 slice
+xload3  vh tap_load phi2 eq eqb ql3  vbn vbp vbc vdd 0 slice
+xload4  vh tap_load phi2 eq eqb ql4  vbn vbp vbc vdd 0 slice
+xload5  vh tap_load phi2 eq eqb ql5  vbn vbp vbc vdd 0 slice
+xload6  vh tap_load phi2 eq eqb ql6  vbn vbp vbc vdd 0 slice
+xload7  vh tap_load phi2 eq eqb ql7  vbn vbp vbc vdd 0 slice
+xload8  vh tap_load phi2 eq eqb ql8  vbn vbp vbc vdd 0 slice
+xload9  vh tap_load phi2 eq eqb ql9  vbn vbp vbc vdd 0 slice
+xload10 vh tap_load phi2 eq eqb ql10 vbn vbp vbc vdd 0 slice
+xload11 vh tap_load phi2 eq eqb ql11 vbn vbp vbc vdd 0 slice
 
 .control
 set num_threads=1
