@@ -60,21 +60,24 @@ FINGER_MIN = 0.42
 # sees the same wiring as its partner. The OUTN side is on the left. A row of
 # odd length centres its middle device on the line, which must be a single
 # finger joining a net on its left to that net's partner on its right.
-# The neutralizers close the input pair rows where dummies would otherwise sit,
-# since they share the pair's length and unit width. The preamplifier loads
-# and equalizer sit right over the input pair and under the latch inputs, so
-# the outputs cover only the middle of the slice. The loads and the latch
-# p-channel rows get a well each, and the tap rows keep every diffusion within
-# the 15 um latch-up distance of a tap.
+# The cascodes, loads, sources and equalizer sit right over the input pair and
+# under the latch inputs, so the outputs cover only the middle of the slice.
+# The load sources form a common-centroid quad over two rows. The loads and
+# the latch p-channel rows get a well each, and the tap rows keep every
+# diffusion within the 15 um latch-up distance of a tap.
 SLICE_ROWS = [
-    ["preamp.xtail", "preamp.xtail"],
+    ["preamp.xtail", "preamp.xtail", "preamp.xtail", "preamp.xtail"],
     ["ptap"],
-    ["preamp.xneut_n", "preamp.xpair_p", "preamp.xpair_n", "preamp.xpair_p",
-     "preamp.xpair_n", "preamp.xneut_p"],
-    ["preamp.xneut_p", "preamp.xpair_n", "preamp.xpair_p", "preamp.xpair_n",
-     "preamp.xpair_p", "preamp.xneut_n"],
-    ["preamp.xload_p", "preamp.xsrc_p", "preamp.xsrc_n", "preamp.xload_n"],
+    ["dummy preamp.xpair_p", "preamp.xpair_p", "preamp.xpair_n", "preamp.xpair_p",
+     "preamp.xpair_n", "dummy preamp.xpair_p"],
+    ["dummy preamp.xpair_p", "preamp.xpair_n", "preamp.xpair_p", "preamp.xpair_n",
+     "preamp.xpair_p", "dummy preamp.xpair_p"],
+    ["ptap"],
+    ["preamp.xcasc_p", "preamp.xcasc_n", "preamp.xcasc_p", "preamp.xcasc_n"],
+    ["preamp.xload_p", "preamp.xload_n"],
+    ["preamp.xsrc_p", "preamp.xsrc_n", "preamp.xsrc_p", "preamp.xsrc_n"],
     ["ntap"],
+    ["preamp.xsrc_n", "preamp.xsrc_p", "preamp.xsrc_n", "preamp.xsrc_p"],
     ["preamp.xeq_p"],
     ["ptap"],
     ["preamp.xeq_n"],
@@ -93,7 +96,7 @@ SLICE_ROWS = [
 # mirror images across the centre line
 MIRROR = {
     "preamp.xpair_p": "preamp.xpair_n",
-    "preamp.xneut_p": "preamp.xneut_n",
+    "preamp.xcasc_p": "preamp.xcasc_n",
     "preamp.xsrc_p":  "preamp.xsrc_n",
     "preamp.xload_p": "preamp.xload_n",
     "latch.xinp":     "latch.xinn",
@@ -112,11 +115,11 @@ MIRROR.update({value: key for key, value in list(MIRROR.items())})
 DRAWN = {
     "preamp.xpair_p": (4, 1),
     "preamp.xpair_n": (4, 1),
-    "preamp.xneut_p": (2, 1),
-    "preamp.xneut_n": (2, 1),
-    "preamp.xtail":   (2, 2),
-    "preamp.xsrc_p":  (1, 2),
-    "preamp.xsrc_n":  (1, 2),
+    "preamp.xcasc_p": (2, 1),
+    "preamp.xcasc_n": (2, 1),
+    "preamp.xtail":   (4, 2),
+    "preamp.xsrc_p":  (4, 1),
+    "preamp.xsrc_n":  (4, 1),
     "preamp.xload_p": (1, 2),
     "preamp.xload_n": (1, 2),
     "latch.xinp":     (2, 1),
@@ -129,7 +132,7 @@ DRAWN = {
 # block ports as slice nets; TAP and Q leave the slice, the rest run across it
 BLOCK_NETS = {
     "preamp": dict(INP="VH", INN="TAP", OUTP="OUTP", OUTN="OUTN", VBN="VBN", VBP="VBP",
-                   EQ="EQ", EQB="EQB", VDD="VDD", VSS="VSS"),
+                   VBC="VBC", EQ="EQ", EQB="EQB", VDD="VDD", VSS="VSS"),
     "latch":  dict(INP="OUTP", INN="OUTN", CLK="CLK", Q="Q", VDD="VDD", VSS="VSS"),
 }
 
@@ -138,7 +141,7 @@ BLOCK_NETS = {
 # mirror about the row centre, so a linear gradient along the segment cancels.
 LADDER_ROW = ["dummy", "1a", "4b", "2a", "3b", "3a", "2b", "4a", "1b", "dummy"]
 
-GLOBAL_NETS = ["VH", "VBN", "VBP", "CLK", "EQ", "EQB", "VDD", "VSS"]
+GLOBAL_NETS = ["VH", "VBN", "VBP", "VBC", "CLK", "EQ", "EQB", "VDD", "VSS"]
 SLICES = 4
 
 # ------------------------------------------------------------------------------
@@ -152,6 +155,7 @@ ROW_CLEAR    = 0.45   # device cell edge to the nearest track
 COLUMN       = 0.33
 LADDER_WIDTH = 0.60   # carries the ladder current
 LADDER_PITCH = 1.00
+PITCH_MIN    = 11.60  # eight met3 column lanes in each half of a slice
 
 
 def fail(message):
@@ -404,7 +408,7 @@ def build_slice(blocks, cells, specs_of):
         if len({item["model"] for item in items}) > 1:
             fail(f"a row of SLICE_ROWS mixes device types: {entries}")
         rows.append(dict(items=items, width=x - GAP + 2 * EDGE))
-    pitch = snap(max(row["width"] for row in rows))
+    pitch = snap(max([row["width"] for row in rows] + [PITCH_MIN]))
     pitch = snap(round(pitch / 0.02 + 0.499) * 0.02)
     axis = pitch / 2
 
@@ -615,7 +619,7 @@ def build_slice(blocks, cells, specs_of):
             lane_of[name] = len(lanes) - 1
     first, last = EDGE + 0.3, axis - 0.7
     step = (last - first) / max(len(lanes) - 1, 1)
-    if step < 0.6:
+    if step < COLUMN + 0.3:
         fail(f"{len(lanes)} column lanes do not fit in half a slice of {pitch} um")
     columns = {}
     placements = []
