@@ -28,7 +28,7 @@ block_list := import tomllib; config = tomllib.load(open("$(CONFIG)", "rb")); \
 BLOCK_BENCHES = $(shell $(PYTHON) -c '$(block_list)')
 corner_names  = $(subst $(comma), ,$(CORNERS))
 
-.PHONY: all install cosim tables sim mc blocks measure-tests test core-gds model-check datasheet clean
+.PHONY: all install cosim tables sim mc blocks measure-tests test core-gds slice-wires model-check datasheet clean
 
 all: cosim $(CORE_GDS)
 
@@ -89,6 +89,11 @@ $(CORE_GDS): scripts/core_gds.py scripts/gen_devices.tcl cells/preamp.spice cell
 core-gds: $(CORE_GDS)
 	$(SIGNOFF) run signoff/core.toml --only drc,lvs
 
+# wire loads of the undrawn slices 13 to 15, from the extracted core
+slice-wires: $(CORE_GDS)
+	$(SIGNOFF) run signoff/core.toml --only pex
+	$(PYTHON) scripts/slice_wires.py
+
 model-check datasheet:
 	@echo "make $@: not built yet, listed in signoff/pending"; exit 1
 
@@ -98,8 +103,12 @@ model-check datasheet:
 measure-tests:
 	$(PYTHON) -m pytest -q tests
 
+# The core runs first, so the undrawn slices' wire loads are checked against
+# its extraction before the converter uses them.
 test: install cosim $(CORE_GDS) measure-tests
-	@set -e; for config in $(RUNS); do $(SIGNOFF) run $$config; done
+	$(SIGNOFF) run signoff/core.toml
+	$(PYTHON) scripts/slice_wires.py --check
+	@set -e; for config in $(filter-out signoff/core.toml,$(RUNS)); do $(SIGNOFF) run $$config; done
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
 
