@@ -208,30 +208,26 @@ def sample_at(time, values, instants):
 
 
 def output_codes(record, threshold, bits=("d3", "d2", "d1", "d0")):
-    """Codes read just before every rising CLK edge, with the fall that sampled
+    """Codes read just before every falling CLK edge, with the fall that sampled
     each and the time at which each was read.
 
-    The encoder captures Q on a rising edge and registers D on the next, so the
-    code read just before rising edge j was registered at edge j-1 and belongs
-    to the fall between edges j-3 and j-2.
+    The encoder captures Q on the fall that starts the next conversion and
+    registers D on the fall after it, so the code read just before fall j was
+    registered at fall j-1 and belongs to the conversion sampled at fall j-3.
     """
     time, clock = record["time"], record["clk"]
-    rises = clock_edges(time, clock, threshold, rising=True)
     falls = clock_edges(time, clock, threshold, rising=False)
-    if rises.size < 4:
+    if falls.size < 4:
         raise MeasureError("fewer than four clock periods in the record")
-    period = float(np.median(np.diff(rises)))
+    period = float(np.median(np.diff(falls)))
     codes, sampled, read_times = [], [], []
-    for j in range(3, rises.size):
-        window = falls[(falls > rises[j - 3]) & (falls < rises[j - 2])]
-        if window.size != 1:
-            continue
-        read = rises[j] - 0.1 * period
+    for j in range(3, falls.size):
+        read = falls[j] - 0.1 * period
         value = 0
         for bit in bits:
             level = sample_at(time, record[bit], read)
             value = 2 * value + int(level > threshold)
         codes.append(value)
-        sampled.append(window[0])
+        sampled.append(falls[j - 3])
         read_times.append(read)
     return np.array(codes, dtype=int), np.array(sampled), np.array(read_times)

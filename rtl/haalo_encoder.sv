@@ -8,13 +8,13 @@ module haalo_encoder (
     output logic [3:0]  d
 );
 
-    // capture on the rising edge
-    // The latches decide early in the low phase and hold through the high
-    // phase, so the rising edge sits half a period away from either change
-    // of Q. The falling edge would race the next decision.
+    // capture on the falling edge
+    // The fall that starts the next conversion takes Q, because the SR latches
+    // hold the last decision until the next strobe, well after that fall, and
+    // a slow decision then has most of a period to settle.
     logic [15:1] thermometer;
 
-    always_ff @(posedge clk or negedge rst_n) begin
+    always_ff @(negedge clk or negedge rst_n) begin
         if (!rst_n) thermometer <= '0;
         else        thermometer <= q;
     end
@@ -60,7 +60,7 @@ module haalo_encoder (
     assign binary = {gray[3], ^gray[3:2], ^gray[3:1], ^gray[3:0]};
 
     // output register
-    always_ff @(posedge clk or negedge rst_n) begin
+    always_ff @(negedge clk or negedge rst_n) begin
         if (!rst_n) d <= '0;
         else        d <= binary;
     end

@@ -1,6 +1,6 @@
 q_timing: decision timing and memory of one slice behind the real front end
 * ==============================================================================
-* q_timing.sp : Q timing against the capture edge, decisions that follow
+* q_timing.sp : gain at the strobe, Q timing, decisions that follow
 * ==============================================================================
 .include "$ROOT/cells/slice.spice"
 .param period=5n
@@ -72,33 +72,97 @@ xload11 vh tap_load phi2 eq eqb ql11 vbn vbp vbc vdd 0 slice
 
 .control
 set num_threads=1
-save clk phi1 q vdd
-tran 10p 68.5n 0 20p
+save clk phi1 phi2 eq q vdd vh tap xcore.outp2 xcore.outn2
+tran 10p 71n 0 20p
 
 * expected decision and input size of conversions 1 to 13 (1 = full scale)
 compose expect values 1 0 1 0 1 0 1 1 0 0 1 0 1
 compose full   values 1 0 0 1 0 0 1 0 1 0 1 1 0
 let half = v(vdd)[0] / 2
+let diff = v(xcore.outp2) - v(xcore.outn2)
+let common = (v(xcore.outp2) + v(xcore.outn2)) / 2
 let errors = 0
 let quarter_delay = 0
 let full_delay = 0
 let min_delay = 99
-let quarter_setup = 99
-let full_setup = 99
+let setup = 99
 let quarter_phi1 = 99
-let hold = 99
 let timed_quarter = 0
 let timed_full = 0
+let gain_after_full = 99
+let gain_quarter = 99
+let vh_step = 0
+let strobe_delay = 0
+let release_lead = -99
+let tap_step = 0
+let cm_step = 0
 let last_wrong = 0
 let m = 1
 while m le 13
   let fall = m * 5n
-  meas tran rise when v(clk)=$&half rise=1 td=$&fall
+  let capture = fall + 5n
+  meas tran hold when v(phi1)=$&half fall=1 td=$&fall
+  meas tran release when v(eq)=$&half fall=1 td=$&fall
+  meas tran strobe when v(phi2)=$&half rise=1 td=$&fall
   meas tran track when v(phi1)=$&half rise=1 td=$&fall
-  meas tran level find v(q) at=$&rise
+  meas tran level find v(q) at=$&capture
   let decided = level gt half
   let wrong = decided ne expect[m - 1]
   let errors = errors + wrong
+
+  * phases, VH step from the hold to the strobe, gain on the held input
+  let settled = hold + 20p
+  meas tran vh_hold find v(vh) at=$&settled
+  meas tran tap_hold find v(tap) at=$&settled
+  meas tran vh_strobe find v(vh) at=$&strobe
+  meas tran out_strobe find diff at=$&strobe
+  let step = abs(vh_strobe - vh_hold) * 1000
+  if step gt vh_step
+    let vh_step = step
+  end
+  let lag = (strobe - hold) * 1e9
+  if lag gt strobe_delay
+    let strobe_delay = lag
+  end
+  let lead = (hold - release) * 1e9
+  if lead gt release_lead
+    let release_lead = lead
+  end
+  if full[m - 1] eq 0
+    let gain = out_strobe / (vh_hold - tap_hold)
+    if gain lt gain_quarter
+      let gain_quarter = gain
+    end
+    if m gt 1
+      if full[m - 2] eq 1
+        if expect[m - 1] ne expect[m - 2]
+          if gain lt gain_after_full
+            let gain_after_full = gain
+          end
+        end
+      end
+    end
+  end
+
+  * tap and output common mode across the strobe
+  let before = strobe - 50p
+  let after = strobe + 300p
+  meas tran cm_before find common at=$&before
+  meas tran cm_after find common at=$&after
+  meas tran tap_before find v(tap) at=$&before
+  meas tran tap_low min v(tap) from=$&strobe to=$&after
+  meas tran tap_high max v(tap) from=$&strobe to=$&after
+  let moved = abs(cm_after - cm_before) * 1000
+  let kicked = abs(tap_high - tap_before) * 1000
+  if abs(tap_low - tap_before) * 1000 gt kicked
+    let kicked = abs(tap_low - tap_before) * 1000
+  end
+  if moved gt cm_step
+    let cm_step = moved
+  end
+  if kicked gt tap_step
+    let tap_step = kicked
+  end
 
   * timing, where Q changes to the right decision from a right one
   if m gt 1
@@ -111,30 +175,23 @@ while m le 13
           let errors = errors + 1
         end
         let delay = (change - fall) * 1e9
-        let setup = (rise - change) * 1e9
+        let margin = (capture - change) * 1e9
         let ahead = (track - change) * 1e9
-        let held = (change - previous_rise) * 1e9
         if delay lt min_delay
           let min_delay = delay
         end
-        if held lt hold
-          let hold = held
+        if margin lt setup
+          let setup = margin
         end
         if full[m - 1] eq 1
           let timed_full = timed_full + 1
           if delay gt full_delay
             let full_delay = delay
           end
-          if setup lt full_setup
-            let full_setup = setup
-          end
         else
           let timed_quarter = timed_quarter + 1
           if delay gt quarter_delay
             let quarter_delay = delay
-          end
-          if setup lt quarter_setup
-            let quarter_setup = setup
           end
           if ahead lt quarter_phi1
             let quarter_phi1 = ahead
@@ -143,21 +200,29 @@ while m le 13
       end
     end
   end
-  let previous_rise = rise
   let last_wrong = wrong
   let m = m + 1
 end
 
-* 99 stands for a margin that no correct decision measured
+* Q is captured on the CLK fall that starts the next conversion, so the hold
+* margin is the earliest Q change after a fall. 99 stands for a margin that
+* no correct decision measured.
+let coupling = 100 * tap_step / cm_step
 echo "memory_errors = $&errors"
 echo "timed_quarter_lsb = $&timed_quarter"
 echo "timed_full_scale = $&timed_full"
+echo "gain_strobe_after_full = $&gain_after_full"
+echo "gain_strobe_quarter_lsb = $&gain_quarter"
+echo "strobe_after_hold_ns = $&strobe_delay"
+echo "eq_release_before_hold_ns = $&release_lead"
+echo "vh_step_hold_to_strobe_mv = $&vh_step"
+echo "cm_step_strobe_mv = $&cm_step"
+echo "tap_step_strobe_mv = $&tap_step"
+echo "tap_coupling_pct = $&coupling"
 echo "q_delay_quarter_lsb_ns = $&quarter_delay"
 echo "q_delay_full_scale_ns = $&full_delay"
-echo "q_delay_min_ns = $&min_delay"
-echo "setup_margin_quarter_lsb_ns = $&quarter_setup"
-echo "setup_margin_full_scale_ns = $&full_setup"
 echo "phi1_margin_quarter_lsb_ns = $&quarter_phi1"
-echo "hold_margin_ns = $&hold"
+echo "setup_margin_ns = $&setup"
+echo "hold_margin_ns = $&min_delay"
 .endc
 .end

@@ -8,11 +8,11 @@ import numpy as np
 
 PERIOD = 5e-9
 VDD = 1.8
-CODES = {12.5e-9: 3, 17.5e-9: 5, 22.5e-9: 9, 27.5e-9: 12}
+CODES = {15e-9: 3, 20e-9: 5, 25e-9: 9, 30e-9: 12}
 
 
 def main():
-    time = np.arange(0, 33e-9, 0.1e-9)
+    time = np.arange(0, 38e-9, 0.1e-9)
     phase = np.mod(time, PERIOD)
     clock = np.where((phase >= PERIOD / 2), VDD, 0.0)
     code = np.zeros(time.size, dtype=int)
