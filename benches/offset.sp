@@ -34,7 +34,7 @@ rvin_src vin_src vin_pin 1k
 
 * front end and bias
 xtrack vin_pin vh phi1 phi1b vdd 0 track_hold
-xclock clk phi1 phi1b phi2 eq eqb vdd 0 clock_gen
+xclock clk vbn phi1 phi1b phi2 eq eqb vdd 0 clock_gen
 vpd pd 0 0
 xbias ibias_pin pd vbn vbp vbc ltop vrefp_pin vdd 0 bias
 

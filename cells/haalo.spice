@@ -6,7 +6,7 @@
 
 * sampling and clocks
 xtrack VIN VH PHI1 PHI1B VDD VSS track_hold
-xclock CLK PHI1 PHI1B PHI2 EQ EQB VDD VSS clock_gen
+xclock CLK VBN PHI1 PHI1B PHI2 EQ EQB VDD VSS clock_gen
 xbias IBIAS PD VBN VBP VBC LTOP VREFP VDD VSS bias
 
 * comparators, taps 1 to 12 in three cores

@@ -50,7 +50,7 @@ vin_src vin_src 0 pwl(0 {hi}
 + 52.5n {dn} 52.55n {hi}  57.5n {hi} 57.55n {lo}  62.5n {lo} 62.55n {up})
 rvin vin_src vin 1k
 xtrack vin vh phi1 phi1b vdd 0 track_hold
-xclock clk phi1 phi1b phi2 eq eqb vdd 0 clock_gen
+xclock clk vbn phi1 phi1b phi2 eq eqb vdd 0 clock_gen
 xcore vh tap_bot tap1 tap tap3 tap_top phi2 eq eqb q_bot q1 q q3 vbn vbp vbc vdd 0 core
 cq q 0 5f
 cq_bot q_bot 0 5f
@@ -111,7 +111,9 @@ while m le 13
   let errors = errors + wrong
 
   * phases, VH step from the hold to the strobe, gain on the held input
-  let settled = hold + 20p
+  * The held sample is read 300 ps after PHI1 falls, once the bootstrapped
+  * switch is off and its pedestal has settled.
+  let settled = hold + 300p
   meas tran vh_hold find v(vh) at=$&settled
   meas tran tap_hold find v(tap) at=$&settled
   meas tran vh_strobe find v(vh) at=$&strobe
