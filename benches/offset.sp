@@ -5,6 +5,15 @@ offset: mid-scale comparator offset of one core by bisection
 .param fs_mhz=200
 .param period={1u/fs_mhz}
 
+* One conversion from the CLK fall at one period. Q is read 50 ps before the
+* capture edge, after the slowest decision near the flip (about 2.4 ns after
+* the fall with the drawn core at ss_cold).
+.param fall={period}
+.param read={fall+period/2-50p}
+.csparam t_fall={fall}
+.csparam t_read={read}
+.csparam t_stop={read+50p}
+
 * supplies and references
 vdd    vdd    0 {vdd}
 vbench vbench 0 {vdd}
@@ -58,28 +67,100 @@ cq8 q8 0 5f
 set num_threads=1
 save q8 tap8 phi2 xcore.xlatch3.out_p xcore.xlatch3.out_n
 
-* bisection over +-40 mV to 0.6 mV, one conversion at the 5 ns CLK fall each
-* Q is read 50 ps before the capture edge, because the drawn core at ss_cold
-* sets Q about 2.4 ns after the CLK fall.
-let low = -0.04
-let high = 0.04
-let middle = 0
-repeat 7
+* bisection to 0.625 mV
+* The search starts over +-10 mV in five steps. A flip beyond that leaves it
+* in an edge bin, so the edge is tested, then +-20 mV, and the band found is
+* searched. Every value tested is, to the bit, one that a seven-step search
+* over +-40 mV would test, and the result is the same.
+let low = -0.01
+let high = 0.01
+let steps = 5
+let phase = 0
+let side = 0
+let inner = 0
+let low_moved = 0
+let high_moved = 0
+while steps gt 0
   let middle = (low + high) / 2
   alter vin_step dc = middle
-  tran 20p 7.5n 0 20p
+  tran 20p $&t_stop 0 20p
   let decided = 0
-  meas tran decided find v(q8) at=7.45n
-  if decided > 0.9
+  meas tran decided find v(q8) at=$&t_read
+  let above = decided gt 0.9
+  if above
     let high = middle
+    let high_moved = 1
   else
     let low = middle
+    let low_moved = 1
+  end
+  let steps = steps - 1
+
+  * next bracket
+  * beyond: the flip lies past the edge just tested on that side
+  let beyond = (side * (2 * above - 1)) lt 0
+  if steps eq 0
+    if phase eq 0
+      if low_moved eq 0
+        let side = -1
+        let inner = high
+        let low = -0.02
+        let high = 0
+        let steps = 1
+      end
+      if high_moved eq 0
+        let side = 1
+        let inner = low
+        let low = 0
+        let high = 0.02
+        let steps = 1
+      end
+      let phase = 1
+    else
+      if phase eq 1
+        if beyond
+          let low = -0.04
+          let high = 0
+          if side gt 0
+            let low = 0
+            let high = 0.04
+          end
+          let steps = 1
+        else
+          let low = -0.01
+          let high = inner
+          if side gt 0
+            let low = inner
+            let high = 0.01
+          end
+        end
+        let phase = 2
+      else
+        if phase eq 2
+          if beyond
+            let low = -0.04
+            let high = -0.02
+            let steps = 5
+          else
+            let low = -0.02
+            let high = -0.01
+            let steps = 4
+          end
+          if side gt 0
+            let swap = low
+            let low = -high
+            let high = -swap
+          end
+          let phase = 3
+        end
+      end
+    end
   end
 end
 
-* decision time of the last step, which sits nearest the flip
+* decision time of the last step, which sits next to the flip
 let half = v(phi2)[0] / 2
-meas tran strobe when v(phi2)=$&half rise=1 td=5n
+meas tran strobe when v(phi2)=$&half rise=1 td=$&t_fall
 let fall_p = 1
 let fall_n = 1
 meas tran fall_p when v(xcore.xlatch3.out_p)=$&half fall=1 td=$&strobe
@@ -88,12 +169,12 @@ let settled = fall_p
 if fall_n < fall_p
   let settled = fall_n
 end
-let decision_ns = (settled - 5n) * 1e9
-let read_ns = 7.45 - 5
+let decision_ns = (settled - t_fall) * 1e9
+let read_ns = (t_read - t_fall) * 1e9
 echo "decision_ns = $&decision_ns"
 echo "read_ns = $&read_ns"
 
-meas tran tap avg v(tap8) from=5n to=7.45n
+meas tran tap avg v(tap8) from=$&t_fall to=$&t_read
 let offset = 1000 * (1.0 + (low + high) / 2 - tap)
 echo "offset_mv = $&offset"
 .endc

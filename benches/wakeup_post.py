@@ -11,6 +11,8 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 from haalo import measure  # noqa: E402
 
 HELD_CODE = 14
+HELD_CONVERSIONS = 10
+LATEST = 160e-9
 
 
 def measure_wakeup(folder, threshold):
@@ -37,6 +39,11 @@ def measure_wakeup(folder, threshold):
 
     # A record that does not end on the held code has no wake-up time, so it fails here.
     first = measure.settled_at(codes, HELD_CODE)
+
+    # The deck stops once ten codes in a row read the held code, or at its latest end.
+    if codes.size - first < HELD_CONVERSIONS and time[-1] < release + LATEST - 0.01 * LATEST:
+        raise measure.MeasureError(f"the run stopped {(time[-1] - release) * 1e9:.1f} ns after "
+                                   f"the release with {codes.size - first} held codes")
     print(f"wake_ns = {(read[first] - release) * 1e9:.3f}")
 
 

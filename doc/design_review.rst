@@ -38,9 +38,9 @@ run in ``make test``.
    * - R3
      - Signal-dependent tap bounce is never excited by held inputs.
      - Serious
-     - R_U is 500 ohm. The kickback bench runs the full-scale sine after the
-       held inputs and prints bounce_mv and bounce_strobe_mv.
-     - ``benches/kickback.sp`` at every corner, ``benches/blocks/ladder.sp``
+     - R_U is 500 ohm. The sine bench prints bounce_mv and bounce_strobe_mv
+       of tap 8 over its 64 conversions.
+     - ``benches/sine.sp`` at every corner, ``benches/blocks/ladder.sp``
        (slowest mode).
    * - R4
      - Ramp points and code counting hid small shifts and swapped codes.
@@ -443,3 +443,114 @@ change.
      -
      - -0.31, -0.31, -1.56 mV
      - slice 2 of the core alone without mismatch
+
+9. Converter bench length
+=========================
+
+The converter benches other than the ramps are budgeted at 360 conversions
+over the corners that their rows use, and the 90 offset runs at 30 CPU
+minutes, because one whole-converter conversion costs about 3.4 CPU seconds
+alone with the extracted core. Each bench keeps the definition of its
+figures. The sine bench now also prints the SNDR of its 64 codes and the
+tap 8 bounce (bounce_mv and bounce_strobe_mv, against the tap's mean over
+whole clock periods), which the kickback bench printed before from a sine
+of its own. On the core's schematic the 64 codes give 25.0, 25.2 and 25.6 dB,
+and bounce_strobe_mv reads 6.1, 8.6 and 7.6 mV at tt, ss_cold and ff_hot.
+
+The table gives the conversions of each run before and after, on the core's
+schematic.
+
+.. list-table:: Conversions per run
+   :header-rows: 1
+   :widths: 12 10 12 12 54
+
+   * - Bench
+     - Corners
+     - Before
+     - After
+     - Change
+   * - sine
+     - 3
+     - 72
+     - 68
+     - The 64 codes start at the second CLK fall, the first after reset.
+       From there the codes repeat every 64 conversions, and the set equals
+       that of the later start at tt, ss_cold and ff_hot.
+   * - kickback
+     - 3
+     - 37
+     - 15.5
+     - Held inputs only, three conversions each, the figure still over the
+       last two of each. kick_mv moved from 8.90, 6.61 and 17.29 mV to
+       8.94, 6.53 and 17.33 mV (tt, ss_cold, ff_hot).
+   * - wakeup
+     - 3
+     - 42
+     - 24.6 to 26.6
+     - The run stops once ten codes in a row read 14, at the latest where
+       it ended before. wake_ns is unchanged at every corner.
+   * - power
+     - 1
+     - 45
+     - 33
+     - Averaged over 32 periods after the first. p_mw moved from 2.554 to
+       2.548 mW at tt.
+   * - pd
+     - 3
+     - 4
+     - 4
+     - Unchanged, see below.
+   * - total
+     -
+     - 510
+     - 372
+     -
+
+The next table gives the CPU time of one run at tt, with the old and the new
+deck run side by side on the core's schematic.
+
+.. list-table:: CPU seconds at tt
+   :header-rows: 1
+   :widths: 20 20 20
+
+   * - Bench
+     - Before
+     - After
+   * - sine
+     - 96
+     - 85
+   * - kickback
+     - 73
+     - 41
+   * - wakeup
+     - 97
+     - 62
+   * - power
+     - 123
+     - 86
+   * - pd
+     - 20
+     - 20
+
+The offset search starts over +-10 mV instead of +-40 mV and widens only when
+the flip lies outside, testing values that the seven-step search would test,
+so every sample ends in the same 0.625 mV step. It takes 5 transients for a
+flip within 9.4 mV of 1.0 V, 6 in the two edge steps and 11 or 12 beyond,
+against 7 before. With the extracted core the four samples at tt gave the
+same offsets (within 0.001 mV, as the tap is read in the last transient) in
+21 transients instead of 28 (54 to 46 CPU seconds), and the four at ff_hot
+gave the same offsets in 38 instead of 28 (43 to 58 CPU seconds), because
+three of them lie beyond 10 mV. For the spread of the last CI run the search averages
+about 5.7 transients a sample, so the 90 runs come to about 37 CPU minutes
+against about 45 before, still over 30. A shorter settle before the conversion changes single
+samples by one step (``doc/failures.rst`` 6.5), and was not taken.
+
+The pd bench was not shortened. Its currents still move in both averaging
+windows (at ff_hot the clock-high current comes within 1% of 0.145 uA only
+about 210 ns after the clock rise, and at tt the clock-low current falls by
+10% over its window), so a shorter run would read another current. A 1 ns
+maximum step in place of 0.5 ns saved 3 to 20% of its CPU time and moved the
+low-clock reading by 3 to 4% at tt and ss_cold.
+
+The 372 conversions are 12 over the budget. Power over 16 periods would meet
+it, but a 16-period average moved by 1.3% with its start at tt.

@@ -365,3 +365,16 @@ the row reads 4.71, 5.06 and 5.17 mV (CI run, schematic core).
    converter benches on the extracted core (then outside CI) ran beside it
    and doubled the load on the machine. Fix: the ramp bench allows 60 minutes,
    and no other simulation is run beside CI.
+
+6.5 Held node and the time grid
+   With its first CLK rise at 1 ns instead of 2.5 ns, so a shorter settle
+   before the one conversion, the offset bench moved two of four samples by
+   one 0.625 mV step (tt, extracted core), and a finer search moved one
+   sample by 0.73 mV (tt, core schematic). Cause: VH floats once the hold
+   edge has passed, and its held value carries the integration error across
+   that edge. With the 20 ps maximum step, that sample's VH 2.4 ns after the
+   hold read 1.72 mV above and 0.50 mV below a 5 ps run, in two runs whose
+   clocks started 0.1 ns apart, while the two 5 ps runs agreed within 1 uV.
+   The offset bench keeps its clock timing and step for that reason, and a
+   change to a converter deck's time grid is judged on whole rows, not on
+   single samples.

@@ -117,21 +117,41 @@ def bad_codes(codes, cycles, amplitude_range=(7.2, 8.5), offset_tolerance=0.5):
 
 def sndr_db(samples, cycles):
     """SNDR of a coherent record: fitted sine power over the residual power."""
-    samples = np.asarray(samples, dtype=float)
+    try:
+        samples = np.asarray(samples, dtype=float)
+    except (TypeError, ValueError) as error:
+        raise MeasureError(f"samples must be numbers: {error}") from error
     if samples.ndim != 1 or not np.all(np.isfinite(samples)):
         raise MeasureError("samples must be a finite sequence")
+    if samples.size and np.ptp(samples) == 0:
+        raise MeasureError("the record is constant, so it holds no sine")
     amplitude, phase, offset = sine_fit(samples, cycles)
     n = np.arange(samples.size)
     fitted = offset + amplitude * np.cos(2 * math.pi * cycles / samples.size * n + phase)
     noise = np.mean((samples - fitted) ** 2)
-    if noise <= 0:
+    if noise <= 1e-24 * amplitude ** 2:
         raise MeasureError("the record has no error to measure")
     return 10 * math.log10(amplitude ** 2 / 2 / noise)
 
 
 # ------------------------------------------------------------------------------
-# Held inputs: settling and disturbance
+# Held inputs and taps: settling and disturbance
 # ------------------------------------------------------------------------------
+def _trace(time, values):
+    try:
+        time = np.asarray(time, dtype=float)
+        values = np.asarray(values, dtype=float)
+    except (TypeError, ValueError) as error:
+        raise MeasureError(f"a trace must be numbers: {error}") from error
+    if time.ndim != 1 or time.size < 2 or values.shape != time.shape:
+        raise MeasureError("a trace needs matching time and value arrays of two points or more")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(values))):
+        raise MeasureError("the trace holds values that are not finite")
+    if np.any(np.diff(time) <= 0):
+        raise MeasureError("trace time must rise")
+    return time, values
+
+
 def settled_at(codes, expected):
     """Index of the first code from which every later code equals the expected one."""
     codes = _codes(codes)
@@ -143,6 +163,41 @@ def settled_at(codes, expected):
     while first > 0 and codes[first - 1] == expected:
         first -= 1
     return first
+
+
+def clocked_mean(time, values, start, stop):
+    """Time average of values over [start, stop], by the trapezoid rule."""
+    time, values = _trace(time, values)
+    if not start < stop:
+        raise MeasureError("the averaging window must have a positive length")
+    if start < time[0] or stop > time[-1]:
+        raise MeasureError(f"the record does not cover {start} to {stop}")
+    inside = (time > start) & (time < stop)
+    points = np.concatenate([[start], time[inside], [stop]])
+    levels = np.concatenate([[np.interp(start, time, values)], values[inside],
+                             [np.interp(stop, time, values)]])
+    return float(np.sum(np.diff(points) * (levels[1:] + levels[:-1]) / 2) / (stop - start))
+
+
+def tap_bounce(time, tap, strobes, start, stop):
+    """Clocked mean of a tap over [start, stop], its largest deviation from that
+    mean, and its largest deviation at the strobes.
+
+    Returns mean, bounce and strobe bounce.
+    """
+    time, tap = _trace(time, tap)
+    strobes = np.asarray(strobes, dtype=float)
+    if strobes.ndim != 1 or strobes.size == 0:
+        raise MeasureError("no strobes given")
+    if not np.all(np.isfinite(strobes)):
+        raise MeasureError("strobe times must be finite")
+    if np.any(strobes < start) or np.any(strobes > stop):
+        raise MeasureError("every strobe must lie inside the window")
+    mean = clocked_mean(time, tap, start, stop)
+    inside = (time >= start) & (time <= stop)
+    bounce = float(np.max(np.abs(tap[inside] - mean)))
+    at_strobe = float(np.max(np.abs(sample_at(time, tap, strobes) - mean)))
+    return mean, bounce, at_strobe
 
 
 def worst_peak_to_peak(time, values, windows):
@@ -201,6 +256,25 @@ def clock_edges(time, clock, threshold, rising=True):
     t0, t1 = time[index], time[index + 1]
     v0, v1 = clock[index], clock[index + 1]
     return t0 + (threshold - v0) * (t1 - t0) / (v1 - v0)
+
+
+def strobes_after(falls, rises, strobe_rises):
+    """For every CLK fall, the one strobe rise between it and the next CLK rise."""
+    falls, rises, strobe_rises = (np.asarray(edges, dtype=float)
+                                  for edges in (falls, rises, strobe_rises))
+    if falls.size == 0:
+        raise MeasureError("no CLK falls given")
+    strobes = []
+    for fall in falls:
+        next_rise = rises[rises > fall]
+        if next_rise.size == 0:
+            raise MeasureError(f"no CLK rise after the fall at {fall:.4g} s")
+        inside = strobe_rises[(strobe_rises > fall) & (strobe_rises < next_rise[0])]
+        if inside.size != 1:
+            raise MeasureError(f"{inside.size} strobe rises after the CLK fall at {fall:.4g} s, "
+                               "one expected")
+        strobes.append(inside[0])
+    return np.array(strobes)
 
 
 def sample_at(time, values, instants):

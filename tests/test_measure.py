@@ -1,6 +1,7 @@
 # ==============================================================================
 # test_measure.py : measurement code on known codes
 # ==============================================================================
+import importlib.util
 import math
 import pathlib
 
@@ -9,7 +10,8 @@ import pytest
 
 from haalo import measure
 
-CASES = pathlib.Path(__file__).resolve().parent / "cases"
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases"
 LSB = 0.5 / 16
 
 
@@ -172,6 +174,25 @@ def test_sndr_tracks_noise_power():
     assert measure.sndr_db(noisy, 1021) - measure.sndr_db(noisier, 1021) == pytest.approx(6.0, abs=0.3)
 
 
+def test_sndr_of_64_codes_matches_the_spectrum():
+    codes = sine_codes(phase=0.7)
+    codes[9] += 2
+    spectrum = np.abs(np.fft.fft(codes)) ** 2
+    signal = spectrum[31] + spectrum[33]
+    noise = spectrum[1:].sum() - signal
+    assert measure.sndr_db(codes, 31) == pytest.approx(10 * math.log10(signal / noise), abs=1e-9)
+
+
+def test_sndr_falls_6_db_when_the_error_doubles():
+    n = np.arange(64)
+    clean = 7.5 + 7.5 * np.sin(2 * math.pi * 31 / 64 * n + 0.4)
+    error = np.where(n % 5 == 0, 0.5, -0.125)
+    error -= error.mean()
+    first = measure.sndr_db(clean + error, 31)
+    second = measure.sndr_db(clean + 2 * error, 31)
+    assert first - second == pytest.approx(6.02, abs=0.05)
+
+
 def test_sine_rejects_bad_input():
     with pytest.raises(measure.MeasureError):
         measure.bad_codes(np.full(64, 16), 31)
@@ -181,6 +202,14 @@ def test_sine_rejects_bad_input():
         measure.sine_fit(np.zeros(64), 40)
     with pytest.raises(measure.MeasureError):
         measure.sndr_db([1.0, float("nan")] * 16, 3)
+    with pytest.raises(measure.MeasureError):
+        measure.sndr_db([], 31)
+    with pytest.raises(measure.MeasureError):
+        measure.sndr_db(["7"] * 63 + ["x"], 31)
+    with pytest.raises(measure.MeasureError):
+        measure.sndr_db(np.ones((2, 64)), 31)
+    with pytest.raises(measure.MeasureError):
+        measure.sndr_db(np.full(64, 7.0), 31)
 
 
 # ------------------------------------------------------------------------------
@@ -233,6 +262,117 @@ def test_worst_peak_to_peak_rejects_empty_windows():
 
 
 # ------------------------------------------------------------------------------
+# Tap bounce
+# ------------------------------------------------------------------------------
+PERIOD = 5e-9
+STROBES = np.array([1.4e-9, 6.4e-9, 11.4e-9, 16.4e-9])
+
+
+def tap_trace(strobe_mv, spike_mv):
+    """1 V with a triangle of each given height at each strobe and one spike
+    at 3 ns, each followed by a triangle of equal area and opposite sign, so
+    the clocked mean stays 1 V. Vertices lie on the grid, so the areas are exact."""
+    time = np.round(np.arange(0, 20e-9 + 1e-13, 10e-12), 14)
+    tap = np.ones(time.size)
+
+    def triangle(centre, half_width, height):
+        tap[:] += height * np.clip(1 - np.abs(time - centre) / half_width, 0, None)
+
+    for strobe, height in zip(STROBES, strobe_mv):
+        triangle(strobe, 0.1e-9, 1e-3 * height)
+        triangle(strobe + 1.5e-9, 0.1e-9, -1e-3 * height)
+    triangle(3.0e-9, 0.1e-9, 1e-3 * spike_mv)
+    triangle(3.5e-9, 0.15e-9, -1e-3 * spike_mv * 2 / 3)
+    return time, tap
+
+
+def test_clocked_mean_of_a_duty_cycle():
+    time = np.linspace(0, 4 * PERIOD, 4001)
+    pulse = np.where(np.mod(time, PERIOD) < 0.3 * PERIOD, 1.0, 0.0)
+    assert measure.clocked_mean(time, pulse, 0, 4 * PERIOD) == pytest.approx(0.3, abs=2e-3)
+    ramp = 2 * time / PERIOD
+    assert measure.clocked_mean(time, ramp, PERIOD, 3 * PERIOD) == pytest.approx(4.0)
+
+
+def test_tap_bounce_known_answer():
+    time, tap = tap_trace([2, -5, 1, 3], 9)
+    mean, bounce, at_strobe = measure.tap_bounce(time, tap, STROBES, 0, 20e-9)
+    assert mean == pytest.approx(1.0, abs=1e-9)
+    assert bounce == pytest.approx(9e-3, abs=1e-9)
+    assert at_strobe == pytest.approx(5e-3, abs=1e-9)
+
+
+def test_tap_bounce_measures_from_the_time_average():
+    time = np.round(np.arange(0, 20e-9 + 1e-13, 10e-12), 14)
+    tap = np.where(np.mod(time, PERIOD) < 0.3 * PERIOD, 1.010, 1.0)
+    mean, bounce, at_strobe = measure.tap_bounce(time, tap, STROBES - 0.4e-9, 0, 20e-9)
+    assert mean == pytest.approx(1.003, abs=2e-5)
+    assert bounce == pytest.approx(7e-3, abs=2e-5)
+    assert at_strobe == pytest.approx(7e-3, abs=2e-5)
+
+
+def test_tap_bounce_worst_in_either_order_and_sign():
+    for strobe_mv, spike_mv in (([5, -2, 1, 3], -9), ([-2, 1, 3, 5], 9), ([2, -1, -3, -5], -9)):
+        time, tap = tap_trace(strobe_mv, spike_mv)
+        _, bounce, at_strobe = measure.tap_bounce(time, tap, STROBES, 0, 20e-9)
+        assert bounce == pytest.approx(9e-3, abs=1e-9)
+        assert at_strobe == pytest.approx(5e-3, abs=1e-9)
+
+
+def test_tap_bounce_reads_the_strobe_not_its_neighbour():
+    time, tap = tap_trace([2, -5, 1, 3], 9)
+    _, _, late = measure.tap_bounce(time, tap, STROBES + 0.2e-9, 0, 20e-9)
+    assert late == pytest.approx(0, abs=1e-9)
+
+
+def test_tap_bounce_rejects_bad_input():
+    time, tap = tap_trace([2, -5, 1, 3], 9)
+    with pytest.raises(measure.MeasureError):
+        measure.tap_bounce(time, tap, [], 0, 20e-9)
+    with pytest.raises(measure.MeasureError):
+        measure.tap_bounce(time, tap, STROBES, 2e-9, 20e-9)
+    with pytest.raises(measure.MeasureError):
+        measure.tap_bounce(time, tap, STROBES, 0, 25e-9)
+    with pytest.raises(measure.MeasureError):
+        measure.tap_bounce(time, tap[:-1], STROBES, 0, 20e-9)
+    broken = tap.copy()
+    broken[100] = float("nan")
+    with pytest.raises(measure.MeasureError):
+        measure.tap_bounce(time, broken, STROBES, 0, 20e-9)
+    with pytest.raises(measure.MeasureError):
+        measure.tap_bounce(time, ["1.0"] * (time.size - 1) + ["x"], STROBES, 0, 20e-9)
+    with pytest.raises(measure.MeasureError):
+        measure.clocked_mean(time, tap, 5e-9, 5e-9)
+
+
+def test_strobes_after_each_fall():
+    falls = [5e-9, 10e-9, 15e-9]
+    rises = [2.5e-9, 7.5e-9, 12.5e-9, 17.5e-9]
+    strobes = measure.strobes_after(falls, rises, [0.4e-9, 5.4e-9, 10.4e-9, 15.4e-9])
+    assert np.allclose(strobes, [5.4e-9, 10.4e-9, 15.4e-9])
+
+
+def test_strobes_after_rejects_a_missing_or_doubled_strobe():
+    falls = [5e-9, 10e-9]
+    rises = [2.5e-9, 7.5e-9, 12.5e-9]
+    with pytest.raises(measure.MeasureError):
+        measure.strobes_after(falls, rises, [5.4e-9])
+    with pytest.raises(measure.MeasureError):
+        measure.strobes_after(falls, rises, [5.4e-9, 6.0e-9, 10.4e-9])
+    with pytest.raises(measure.MeasureError):
+        measure.strobes_after(falls, [2.5e-9, 7.5e-9], [5.4e-9, 10.4e-9])
+    with pytest.raises(measure.MeasureError):
+        measure.strobes_after([], rises, [5.4e-9])
+
+
+def test_clock_edges_tell_rises_from_falls():
+    time = np.arange(0, 10e-9, 10e-12)
+    phi2 = np.where((time > 1.0e-9) & (time < 3.0e-9), 1.8, 0.0)
+    assert np.allclose(measure.clock_edges(time, phi2, 0.9, rising=True), [1.005e-9], atol=1e-12)
+    assert np.allclose(measure.clock_edges(time, phi2, 0.9, rising=False), [2.995e-9], atol=1e-12)
+
+
+# ------------------------------------------------------------------------------
 # Bench records
 # ------------------------------------------------------------------------------
 def test_record_codes_follow_the_pipeline():
@@ -251,3 +391,118 @@ def test_missing_or_garbled_record_fails():
         measure.read_record(CASES / "garbled_record.txt", ["time", "clk"])
     with pytest.raises(measure.MeasureError):
         measure.read_record(CASES / "encoder_record.txt", ["time", "q7"])
+
+
+# ------------------------------------------------------------------------------
+# Bench scripts on written records
+# ------------------------------------------------------------------------------
+VDD = 1.8
+
+
+def bench_script(name):
+    spec = importlib.util.spec_from_file_location(name, ROOT / "benches" / f"{name}.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def converter_record(codes, periods, step=10e-12):
+    """CLK rising at (k + 1/2) periods, and D holding the code sampled at fall
+    j - 2 between rises j - 1 and j, as the encoder registers it."""
+    time = np.round(np.arange(0, periods * PERIOD + step / 2, step), 14)
+    phase = time / PERIOD
+    columns = {"time": time, "clk": np.where(np.mod(phase, 1) >= 0.5, VDD, 0.0)}
+    rise = np.floor(phase - 0.5)
+    sampled = (rise - 1).astype(int)
+    value = np.where((sampled >= 1) & (sampled <= len(codes)),
+                     np.asarray(list(codes) + [0])[np.clip(sampled - 1, 0, len(codes))], 0)
+    for bit, name in zip((3, 2, 1, 0), ("d3", "d2", "d1", "d0")):
+        columns[name] = VDD * ((value >> bit) & 1)
+    return columns
+
+
+def write_record(path, columns):
+    names = list(columns)
+    with open(path, "w") as handle:
+        handle.write(" ".join(names) + "\n")
+        np.savetxt(handle, np.column_stack([columns[name] for name in names]), fmt="%.9e")
+
+
+def figures(text):
+    return {name.strip(): float(value) for name, value in
+            (line.split("=") for line in text.splitlines() if "=" in line)}
+
+
+def test_sine_script_reads_bounce_at_the_phi2_rise(tmp_path, capsys):
+    n = np.arange(1, 67)
+    codes = np.clip(np.floor(8 + 8 * np.sin(2 * math.pi * 31 / 64 * n + 0.3)), 0, 15).astype(int)
+    record = converter_record(codes, 68)
+    time = record["time"]
+    phase = np.mod(time / PERIOD, 1)
+    record["xhaalo.phi2"] = np.where((phase >= 0.08) & (phase < 0.5), VDD, 0.0)
+    tap = np.ones(time.size)
+
+    def pulse(centre, half_width, height):
+        return height * np.clip((half_width - np.abs(time - centre)) / 0.05e-9, 0, 1)
+
+    # a pulse at every PHI2 rise and its opposite 1.5 ns later, and one spike
+    # pair of equal area, so the clocked mean stays 1 V
+    for fall in range(1, 68):
+        height = 3e-3 if fall % 7 else -6e-3
+        tap += pulse((fall + 0.08) * PERIOD, 0.1e-9, height)
+        tap -= pulse((fall + 0.08) * PERIOD + 1.5e-9, 0.1e-9, height)
+    tap += pulse(43.0e-9, 0.1e-9, 9e-3)
+    tap -= pulse(44.0e-9, 0.1375e-9, 6e-3)
+    record["xhaalo.tap8"] = tap
+    write_record(tmp_path / "sine.txt", record)
+
+    bench_script("sine_post").measure_sine(tmp_path, VDD / 2)
+    values = figures(capsys.readouterr().out)
+    assert values["bad_codes"] == 0
+    assert values["sndr_db"] == pytest.approx(measure.sndr_db(codes[-64:], 31), abs=1e-3)
+    assert values["bounce_strobe_mv"] == pytest.approx(6.0, abs=0.02)
+    assert values["bounce_mv"] == pytest.approx(9.0, abs=0.02)
+    assert values["tap8_mean_mv"] == pytest.approx(1000.0, abs=0.01)
+
+
+def test_sine_script_fails_without_strobes(tmp_path):
+    n = np.arange(1, 67)
+    codes = np.clip(np.floor(8 + 8 * np.sin(2 * math.pi * 31 / 64 * n)), 0, 15).astype(int)
+    record = converter_record(codes, 68)
+    record["xhaalo.phi2"] = np.zeros(record["time"].size)
+    record["xhaalo.tap8"] = np.ones(record["time"].size)
+    write_record(tmp_path / "sine.txt", record)
+    with pytest.raises(measure.MeasureError):
+        bench_script("sine_post").measure_sine(tmp_path, VDD / 2)
+
+
+def wakeup_record(codes, periods):
+    record = converter_record(codes, periods)
+    record["pd"] = np.where(record["time"] < 50e-9, VDD, 0.0)
+    record["xhaalo.vbn"] = np.full(record["time"].size, 0.7)
+    return record
+
+
+def test_wakeup_script_times_the_first_held_code(tmp_path, capsys):
+    codes = [0] * 13 + [13, 14, 15] + [14] * 10
+    write_record(tmp_path / "wakeup.txt", wakeup_record(codes, 28.6))
+    bench_script("wakeup_post").measure_wakeup(tmp_path, VDD / 2)
+    values = figures(capsys.readouterr().out)
+    # the first of the last ten codes was sampled at fall 17, read 2.4 periods later
+    assert values["wake_ns"] == pytest.approx((17 + 2.4) * 5 - 50, abs=0.05)
+    assert values["settled_error_codes"] == 0
+
+
+def test_wakeup_script_fails_a_run_stopped_early(tmp_path):
+    codes = [0] * 13 + [14] * 6
+    write_record(tmp_path / "wakeup.txt", wakeup_record(codes, 21.6))
+    with pytest.raises(measure.MeasureError):
+        bench_script("wakeup_post").measure_wakeup(tmp_path, VDD / 2)
+
+
+def test_wakeup_script_takes_a_late_wake_at_the_latest_end(tmp_path, capsys):
+    codes = [0] * 36 + [14] * 3
+    write_record(tmp_path / "wakeup.txt", wakeup_record(codes, 42))
+    bench_script("wakeup_post").measure_wakeup(tmp_path, VDD / 2)
+    values = figures(capsys.readouterr().out)
+    assert values["wake_ns"] == pytest.approx((37 + 2.4) * 5 - 50, abs=0.05)
