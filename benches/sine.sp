@@ -16,7 +16,7 @@ vin_src  vin_src 0 sin(1.0 0.25 {fin} 0 0 0)
 * The last 64 codes start at the second CLK fall, the first after reset. The
 * codes repeat every 64 conversions from there on, so a later start gives
 * the same set.
-.tran 20p {68*period} 0 100p
+.tran 20p {69*period} 0 100p
 .control
 set num_threads=1
 * The encoder's XSPICE devices make ngspice cut trtol from 7 to 1, which

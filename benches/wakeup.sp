@@ -7,7 +7,7 @@ wakeup: power-down release with a held code-14 input
 .param period={1u/fs_mhz}
 .param lsb={0.5/16}
 .param release=50n
-.param latest={release+160n}
+.param latest={release+161n}
 .csparam t_period={period}
 .csparam t_release={release}
 .csparam t_latest={latest}
@@ -28,17 +28,17 @@ set xtrtol=7
 save clk pd xhaalo.vbn d3 d2 d1 d0
 
 * stops
-* The code sampled at a CLK fall is read 2.4 periods later, 0.1 period before
-* a CLK rise. From the release on, the run stops at each read and again just
-* after the rise, and ends once ten codes in a row read 14, or at the latest
-* end.
-let first_read = t_release + 2.4 * t_period
+* The code sampled at a CLK fall is read 2.9 periods later, 0.1 period before
+* a CLK fall. From the release on, the run stops at each read and again just
+* after that fall, and ends once ten codes in a row read 14, or at the latest
+* end, which leaves room for the fall after the last read.
+let first_read = t_release + 2.9 * t_period
 let read = first_read
 let reads = 0
 while read + 0.2 * t_period lt t_latest
-  let after_rise = read + 0.2 * t_period
+  let after_fall = read + 0.2 * t_period
   stop when time = $&read
-  stop when time = $&after_rise
+  stop when time = $&after_fall
   let read = read + t_period
   let reads = reads + 1
 end

@@ -407,13 +407,13 @@ def bench_script(name):
 
 
 def converter_record(codes, periods, step=10e-12):
-    """CLK rising at (k + 1/2) periods, and D holding the code sampled at fall
-    j - 2 between rises j - 1 and j, as the encoder registers it."""
+    """CLK falling at whole periods, and D holding the code sampled at fall
+    j - 2 between falls j and j + 1, as the encoder registers it."""
     time = np.round(np.arange(0, periods * PERIOD + step / 2, step), 14)
     phase = time / PERIOD
     columns = {"time": time, "clk": np.where(np.mod(phase, 1) >= 0.5, VDD, 0.0)}
-    rise = np.floor(phase - 0.5)
-    sampled = (rise - 1).astype(int)
+    fall = np.floor(phase)
+    sampled = (fall - 2).astype(int)
     value = np.where((sampled >= 1) & (sampled <= len(codes)),
                      np.asarray(list(codes) + [0])[np.clip(sampled - 1, 0, len(codes))], 0)
     for bit, name in zip((3, 2, 1, 0), ("d3", "d2", "d1", "d0")):
@@ -485,17 +485,17 @@ def wakeup_record(codes, periods):
 
 def test_wakeup_script_times_the_first_held_code(tmp_path, capsys):
     codes = [0] * 13 + [13, 14, 15] + [14] * 10
-    write_record(tmp_path / "wakeup.txt", wakeup_record(codes, 28.6))
+    write_record(tmp_path / "wakeup.txt", wakeup_record(codes, 29.1))
     bench_script("wakeup_post").measure_wakeup(tmp_path, VDD / 2)
     values = figures(capsys.readouterr().out)
-    # the first of the last ten codes was sampled at fall 17, read 2.4 periods later
-    assert values["wake_ns"] == pytest.approx((17 + 2.4) * 5 - 50, abs=0.05)
+    # the first of the last ten codes was sampled at fall 17, read 2.9 periods later
+    assert values["wake_ns"] == pytest.approx((17 + 2.9) * 5 - 50, abs=0.05)
     assert values["settled_error_codes"] == 0
 
 
 def test_wakeup_script_fails_a_run_stopped_early(tmp_path):
     codes = [0] * 13 + [14] * 6
-    write_record(tmp_path / "wakeup.txt", wakeup_record(codes, 21.6))
+    write_record(tmp_path / "wakeup.txt", wakeup_record(codes, 22.1))
     with pytest.raises(measure.MeasureError):
         bench_script("wakeup_post").measure_wakeup(tmp_path, VDD / 2)
 
@@ -505,4 +505,4 @@ def test_wakeup_script_takes_a_late_wake_at_the_latest_end(tmp_path, capsys):
     write_record(tmp_path / "wakeup.txt", wakeup_record(codes, 42))
     bench_script("wakeup_post").measure_wakeup(tmp_path, VDD / 2)
     values = figures(capsys.readouterr().out)
-    assert values["wake_ns"] == pytest.approx((37 + 2.4) * 5 - 50, abs=0.05)
+    assert values["wake_ns"] == pytest.approx((37 + 2.9) * 5 - 50, abs=0.05)
