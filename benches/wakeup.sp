@@ -6,7 +6,7 @@ wakeup: power-down release with a held code-14 input
 .param fs_mhz=200
 .param period={1u/fs_mhz}
 .param lsb={0.5/16}
-.param release=50n
+.param release=25n
 .param latest={release+161n}
 .csparam t_period={period}
 .csparam t_release={release}
@@ -14,6 +14,8 @@ wakeup: power-down release with a held code-14 input
 .csparam v_half={vdd/2}
 
 * stimulus
+* The operating point is found with PD high, so the run starts in power-down
+* and five periods of it are enough for the reset and the clock to run.
 vclk_src clk_src 0 pulse(0 {vdd} {period/2} 30p 30p {period/2-30p} {period})
 vpd_src  pd_src  0 pwl(0 {vdd} {release} {vdd} {release+30p} 0)
 vrst_src rst_src 0 pwl(0 0 {1.8*period} 0 {1.8*period+30p} {vdd})
