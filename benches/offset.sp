@@ -5,11 +5,12 @@ offset: mid-scale comparator offset of one core by bisection
 .param fs_mhz=200
 .param period={1u/fs_mhz}
 
-* One conversion from the CLK fall at one period. Q is read 50 ps before the
-* capture edge, after the slowest decision near the flip (about 2.4 ns after
-* the fall with the drawn core at ss_cold).
+* One conversion from the CLK fall at one period. Q is read 0.5 ns after the
+* next CLK rise, once PHI2 has fallen and the SR latch holds what the encoder
+* captures at the following fall, so a decision near the flip that is still
+* regenerating at the strobe's end is read as the converter would read it.
 .param fall={period}
-.param read={fall+period/2-50p}
+.param read={fall+period/2+0.5n}
 .csparam t_fall={fall}
 .csparam t_read={read}
 .csparam t_stop={read+50p}
