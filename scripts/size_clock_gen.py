@@ -5,6 +5,8 @@ import csv
 import pathlib
 import sys
 
+import numpy as np
+
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 from haalo import lookup  # noqa: E402
 
@@ -16,8 +18,11 @@ LATCHES = 15
 PHI1_GATES = [("nfet_01v8_lvt", 8.0, 0.15), ("pfet_01v8_lvt", 8.0, 0.35)]
 PHI1B_GATES = [("pfet_01v8_lvt", 16.0, 0.35), ("nfet_01v8_lvt", 4.0, 0.15)]
 LATCH_CLK_GATES = [("nfet_01v8", 2.0, 0.15)] + [("pfet_01v8", 0.42, 0.15)] * 4
+EQ_GATES = [("nfet_01v8_lvt", 1.0, 0.15)] * LATCHES
+EQB_GATES = [("pfet_01v8_lvt", 2.0, 0.35)] * LATCHES
 WIRE_FF = 10.0
 BUS_FF = 200 * 0.1
+EQ_BUS_FF = 20.0
 
 # Chosen sizes (Wn, Wp), pfets at L 0.18
 PFET_L = 0.18
@@ -25,13 +30,28 @@ DRIVERS = {
     "d1 (PHI1)": (6.0, 13.0),
     "d1b (PHI1B)": (6.0, 16.0),
     "p3 (PHI2)": (14.0, 52.0),
+    "eq (EQ)": (2.5, 2.5),
+    "eqb2 (EQB)": (7.0, 20.0),
 }
-PREDRIVERS = [("p2", 4.0, 12.0), ("p1", 1.2, 4.0)]
-CHAIN_L = 0.3
+PREDRIVERS = [("p2", 6.0, 12.0), ("p1", 1.2, 4.0)]
+
+# PHI2 ramp: the bias diode and the ramp mirror at L 0.5, the replica MIM
+BIAS_UA = 20.0
+DIODE_W = 6.4
+MIRROR_W = 8.0
+MIM_SIDE = 2.3
+# Ramp node besides the MIM: trip inverter gates, precharge, switch and
+# bleeder drains, estimated
+RAMP_PARASITIC_FF = 4.0
+# MIM area and perimeter capacitance, fF/um2 and fF/um, from the kit's
+# res_*__cap_*__lin.spice files that each corner includes
+MIM = {"tt": (2.00, 0.19), "ss_cold": (2.231, 0.35), "ff_hot": (1.778, 0.03)}
+# Preamplifier pair for the C/gm comparison: 25 uA in W 12 L 0.33
+PAIR = ("nfet_01v8_lvt", 0.33, 25.0 / 12.0)
 
 # Targets
 EDGE_TARGET_PS = {"tt": 55.0, "ss_cold": 70.0}
-GAP_RISE_PS = 300.0
+PHI2_DELAY_PS = 800.0
 # 10-90 time over C * VDD / I_sat, fitted to the far-end PHI2 edges of the
 # block bench (input slew and self-load)
 EDGE_FACTOR = 1.3
@@ -61,6 +81,15 @@ def edge_ps(corner, load_ff, width, device, length):
     return EDGE_FACTOR * load_ff * CORNERS[corner] / current_ua * 1e3
 
 
+def lookup_gm_id(corner):
+    device, length, density = PAIR
+    rows = [row for row in lookup.table(corner)
+            if row["device"] == device and abs(float(row["l_um"]) - length) < 1e-9]
+    current = [float(row["id_ua_per_um"]) for row in rows]
+    gm_id = [float(row["gm_id"]) for row in rows]
+    return float(np.interp(density, current, gm_id))
+
+
 def fo4_ps(corner):
     path = lookup.TABLES / "delay.csv"
     with open(path) as handle:
@@ -78,6 +107,8 @@ def main():
         "d1 (PHI1)": gate_ff("tt", PHI1_GATES) + WIRE_FF,
         "d1b (PHI1B)": gate_ff("tt", PHI1B_GATES) + WIRE_FF,
         "p3 (PHI2)": LATCHES * gate_ff("tt", LATCH_CLK_GATES) + BUS_FF,
+        "eq (EQ)": gate_ff("tt", EQ_GATES) + EQ_BUS_FF,
+        "eqb2 (EQB)": gate_ff("tt", EQB_GATES) + EQ_BUS_FF,
     }
     print("loads at tt, gate at VGS = VDD")
     for name, value in loads.items():
@@ -117,19 +148,28 @@ def main():
         stage_in = wn + wp
 
     # --------------------------------------------------------------------------
-    # PHI1 low delay
+    # PHI2 ramp
     # --------------------------------------------------------------------------
-    # FO1 stage taken as 0.4 FO4 (parasitic 1, effort 1, against 5 for FO4).
-    # The delay inverter drives only the latch gate, so it slows with L.
-    fo1 = 0.4 * fo4_ps("tt")
-    fixed = fo1 + 3 * fo4_ps("tt")
-    chain = fo1 * CHAIN_L / 0.15
-    total = fixed + chain
-    print(f"gap_rise at tt: latch gate and three PHI2 stages {fixed:.0f} ps, "
-          f"L {CHAIN_L} delay inverter {chain:.0f} ps, {total:.0f} ps for {GAP_RISE_PS:.0f} ps")
-    for corner in ("ss_cold", "ff_hot"):
-        scale = fo4_ps(corner) / fo4_ps("tt")
-        print(f"  {corner:8s} FO4 {scale:.2f}x tt, gap_rise {total * scale:.0f} ps")
+    # The ramp falls from VDD to the trip inverter's threshold, near VDD/2,
+    # and the latch gate and three PHI2 stages follow it. FO1 taken as 0.4 FO4
+    # (parasitic 1, effort 1, against 5 for FO4).
+    ramp_ua = BIAS_UA * MIRROR_W / DIODE_W
+    chain = 0.4 * fo4_ps("tt") + 3 * fo4_ps("tt")
+    swing = CORNERS["tt"] / 2
+    need_ff = ramp_ua * (PHI2_DELAY_PS - chain) / swing * 1e-3 - RAMP_PARASITIC_FF
+    area, edge = MIM["tt"]
+    side = (-4 * edge + (16 * edge ** 2 + 4 * area * need_ff) ** 0.5) / (2 * area)
+    print(f"ramp {ramp_ua:.0f} uA, chain {chain:.0f} ps at tt: MIM {need_ff:.1f} fF "
+          f"(side {side:.2f} um) for {PHI2_DELAY_PS:.0f} ps, drawn {MIM_SIDE} um, "
+          f"{swing / ramp_ua * 1e3:.0f} ps/fF")
+    gm_id_tt = lookup_gm_id("tt")
+    for corner in CORNERS:
+        area, edge = MIM[corner]
+        cap = area * MIM_SIDE ** 2 + 4 * edge * MIM_SIDE + RAMP_PARASITIC_FF
+        delay = chain * fo4_ps(corner) / fo4_ps("tt") + cap * CORNERS[corner] / 2 / ramp_ua * 1e3
+        c_over_gm = (area / MIM["tt"][0]) * gm_id_tt / lookup_gm_id(corner)
+        print(f"  {corner:8s} ramp node {cap:4.1f} fF, PHI2 delay {delay:4.0f} ps, "
+              f"pair C/gm {c_over_gm:.2f}x tt")
 
     # --------------------------------------------------------------------------
     # Power
