@@ -107,16 +107,16 @@ xsw_n    ramp  eqn   sink  VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15
 + as=0.29 ad=0.29 ps=2.58 pd=2.58
 
 * ramp current
-* 25 uA, the bias diode's density at W 8, as one side of a W 16 tail. Its
-* drain swing moves VBN by 3.3 mV peak to peak at tt with the macro's VBN
-* load, the same in every period.
-xmirror  sink  VBN   VSS   VSS sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=2
-+ as=2.32 ad=1.16 ps=9.16 pd=4.58
+* 25 uA, the bias diode's density at W 16, as one side of a W 32 tail. Its
+* drain swing moves VBN by a few mV peak to peak with the macro's VBN load,
+* the same in every period.
+xmirror  sink  VBN   VSS   VSS sky130_fd_pr__nfet_01v8 w=16 l=0.5 nf=4
++ as=3.48 ad=2.32 ps=17.74 pd=11.16
 
 * replica load
 * Sets the PHI2 delay, 40 ps per fF (420 ps per um of side) at tt. 2.4 um
 * puts the far-end PHI2 rise 0.80 ns after the PHI1 fall at tt.
-xreplica ramp  VSS   sky130_fd_pr__cap_mim_m3_1 w=2.3 l=2.3
+xreplica ramp  VSS   sky130_fd_pr__cap_mim_m3_1 w=2.8 l=2.8
 
 * trip inverter
 * lvt on both sides so that it switches near VDD/2 at every corner. With a
@@ -143,8 +143,8 @@ xkeep    sink  trip  VSS   VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15
 * operation and passes under 1 uA against the 2.5 uA mirror.
 xidle_p  idle  VBN   VDD   VDD sky130_fd_pr__pfet_01v8 w=0.42 l=4
 + as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-xidle_n  idle  VBN   VSS   VSS sky130_fd_pr__nfet_01v8 w=0.8 l=0.5
-+ as=0.232 ad=0.232 ps=2.18 pd=2.18
+xidle_n  idle  VBN   VSS   VSS sky130_fd_pr__nfet_01v8 w=1.6 l=0.5
++ as=0.464 ad=0.464 ps=3.78 pd=3.78
 
 * power-down hold
 * With VBN at VSS and CLK held low nothing drives the ramp, which leaked to

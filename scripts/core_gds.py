@@ -62,7 +62,8 @@ FINGER_MIN = 0.42
 # finger joining a net on its left to that net's partner on its right.
 # The cascodes, loads, sources and equalizer sit right over the input pair and
 # under the latch inputs, so the outputs cover only the middle of the slice.
-# The load sources form a common-centroid quad over two rows. The loads and
+# The load sources form a cross-coupled quad over two rows, each unit two
+# fingers on one shared drain to keep junction off the outputs. The loads and
 # the latch p-channel rows get a well each, and the tap rows keep every
 # diffusion within the 15 um latch-up distance of a tap.
 SLICE_ROWS = [
@@ -75,9 +76,9 @@ SLICE_ROWS = [
     ["ptap"],
     ["preamp.xcasc_p", "preamp.xcasc_n", "preamp.xcasc_p", "preamp.xcasc_n"],
     ["preamp.xload_p", "preamp.xload_n"],
-    ["preamp.xsrc_p", "preamp.xsrc_n", "preamp.xsrc_p", "preamp.xsrc_n"],
+    ["preamp.xsrc_p", "preamp.xsrc_n"],
     ["ntap"],
-    ["preamp.xsrc_n", "preamp.xsrc_p", "preamp.xsrc_n", "preamp.xsrc_p"],
+    ["preamp.xsrc_n", "preamp.xsrc_p"],
     ["preamp.xeq_p"],
     ["ptap"],
     ["preamp.xeq_n"],
@@ -118,8 +119,8 @@ DRAWN = {
     "preamp.xcasc_p": (2, 1),
     "preamp.xcasc_n": (2, 1),
     "preamp.xtail":   (4, 2),
-    "preamp.xsrc_p":  (4, 1),
-    "preamp.xsrc_n":  (4, 1),
+    "preamp.xsrc_p":  (2, 2),
+    "preamp.xsrc_n":  (2, 2),
     "preamp.xload_p": (1, 2),
     "preamp.xload_n": (1, 2),
     "latch.xinp":     (2, 1),

@@ -43,7 +43,7 @@ xdrv_p clk clk_in vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=
 * VBN, as the bias cell does.
 vpd    pd  0   pwl(0 0 {t_stop} 0 {t_stop + 30p} {vdd} {t_wake} {vdd} {t_wake + 30p} 0)
 ibias  0   vbn pwl(0 20u {t_stop} 20u {t_stop + 30p} 0 {t_wake} 0 {t_wake + 30p} 20u)
-xdiode vbn vbn 0 0 sky130_fd_pr__nfet_01v8 w=6.4 l=0.5 as=1.86 ad=1.86 ps=13.38 pd=13.38
+xdiode vbn vbn 0 0 sky130_fd_pr__nfet_01v8 w=12.8 l=0.5 nf=2 as=3.71 ad=1.86 ps=26.78 pd=13.39
 xclamp vbn pd  0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
 
 * VBN gate load: fifteen preamplifier tails and the VBP reference
@@ -51,10 +51,10 @@ xclamp vbn pd  0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd
 * wake after power-down are those of the macro.
 vtails tails 0 0.4
 vvbp   vbpr  0 1.0
-xtails tails vbn 0 0 sky130_fd_pr__nfet_01v8 w=16 l=0.5 nf=2 m=15
-+ as=2.32 ad=2.32 ps=18.32 pd=18.32
-xvbpr  vbpr  vbn 0 0 sky130_fd_pr__nfet_01v8 w=44.8 l=0.5 nf=4
-+ as=6.5 ad=6.5 ps=52.4 pd=52.4
+xtails tails vbn 0 0 sky130_fd_pr__nfet_01v8 w=32 l=0.5 nf=4 m=15
++ as=5.8 ad=4.64 ps=42.9 pd=34.32
+xvbpr  vbpr  vbn 0 0 sky130_fd_pr__nfet_01v8 w=89.6 l=0.5 nf=8
++ as=13.0 ad=13.0 ps=104.8 pd=104.8
 
 * ------------------------------------------------------------------------------
 * Clock generator
