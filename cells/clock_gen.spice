@@ -114,9 +114,13 @@ xmirror  sink  VBN   VSS   VSS sky130_fd_pr__nfet_01v8 w=16 l=0.5 nf=4
 + as=3.48 ad=2.32 ps=17.74 pd=11.16
 
 * replica load
-* Sets the PHI2 delay, 40 ps per fF (420 ps per um of side) at tt. 2.4 um
-* puts the far-end PHI2 rise 0.80 ns after the PHI1 fall at tt.
-xreplica ramp  VSS   sky130_fd_pr__cap_mim_m3_1 w=2.8 l=2.8
+* Sets the PHI2 delay. Most of it is an nfet gate, like the diode loads and
+* latch inputs that make most of a preamplifier output, and a small MIM
+* stands for the output wiring. A MIM alone stretched the delay by 22 % at
+* ss_cold and cut it by 21 % at ff_hot, where the gain builds slowest.
+xreplica      ramp VSS sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+xreplica_gate VSS  ramp VSS VSS sky130_fd_pr__nfet_01v8 w=1.8 l=1
++ as=0.522 ad=0.522 ps=4.18 pd=4.18
 
 * trip inverter
 * lvt on both sides so that it switches near VDD/2 at every corner. With a

@@ -89,8 +89,16 @@ let setup = 99
 let quarter_phi1 = 99
 let timed_quarter = 0
 let timed_full = 0
-let gain_after_full = 99
-let gain_quarter = 99
+let count_all = 0
+let sum_x = 0
+let sum_y = 0
+let sum_xy = 0
+let sum_xx = 0
+let count_after = 0
+let after_x = 0
+let after_y = 0
+let after_xy = 0
+let after_xx = 0
 let vh_step = 0
 let strobe_delay = 0
 let release_lead = -99
@@ -130,17 +138,21 @@ while m le 13
   if lead gt release_lead
     let release_lead = lead
   end
+  let held_in = vh_hold - tap_hold
   if full[m - 1] eq 0
-    let gain = out_strobe / (vh_hold - tap_hold)
-    if gain lt gain_quarter
-      let gain_quarter = gain
-    end
+    let count_all = count_all + 1
+    let sum_x = sum_x + held_in
+    let sum_y = sum_y + out_strobe
+    let sum_xy = sum_xy + held_in * out_strobe
+    let sum_xx = sum_xx + held_in * held_in
     if m gt 1
       if full[m - 2] eq 1
         if expect[m - 1] ne expect[m - 2]
-          if gain lt gain_after_full
-            let gain_after_full = gain
-          end
+          let count_after = count_after + 1
+          let after_x = after_x + held_in
+          let after_y = after_y + out_strobe
+          let after_xy = after_xy + held_in * out_strobe
+          let after_xx = after_xx + held_in * held_in
         end
       end
     end
@@ -206,6 +218,14 @@ while m le 13
   let m = m + 1
 end
 
+* gain at the strobe
+* The slope of the output at the strobe against the held input, fitted over
+* the quarter-LSB conversions of both signs, so the comparator's own offset
+* does not enter it. The intercept gives that offset at the input.
+let gain_quarter = (count_all * sum_xy - sum_x * sum_y) / (count_all * sum_xx - sum_x * sum_x)
+let offset_strobe = 1000 * (sum_x / count_all - sum_y / count_all / gain_quarter)
+let gain_after_full = (count_after * after_xy - after_x * after_y) / (count_after * after_xx - after_x * after_x)
+
 * Q is captured on the CLK fall that starts the next conversion, so the hold
 * margin is the earliest Q change after a fall. 99 stands for a margin that
 * no correct decision measured.
@@ -215,6 +235,7 @@ echo "timed_quarter_lsb = $&timed_quarter"
 echo "timed_full_scale = $&timed_full"
 echo "gain_strobe_after_full = $&gain_after_full"
 echo "gain_strobe_quarter_lsb = $&gain_quarter"
+echo "offset_at_strobe_mv = $&offset_strobe"
 echo "strobe_after_hold_ns = $&strobe_delay"
 echo "eq_release_before_hold_ns = $&release_lead"
 echo "vh_step_hold_to_strobe_mv = $&vh_step"
