@@ -6,16 +6,20 @@ wakeup: power-down release with a held code-14 input
 .param fs_mhz=200
 .param period={1u/fs_mhz}
 .param lsb={0.5/16}
-.param release=25n
+.param release=26.25n
+.param first_fall={release+0.75*period}
 .param latest={release+161n}
 .csparam t_period={period}
 .csparam t_release={release}
+.csparam t_first_fall={first_fall}
 .csparam t_latest={latest}
 .csparam v_half={vdd/2}
 
 * stimulus
 * The operating point is found with PD high, so the run starts in power-down
-* and five periods of it are enough for the reset and the clock to run.
+* and five periods of it are enough for the reset and the clock to run. The
+* release falls a quarter period after a CLK fall, so no conversion is
+* sampled at the release itself.
 vclk_src clk_src 0 pulse(0 {vdd} {period/2} 30p 30p {period/2-30p} {period})
 vpd_src  pd_src  0 pwl(0 {vdd} {release} {vdd} {release+30p} 0)
 vrst_src rst_src 0 pwl(0 0 {1.8*period} 0 {1.8*period+30p} {vdd})
@@ -31,10 +35,10 @@ save clk pd xhaalo.vbn d3 d2 d1 d0
 
 * stops
 * The code sampled at a CLK fall is read 2.9 periods later, 0.1 period before
-* a CLK fall. From the release on, the run stops at each read and again just
+* a CLK fall. From the first fall after the release on, the run stops at each read and again just
 * after that fall, and ends once ten codes in a row read 14, or at the latest
 * end, which leaves room for the fall after the last read.
-let first_read = t_release + 2.9 * t_period
+let first_read = t_first_fall + 2.9 * t_period
 let read = first_read
 let reads = 0
 while read + 0.2 * t_period lt t_latest

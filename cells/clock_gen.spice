@@ -136,6 +136,13 @@ xtrip_p  trip  ramp  tsup  VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35
 xhead    tsup  idle  VDD   VDD sky130_fd_pr__pfet_01v8 w=2 l=0.18
 + as=0.58 ad=0.58 ps=4.58 pd=4.58
 
+* trip clamp in power-down
+* With VBN at VSS and the header open, a ramp pulled down by xkeep left trip
+* high and held 2.9 uA from xbleed through xsw_n and xkeep (pd bench, clock
+* held low). idle holds trip low then.
+xtrip_off trip  idle  VSS   VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
++ as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+
 * regeneration
 * Pulls the ramp down through the switch once trip rises. It sits on sink,
 * not on ramp, so it never fights the precharge.
