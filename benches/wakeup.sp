@@ -35,9 +35,9 @@ save clk pd xhaalo.vbn d3 d2 d1 d0
 
 * stops
 * The code sampled at a CLK fall is read 2.9 periods later, 0.1 period before
-* a CLK fall. From the first fall after the release on, the run stops at each read and again just
-* after that fall, and ends once ten codes in a row read 14, or at the latest
-* end, which leaves room for the fall after the last read.
+* a CLK fall. From the first fall after the release on, the run stops at each
+* read and again just after that fall, and ends once ten codes in a row read
+* 14, or at the latest end, which leaves room for the fall after the last read.
 let first_read = t_first_fall + 2.9 * t_period
 let read = first_read
 let reads = 0
