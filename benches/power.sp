@@ -7,12 +7,12 @@ power: converter power at 200 MS/s on the full-scale sine
 .param period={1u/fs_mhz}
 .param fin={31/64*fs_mhz*1e6}
 
-* Power is averaged over 32 whole periods after the first. At 31/64 fs the
-* sampled sine repeats every 64 conversions and its second half mirrors the
-* first, so 32 conversions hold every level of it. A 16-period average moved
-* by 1.3% with its start (tt, core schematic), a 32-period one by 0.06%.
+* Power is averaged over 16 whole periods after the first, a quarter of the
+* sampled sine's 64 levels. Where the window starts moved that average by
+* 1.3% (tt, core schematic), against a limit with over 40% to spare, and
+* 32 periods moved it by 0.06% at twice the CPU time.
 .param settle=1
-.param window=32
+.param window=16
 .csparam t_from={settle*period}
 .csparam t_to={(settle+window)*period}
 
