@@ -554,3 +554,144 @@ low-clock reading by 3 to 4% at tt and ss_cold.
 
 The 372 conversions are 12 over the budget. Power over 16 periods would meet
 it, but a 16-period average moved by 1.3% with its start at tt.
+
+10. Review of the third landing
+===============================
+
+The converter with the drawn core (clean-clone CI of 90eb263) was read as
+netlists and waveforms, with its benches rerun and more nodes saved. The
+findings and the work that answers them are below. Figures are from
+``signoff sim`` runs of the bench named with the extracted core, at tt,
+ss_cold and ff_hot in that order, unless the entry says otherwise.
+
+.. list-table:: Findings of the review of the third landing
+   :header-rows: 1
+   :widths: 6 30 8 32 24
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+   * - E1
+     - The comparators decided on VH of about 0.6 ns before the hold: the
+       equalizer released 1.2 ns before it, and 74 of 945 decisions of the
+       tt sine disagreed with VH minus the tap at the strobe (SNDR 22.9 dB).
+     - Serious
+     - The outputs are equalized through the whole track phase and
+       released 24 to 28 ps after PHI1 falls. PHI2 rises from a ramp of the
+       tail current into an nfet gate replica, 0.89, 1.04 and 0.92 ns after
+       the hold, where the gain fitted over the quarter-LSB conversions is
+       5.3, 6.7 and 4.1. The sine fits 7.54, 7.48 and 7.56 codes with an
+       SNDR of 24.4, 25.1 and 25.7 dB.
+     - ``benches/blocks/q_timing.sp`` (gain at the strobe, decisions that
+       do not follow, 0 at every corner); sine row with sndr_db;
+       ``benches/blocks/clock_gen.sp``.
+   * - E2
+     - Slices 13 to 15 carried 2 fF per output against 25.6 fF drawn.
+     - Serious
+     - ``scripts/slice_wires.py`` writes ``cells/slice.spice`` from the
+       extracted core (22.1 fF per output, 9.2 fF of VH and 9.4 fF of CLK
+       per slice), and ``make test`` fails if the file and the extraction
+       differ.
+     - ``make slice-wires``; the check in ``make test``.
+   * - E3
+     - The latch's offset sigma doubled at the 1.72 V output common mode of
+       ff_hot (24.1 mV against 12.6 mV at 1.20 V).
+     - Serious
+     - Latch input pair 4/0.5 um with a 1 um tail, 10 to 13 mV at 1.67 V
+       (latch alone, 30 draws). The common mode was not narrowed, since no
+       loop was needed for the 3 mV share: the latch offset over the gain
+       at the strobe at ff_hot is about 2.5 mV.
+     - offset row (4.69, 4.11, 4.85 mV); ``doc/failures.rst`` 7.2.
+   * - E4
+     - Kickback 14.15 mV at ff_hot, the tap following 9 % of the output
+       common mode through the pair and the neutralizers.
+     - Serious
+     - Cascodes on the pair drains in place of the neutralizers. The tap
+       moves 0.25, 0.17 and 0.44 % of the output common-mode step at the
+       strobe.
+     - kickback row; q_timing prints tap_coupling_pct.
+   * - E5
+     - The planned model fault cannot be caught.
+     - Serious
+     - Handled with the model, which is not built yet.
+     - ``signoff/pending`` (fault_hold_capacitor).
+   * - E6
+     - The track start pulled the VIN pin from 1.000 to 0.733 V at ff_hot.
+     - Serious
+     - See section 12.
+     - ``benches/blocks/track_hold.sp`` prints vin_dip_mv.
+   * - E7
+     - Tap bounce at the strobe on the sine 6.9, 7.4 and 7.8 mV.
+     - Minor
+     - Moved to the sine run, 5.5, 5.9 and 4.4 mV now, against a target of
+       2 mV that is not met. It enters the sine's SNDR, which meets its
+       24 dB target.
+     - sine bench, bounce_strobe_mv.
+   * - E8
+     - CI took 46.5 minutes of wall time and 214 CPU minutes on 8 cores.
+     - Serious
+     - Converter benches shortened to about 360 conversions (section 9).
+     - The CI run's log (section 7).
+   * - E9
+     - Kickback read peak to peak while the specification says peak.
+     - Minor
+     - Kept peak to peak, the stricter reading.
+     - kickback bench.
+
+11. Review of the revised plan
+==============================
+
+The revised plan was worked through at the corners once more. The findings
+and where the design now stands are below.
+
+.. list-table:: Findings of the review of the revised plan
+   :header-rows: 1
+   :widths: 6 30 8 32 24
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+   * - P1
+     - At ss_cold the decision must fit between the hold and the next track
+       start, and an inverter delay that waits for a gain of 4 at ff_hot
+       would end it inside the next track phase.
+     - Serious
+     - The PHI2 delay is a ramp of the tail current into a replica of the
+       output load, 0.89, 1.04 and 0.92 ns after the hold. At ss_cold a
+       quarter LSB after a full-scale input of the other sign sets Q
+       2.74 ns after the CLK fall, 0.02 ns before PHI1 rises, because VH
+       itself ends 6 to 8 mV short of such an input through the 1 kohm
+       source, so the held input is near zero. The capture on the next CLK
+       fall keeps 2.26 ns of setup there.
+     - q_timing (phi1_margin_quarter_lsb_ns, setup and hold margins);
+       clock_gen.
+   * - P2
+     - The equalizer's release at the hold moves the floating VH.
+     - Serious
+     - The cascodes hold the pair drains: VH moves 1.5, 2.0 and 1.2 mV from
+       the held sample to the strobe, the largest over full-scale and
+       quarter-LSB conversions.
+     - q_timing (vh_step_hold_to_strobe_mv).
+   * - P3
+     - No single common-mode window exists with the 5/0.5 um diode, and
+       the offset budget is 5.3 mV, not 4.5.
+     - Serious
+     - The common mode is left to follow VDD (0.95 to 1.69 V) and the latch
+       was made less sensitive to it (E3). offset_sigma reads 4.69, 4.11
+       and 4.85 mV.
+     - offset row; slice_op prints the common mode.
+   * - P4
+     - Tap capacitance cannot meet the 4 mV kickback budget.
+     - Serious
+     - Cascodes (E4). The kickback row reads 6.2, 4.8 and 8.0 mV before the
+       track-and-hold change of section 12.
+     - kickback row.
+   * - P5
+     - The CI budget must count conversions.
+     - Serious
+     - Section 9 and section 7.
+     - The CI run's log.

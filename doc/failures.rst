@@ -378,3 +378,94 @@ the row reads 4.71, 5.06 and 5.17 mV (CI run, schematic core).
    The offset bench keeps its clock timing and step for that reason, and a
    change to a converter deck's time grid is judged on whole rows, not on
    single samples.
+
+7. Comparator on the held sample
+================================
+
+The comparator was reworked so that each decision is made on the held sample:
+the outputs are equalized through the whole track phase and released at the
+hold, a cascode on the pair drains replaces the neutralizers, the latch input
+pair is 4/0.5 um, and PHI2 rises from a current-starved ramp after the hold.
+The notes below are the failures met on the way, in the order met. Figures
+are from ``signoff sim`` runs of the bench named, with the extracted core
+unless a note says schematic.
+
+7.1 Pair at tap 15 out of saturation with a fixed cascode bias
+   With the cascode gate at 1.35 V the pair at tap 15 sat 22 mV into triode
+   at ss_cold, while the cascodes kept 300 mV or more (operating point of one
+   preamplifier at taps 1, 8 and 15, schematic). The tail at tap 1 kept only
+   38 mV. Fix: VBC from a 0.9 VDD divider of ten equal res_high_po units in
+   the bias cell, cascodes of 8/0.15 um, and a 32/0.5 um tail. slice_op now
+   reads at least 59 mV at the tail at tap 1 and 108 mV at the pair at
+   tap 15 at ss_cold, and 74 mV at the load source at tap 1 at ff_hot.
+
+7.2 Latch offset at a high input common mode
+   The StrongARM alone, driven from ideal sources, showed an offset sigma of
+   25.5 mV at a 1.70 V input common mode at ff_hot and 12.9 mV at 1.0 V at
+   ss_cold (30 draws). An input pair of 4/0.5 um with a 1 um tail gave
+   10 to 13 mV at 1.67 V, while larger cross-coupled devices or a narrower
+   tail alone did little. With the cascode the pair's larger kick stays on
+   the preamplifier outputs, so the 4/0.5 um pair was kept.
+
+7.3 Slice pitch with four source units in one row
+   Drawing each 24/1 um load source as units in the load row widened the
+   slice from 12.4 to 19.5 um. Fix: the sources are a quad over two rows,
+   each unit two fingers on a shared drain, which also took 3 fF of junction
+   and wiring off each output (22.1 fF of wiring per output). The first
+   redraw failed DRC on met3 column spacing and the latch-up distance rules,
+   mended by a 11.6 um minimum pitch and a p-tap row under the cascodes.
+
+7.4 Pair of 16 um
+   A 16/0.33 um input pair lowered offset_sigma at ff_hot from 5.59 to
+   4.55 mV (30 samples, offset bench), but the added gate capacitance on VH
+   took the sine fit at ss_cold from 7.48 to 7.24 codes, 0.04 codes over the
+   function row's floor. Not kept.
+
+7.5 PHI2 ramp at half its current
+   After the bias diode grew to 12.8/0.5 um for the wider tails, the ramp
+   mirror of 8/0.5 um carried half its 25 uA and PHI2 came 1.4 ns after the
+   hold. Fix: mirror of 16/0.5 um.
+
+7.6 Strobe delay stretched at ss_cold
+   With a MIM replica on the ramp the strobe came 1.17 ns after the hold at
+   ss_cold and 0.84 ns at ff_hot, the wrong way round for the preamplifier,
+   whose gain at the strobe was 7.4 at ss_cold and 3.85 at ff_hot (q_timing).
+   The MIM's own corner moved the delay by 22 % and 21 %. Fix: the replica is
+   mostly an nfet gate, like the loads and latch inputs it stands for, with a
+   1 um MIM for the wiring. The strobe now comes 0.89, 1.04 and 0.92 ns after
+   the hold at tt, ss_cold and ff_hot, with a gain of 5.3, 6.7 and 4.1.
+
+7.7 Gain read as a ratio
+   The first q_timing gain, the output at the strobe over the held input of
+   one conversion, read 2.6 at ff_hot, because the comparator's own offset
+   of about -2 mV at the strobe enters a ratio taken at 8 mV of input. Fix:
+   the gain is the slope fitted over the quarter-LSB conversions of both
+   signs, and the intercept is printed as the offset at the strobe.
+
+7.8 Power-down current from the ramp
+   The pd bench read 3.2 uA at tt and 5.2 uA at ff_hot with the clock held
+   low. Cause: with VBN at VSS the trip inverter's header is open, so a ramp
+   pulled down by the regeneration device left trip high, and 2.9 uA flowed
+   from the ramp's power-down pull-up through the switch and that device.
+   Fix: an nfet on the detector's idle output holds trip low in power-down.
+   The row reads 0.23, 0.20 and 0.79 uA.
+
+7.9 Offset read before slow decisions
+   With the new phases the offset bench's mean offset was +20 mV at ff_hot
+   (schematic core), because Q was read 50 ps before the next CLK rise while
+   decisions near the flip were still regenerating. Fix: Q is read 0.5 ns
+   after the next CLK rise, once PHI2 has fallen and the SR latch holds what
+   the encoder captures at the following fall.
+
+7.10 Wake-up run stopped one code short
+   The wake-up deck stopped after ten held codes while its post counted nine
+   at ff_hot. Cause: the release fell on a CLK fall, so whether that fall's
+   sample counted as after the release depended on which edge the bench
+   drivers delayed more. Fix: the release comes a quarter period after a
+   CLK fall.
+
+7.11 Wake-up slower with the wider tails
+   VBN now carries about twice the gate area (32/0.5 um tails and a larger
+   VBP reference), and settles within 1 % 58 to 62 ns after the release
+   against the plan's 30 ns. wake_ns reads 58, 58 and 63 ns at tt, ss_cold
+   and ff_hot, inside the 100 ns row.
