@@ -250,19 +250,47 @@ made for the finding or failure named.
        the loads, sources and equalizer over the input pair, so that each
        preamplifier output carries 25.6 fF of wiring instead of 36.8 fF
      - Specification; converter memory with the drawn core
+   * - preamp
+     - nfet_01v8_lvt cascodes of 8/0.15 um on the pair drains in place of
+       the neutralizers, a 32/0.5 um tail, load sources of 24/1 um at about
+       19 uA, and the equalizer closed through the whole track phase
+     - E1, E3, E4, P2, P4
+   * - bias
+     - VBC for the cascodes from a 0.9 VDD divider of ten res_high_po units,
+       opened in power-down, with 1 pF of MIM; mirrors scaled to the wider
+       tails and sources
+     - P4, headroom at tap 15 at ss_cold
+   * - latch
+     - Input pair 4/0.5 um, cross-coupled devices 1.2/0.3 um, tail 1 um
+     - E3, P3
+   * - clock_gen
+     - EQ and EQB high through the track phase and released 24 to 28 ps
+       after PHI1 falls; PHI2 from a ramp of 25 uA mirrored from VBN into
+       an nfet gate and a small MIM, 0.89 to 1.04 ns after the hold
+     - E1, P1, P2
+   * - encoder
+     - Q captured on the CLK fall that starts the next conversion, D
+       registered on the fall after it
+     - E1 timing, P1
+   * - slice
+     - Wire loads generated from the extracted core
+     - E2
+   * - core
+     - Redrawn with the cascode row and a two-row quad of load sources,
+       slice pitch 11.6 um, 22.1 fF of wiring on each preamplifier output
+     - Specification
 
 5. Crossed corners
 ==================
 
 The shortest bench of each block was run once at crossings inside the
-specification's ranges, with ``signoff sim benches/crossed/crossed.toml``
-(schematic, 20 December 2026). The crossings are ss at 85 C and 1.62 V, ss at
--20 C and 1.98 V, ff at 85 C and 1.62 V, ff at -20 C and 1.98 V, ss with low
-passives, ff with high passives, and sf and fs at -20 C and 1.62 V. slice_op,
-clock_gen and track_hold_ac were run again after the last changes to the
-preamplifier, the equalizer timing and the track-and-hold. The latch,
-bias_wake and ladder rows come from the first run, before the load-source
-reference in the bias cell was enlarged, and were not run again.
+specification's ranges, with ``signoff sim benches/crossed/crossed.toml`` on the
+comparator of this landing (schematic core, 21 December 2026). The crossings
+are ss at 85 C and 1.62 V, ss at -20 C and 1.98 V, ff at 85 C and 1.62 V, ff
+at -20 C and 1.98 V, ss with low passives, ff with high passives, and sf and
+fs at -20 C and 1.62 V. q_timing and kickback run the real front end and
+preamplifier. track_hold_ac, bias_wake and ladder were not run again on this
+landing; their rows below come from the earlier run.
 
 .. list-table:: Block benches at the crossings
    :header-rows: 1
@@ -272,121 +300,113 @@ reference in the bias cell was enlarged, and were not run again.
      - Result
      - Action
    * - slice_op
-     - Every device saturated, least margin 38 mV (tail at tap 1, fs) and
-       48 mV (load source, ff with high passives); the pair at tap 1 keeps
-       63 mV with VH at 1.25 V (sf). Gain 6.2 to 8.4 at tap 15, latch
-       overdrive 0.335 V or more.
-     - None.
+     - Every device saturated with 50 mV or more at taps 1 and 15, but at sf
+       the cascode at tap 15 keeps 42 mV and the output common mode is
+       0.877 V. Gain at tap 8 7.3 to 10.7.
+     - Listed (crossed_slice_op).
    * - clock_gen
-     - PHI2 high 2.50 to 2.52 ns, PHI1 to PHI2 gap 181 to 361 ps, no
-       sampling overlap, equalize pulse 0.58 to 1.27 ns ending 0.51 to
-       1.55 ns before the hold.
+     - EQ released 20 to 31 ps after PHI1 falls, PHI2 0.74 to 0.99 ns after
+       it.
      - None.
-   * - bias_wake
-     - VBN within 1 % 25.1 to 28.2 ns after the release, ladder switch 45 to
-       69 ohm (first run).
-     - None.
-   * - ladder
-     - Largest tap error 4.19 mV (ss with low passives), 0.13 LSB, from the
-       ideal 100 ohm reference sources against low-corner units.
-     - None; under the 0.15 LSB budget for systematic error.
-   * - track_hold_ac
-     - Gain at 31/64 fs -0.43 dB at worst (sf, 0.75 V), R_on 40 to 90 ohm,
-       hold-node spread 1.31 to 1.40. In the first run, with the hvt pfet on
-       VH, the gain fell to -0.56 dB at sf.
-     - None; the first run's miss went with the hvt pfet.
+   * - q_timing
+     - Gain at the strobe 6.0 to 14.1. At ss with low passives and at sf
+       (both -20 C, 1.62 V) two decisions in 13 fail to follow a full-scale
+       input, because VH does not reach a quarter LSB past the tap.
+     - Listed (crossed_q_timing).
+   * - kickback
+     - 6.2 to 11.2 mV; over 8 mV at ss at -20 C and 1.98 V (8.63), ff at
+       85 C and 1.62 V (8.85), ff at -20 C and 1.98 V (10.66) and ff with
+       high passives (11.17).
+     - Listed (crossed_kickback).
    * - latch
-     - A 4 mV decision completes in 0.62 to 1.06 ns at six crossings. At ff
-       with 1.98 V (-20 C, and 85 C with high passives) the bench's 6 kohm
-       source lets 183 mV of kick swamp the 4 mV input and no decision is
-       made. q_timing, which drives the latch from the real preamplifier,
-       was not run at the crossings.
-     - Listed in ``signoff/pending`` (crossed_latch).
+     - A 4 mV decision in 0.35 to 0.81 ns at six crossings. At ff with
+       1.98 V (-20 C, and 85 C with high passives) the bench's 6 kohm source
+       lets 359 to 368 mV of kick swamp the input.
+     - Listed (crossed_latch); q_timing decides there.
+   * - bias_wake, ladder, track_hold_ac
+     - From the earlier run: VBN within 1 % 25 to 28 ns after the release,
+       largest tap error 0.13 LSB, gain at 31/64 fs -0.43 dB at worst.
+     - Not run again with the wider tails.
 
 6. Open figures
 ===============
 
-These misses stand in ``signoff/pending`` with their figures, all with the
-extracted core.
+These items stand in ``signoff/pending`` with their figures.
 
-* Kickback at tap 8 is 9.6 mV at tt and 14.2 mV at ff_hot peak to peak (CI
-  run), after three recorded attempts.
-* offset_sigma is 7.12 mV at ff_hot over the row's 30 samples, and 6.16 mV
-  over 90 samples. The latch's share doubles there, because the drawn
-  preamplifier outputs are still rising at the strobe (``doc/failures.rst``
-  3.13).
-* CI took more CPU time than the target of 60 minutes (section 7).
-* After a full-scale input a quarter LSB of the other sign is decided wrongly
-  2 to 3 times in 13 conversions (q_timing). A later equalizer release
-  removes the errors at tt and ff_hot but raises the offset sigma
-  (``doc/failures.rst`` 3.15).
-* Four bootstrap devices of the track-and-hold see up to 2.52 V on the track
-  edge at ff_hot and 2.32 V at tt (``doc/failures.rst`` 3.14).
+* The track start still pulls the VIN pin, and the bootstrap devices see up
+  to 2.52 V at ff_hot (section 12).
+* At ss_cold a quarter LSB after a full-scale input of the other sign sets Q
+  0.02 ns before PHI1 rises, because VH ends short of such an input
+  (q_timing).
+* The crossings of section 5.
+* Targets beyond the limits: kickback 4 mV, offset sigma 4 mV, tap bounce at
+  the strobe 2 mV.
 
 7. CPU time
 ===========
 
 The times below were read from the run folders of one whole CI run (``.ci/run``
 in a fresh clone beside a copy of the shared folder, empty HOME, 8 cores,
-20 December 2026, commit "Failure notes for the offset and memory with the
-extracted core and the bootstrap overstress"), as the time from each run's
-deck to its last file. Every ngspice run is single-threaded, so the times are
-CPU time within the load of eight runs at once. The run took 33.6 minutes of
-wall time and about 170 CPU minutes, with the core extracted in every
-converter and offset run. The run before the extracted core went in took
-30.1 minutes and 148 CPU minutes with the core's schematic.
-
-Two changes set these times. With the encoder's XSPICE devices in a deck,
-ngspice cuts its truncation-error tolerance from 7 to 1, which doubled the
-time points of every converter run; each converter deck now keeps the analog
-value (``doc/failures.rst`` 3.10). The extracted core, with its split devices
-and coupling capacitance, takes that time back: one converter run costs about
-as much as before both changes.
+21 December 2026, commit "Open items after the comparator rework:
+track-and-hold dip and stress, ss_cold quarter-LSB timing, crossed corners,
+targets"), as the time from each run's deck to its last file. Every ngspice
+run is single-threaded, so the times are CPU time within the load of eight
+runs at once; one other simulation of two runs was going on beside the CI
+run. The run took 26.1 minutes of wall time and 115 CPU minutes by the
+shell's count, and the run folders add up to about 136 CPU minutes. The CI
+run of the third landing took 46.5 minutes and 214 CPU minutes.
 
 .. list-table:: CPU time per bench
    :header-rows: 1
-   :widths: 20 10 20 20
+   :widths: 20 10 16 20 16
 
    * - Bench
      - Runs
+     - Conversions a run
      - CPU minutes
      - Longest run
    * - ramp
      - 4
-     - 59.6
-     - 962 s
+     - 148
+     - 48.7
+     - 827 s
    * - offset
      - 90
-     - 34.6
-     - 33 s
+     - 1, 5 to 12 times
+     - 44.2
+     - 72 s
    * - sine
      - 3
-     - 21.9
-     - 449 s
+     - 69
+     - 15.7
+     - 323 s
    * - wakeup
      - 3
-     - 20.8
-     - 423 s
+     - 26.1 to 27.1
+     - 11.9
+     - 265 s
    * - kickback
      - 3
-     - 18.5
-     - 373 s
+     - 15.5
+     - 6.7
+     - 165 s
    * - power
      - 1
-     - 7.9
-     - 475 s
+     - 17
+     - 3.2
+     - 193 s
    * - pd
      - 3
-     - 3.2
-     - 74 s
+     - 4, then 560 ns held
+     - 3.1
+     - 64 s
 
-The pd fault reruns pd at three corners (51 s), and the core configuration
-took under two minutes in all. The target of 60 CPU minutes was set on the
-machine that measured 53 for the first landing. On this machine the first
-landing's ramp at tt took 660 s under the same load, against 312 s for the
-longest of its ramp runs there, so this machine is at least 2.1 times slower
-and the run comes to at most about 81 minutes on that one, still over the
-target.
+The pd fault reruns pd at three corners (60 s), and the core configuration
+took under a minute in all. The converter benches other than the ramps come
+to 362 conversions against the budget of 360. The offset runs took 44 CPU
+minutes against 30: the bench reads a mean offset of 9.4, 13.4 and 7.9 mV,
+so most searches leave the first +-10 mV bracket and take 11 or 12
+transients. That item stands in ``signoff/pending`` (ci_time).
 
 8. Extracted core
 =================
@@ -394,55 +414,57 @@ target.
 signoff/haalo.toml gives the core its layout key, so every converter bench,
 the offset bench and the block benches that hold a core (q_timing) simulate
 the core extracted by Magic with its wiring capacitance, and the other blocks
-from their schematics. The table compares the CI runs before and after that
-change.
+from their schematics. The table compares the CI run of the third landing
+(90eb263) with this one, both with the extracted core.
 
-.. list-table:: Rows with the core's schematic and with the extracted core
+.. list-table:: Rows before and after the comparator rework
    :header-rows: 1
    :widths: 24 24 24 28
 
    * - Row
-     - Schematic core (3031620)
-     - Extracted core (this CI run)
+     - Third landing
+     - This landing
      - Note
    * - function, sine fit
-     - 7.47, 7.62, 7.55 codes
      - 7.21, 7.32, 7.24 codes
-     - tt, ss_cold, ff_hot; below a fit of 7.2 codes the sine measurement
-       counts every code as bad
+     - 7.54, 7.48, 7.56 codes
+     - tt, ss_cold, ff_hot; SNDR of the 64 codes 24.4, 25.1, 25.7 dB
    * - dnl
-     - 0, 0.117, 0.109 LSB
      - 0.117, 0.117, 0.109 LSB
+     - 0.115, 0.125, 0.125 LSB
      - within the ramp's eighth-LSB step
    * - kickback
-     - 8.99, 6.67, 17.35 mV
      - 9.61, 6.19, 14.15 mV
-     - missed at tt and ff_hot
+     - 6.19, 4.81, 7.95 mV
+     - met
    * - wake_time
-     - 32.0, 46.9, 27.0 ns
      - 32.0, 41.9, 32.0 ns
-     -
+     - 58.2, 58.2, 63.2 ns
+     - VBN carries twice the gate area (``doc/failures.rst`` 7.11)
    * - pd_current
-     - 0.08, 0.06, 0.60 uA
      - 0.16, 0.14, 0.67 uA
+     - 0.23, 0.20, 0.79 uA
      -
    * - power
-     - 2.55 mW
      - 2.85 mW
+     - 3.21 mW
      - tt
    * - offset_sigma
-     - 4.71, 5.06, 5.17 mV
      - 5.36, 5.10, 7.12 mV
-     - missed at ff_hot; 90 samples give 5.64 and 6.16 mV there
+     - 4.69, 4.11, 4.85 mV
+     - met
    * - Latest quarter-LSB Q after the CLK fall
-     - 1.03 ns
-     - 1.92 ns
-     - q_timing at ss_cold; least setup margin 1.60 and 0.71 ns, 2 to 3
-       decisions in 13 that do not follow the input
+     - 1.92 ns, rising-edge capture
+     - 2.76 ns, falling-edge capture
+     - q_timing at ss_cold; setup margin 0.71 and 2.24 ns
    * - offset_systematic (core.toml)
-     -
      - -0.31, -0.31, -1.56 mV
+     - -0.31, 0.32, -0.94 mV
      - slice 2 of the core alone without mismatch
+   * - Wiring on a preamplifier output
+     - 25.6 fF
+     - 22.1 fF
+     - extraction of the drawn core
 
 9. Converter bench length
 =========================
@@ -454,11 +476,7 @@ alone with the extracted core. Each bench keeps the definition of its
 figures. The sine bench now also prints the SNDR of its 64 codes and the
 tap 8 bounce (bounce_mv and bounce_strobe_mv, against the tap's mean over
 whole clock periods), which the kickback bench printed before from a sine
-of its own. On the core's schematic the 64 codes give 25.0, 25.2 and 25.6 dB,
-and bounce_strobe_mv reads 6.1, 8.6 and 7.6 mV at tt, ss_cold and ff_hot.
-
-The table gives the conversions of each run before and after, on the core's
-schematic.
+of its own.
 
 .. list-table:: Conversions per run
    :header-rows: 1
@@ -472,29 +490,30 @@ schematic.
    * - sine
      - 3
      - 72
-     - 68
-     - The 64 codes start at the second CLK fall, the first after reset.
-       From there the codes repeat every 64 conversions, and the set equals
-       that of the later start at tt, ss_cold and ff_hot.
+     - 69
+     - The 64 codes start at the second CLK fall, the first after reset, and
+       the falling-edge capture reads each code three periods after its
+       sample.
    * - kickback
      - 3
      - 37
      - 15.5
      - Held inputs only, three conversions each, the figure still over the
-       last two of each. kick_mv moved from 8.90, 6.61 and 17.29 mV to
-       8.94, 6.53 and 17.33 mV (tt, ss_cold, ff_hot).
+       last two of each. On the core's schematic kick_mv moved from 8.90,
+       6.61 and 17.29 mV to 8.94, 6.53 and 17.33 mV before the rework.
    * - wakeup
      - 3
      - 42
-     - 24.6 to 26.6
-     - The run stops once ten codes in a row read 14, at the latest where
-       it ended before. wake_ns is unchanged at every corner.
+     - 26.1 to 27.1
+     - The run starts in power-down, releases it after 5.25 periods and
+       stops once ten codes in a row read 14, at the latest where it ended
+       before.
    * - power
      - 1
      - 45
-     - 33
-     - Averaged over 32 periods after the first. p_mw moved from 2.554 to
-       2.548 mW at tt.
+     - 17
+     - Averaged over 16 periods after the first. Where the window starts
+       moved that average by 1.3 % (tt, core schematic).
    * - pd
      - 3
      - 4
@@ -503,57 +522,22 @@ schematic.
    * - total
      -
      - 510
-     - 372
+     - 362
      -
-
-The next table gives the CPU time of one run at tt, with the old and the new
-deck run side by side on the core's schematic.
-
-.. list-table:: CPU seconds at tt
-   :header-rows: 1
-   :widths: 20 20 20
-
-   * - Bench
-     - Before
-     - After
-   * - sine
-     - 96
-     - 85
-   * - kickback
-     - 73
-     - 41
-   * - wakeup
-     - 97
-     - 62
-   * - power
-     - 123
-     - 86
-   * - pd
-     - 20
-     - 20
 
 The offset search starts over +-10 mV instead of +-40 mV and widens only when
 the flip lies outside, testing values that the seven-step search would test,
 so every sample ends in the same 0.625 mV step. It takes 5 transients for a
 flip within 9.4 mV of 1.0 V, 6 in the two edge steps and 11 or 12 beyond,
-against 7 before. With the extracted core the four samples at tt gave the
-same offsets (within 0.001 mV, as the tap is read in the last transient) in
-21 transients instead of 28 (54 to 46 CPU seconds), and the four at ff_hot
-gave the same offsets in 38 instead of 28 (43 to 58 CPU seconds), because
-three of them lie beyond 10 mV. For the spread of the last CI run the search averages
-about 5.7 transients a sample, so the 90 runs come to about 37 CPU minutes
-against about 45 before, still over 30. A shorter settle before the conversion changes single
-samples by one step (``doc/failures.rst`` 6.5), and was not taken.
+against 7 before. With the comparator of this landing the flips lie 8 to
+13 mV above the tap on average, which costs it the saving (section 7). A
+shorter settle before the conversion changes single samples by one step
+(``doc/failures.rst`` 6.5), and was not taken.
 
 The pd bench was not shortened. Its currents still move in both averaging
-windows (at ff_hot the clock-high current comes within 1% of 0.145 uA only
-about 210 ns after the clock rise, and at tt the clock-low current falls by
-10% over its window), so a shorter run would read another current. A 1 ns
-maximum step in place of 0.5 ns saved 3 to 20% of its CPU time and moved the
-low-clock reading by 3 to 4% at tt and ss_cold.
-
-The 372 conversions are 12 over the budget. Power over 16 periods would meet
-it, but a 16-period average moved by 1.3% with its start at tt.
+windows, so a shorter run would read another current. A 1 ns maximum step in
+place of 0.5 ns saved 3 to 20 % of its CPU time and moved the low-clock
+reading by 3 to 4 % at tt and ss_cold.
 
 10. Review of the third landing
 ===============================
@@ -579,11 +563,11 @@ ss_cold and ff_hot in that order, unless the entry says otherwise.
        tt sine disagreed with VH minus the tap at the strobe (SNDR 22.9 dB).
      - Serious
      - The outputs are equalized through the whole track phase and
-       released 24 to 28 ps after PHI1 falls. PHI2 rises from a ramp of the
-       tail current into an nfet gate replica, 0.89, 1.04 and 0.92 ns after
+       released 37 to 50 ps after PHI1 falls. PHI2 rises from a ramp of the
+       tail current into an nfet gate replica, 0.90, 1.05 and 0.93 ns after
        the hold, where the gain fitted over the quarter-LSB conversions is
        5.3, 6.7 and 4.1. The sine fits 7.54, 7.48 and 7.56 codes with an
-       SNDR of 24.4, 25.1 and 25.7 dB.
+       SNDR of 24.4, 25.1 and 25.7 dB (CI run).
      - ``benches/blocks/q_timing.sp`` (gain at the strobe, decisions that
        do not follow, 0 at every corner); sine row with sndr_db;
        ``benches/blocks/clock_gen.sp``.
@@ -603,14 +587,15 @@ ss_cold and ff_hot in that order, unless the entry says otherwise.
        (latch alone, 30 draws). The common mode was not narrowed, since no
        loop was needed for the 3 mV share: the latch offset over the gain
        at the strobe at ff_hot is about 2.5 mV.
-     - offset row (4.69, 4.11, 4.85 mV); ``doc/failures.rst`` 7.2.
+     - offset row (4.69, 4.11, 4.85 mV); ``benches/blocks/latch_offset.sp``
+       (7.1, 5.8, 8.3 mV alone, 1.3, 0.9, 2.0 mV at the preamplifier input).
    * - E4
      - Kickback 14.15 mV at ff_hot, the tap following 9 % of the output
        common mode through the pair and the neutralizers.
      - Serious
      - Cascodes on the pair drains in place of the neutralizers. The tap
-       moves 0.25, 0.17 and 0.44 % of the output common-mode step at the
-       strobe.
+       moves 0.31, 0.27 and 0.45 % of the output common-mode step at the
+       strobe, and the kickback row reads 6.19, 4.81 and 7.95 mV.
      - kickback row; q_timing prints tap_coupling_pct.
    * - E5
      - The planned model fault cannot be caught.
@@ -625,7 +610,7 @@ ss_cold and ff_hot in that order, unless the entry says otherwise.
    * - E7
      - Tap bounce at the strobe on the sine 6.9, 7.4 and 7.8 mV.
      - Minor
-     - Moved to the sine run, 5.5, 5.9 and 4.4 mV now, against a target of
+     - Moved to the sine run, 5.4, 5.7 and 4.4 mV now, against a target of
        2 mV that is not met. It enters the sine's SNDR, which meets its
        24 dB target.
      - sine bench, bounce_strobe_mv.
@@ -661,18 +646,19 @@ and where the design now stands are below.
        would end it inside the next track phase.
      - Serious
      - The PHI2 delay is a ramp of the tail current into a replica of the
-       output load, 0.89, 1.04 and 0.92 ns after the hold. At ss_cold a
+       output load, 0.90, 1.05 and 0.93 ns after the hold. At ss_cold a
        quarter LSB after a full-scale input of the other sign sets Q
-       2.74 ns after the CLK fall, 0.02 ns before PHI1 rises, because VH
+       2.76 ns after the CLK fall, 0.005 ns before PHI1 rises, because VH
        itself ends 6 to 8 mV short of such an input through the 1 kohm
        source, so the held input is near zero. The capture on the next CLK
-       fall keeps 2.26 ns of setup there.
+       fall keeps 2.24 ns of setup there, and Q holds 1.52 ns or more past
+       the capture fall at every corner.
      - q_timing (phi1_margin_quarter_lsb_ns, setup and hold margins);
        clock_gen.
    * - P2
      - The equalizer's release at the hold moves the floating VH.
      - Serious
-     - The cascodes hold the pair drains: VH moves 1.5, 2.0 and 1.2 mV from
+     - The cascodes hold the pair drains: VH moves 1.5, 1.9 and 1.3 mV from
        the held sample to the strobe, the largest over full-scale and
        quarter-LSB conversions.
      - q_timing (vh_step_hold_to_strobe_mv).
@@ -687,11 +673,26 @@ and where the design now stands are below.
    * - P4
      - Tap capacitance cannot meet the 4 mV kickback budget.
      - Serious
-     - Cascodes (E4). The kickback row reads 6.2, 4.8 and 8.0 mV before the
-       track-and-hold change of section 12.
+     - Cascodes (E4). The kickback row reads 6.19, 4.81 and 7.95 mV, over
+       the 4 mV budget; the track start (section 12) is not yet cut.
      - kickback row.
    * - P5
      - The CI budget must count conversions.
      - Serious
      - Section 9 and section 7.
      - The CI run's log.
+
+12. Track-and-hold at the track start
+=====================================
+
+The track start still pulls the VIN pin through the boost capacitor (E6),
+and the bootstrap devices still see up to 2.52 V on the track edge at ff_hot
+(``doc/failures.rst`` 3.14). A track-and-hold that pre-charges the boost
+capacitor's bottom plate and sequences the bootstrap was started beside the
+comparator work. Its intermediate runs left a pedestal of 15 to 20 mV against
+1 mV, and it was not finished, so the landed track-and-hold is the one of the
+third landing. Two figures of this landing may share that cause, which was
+not isolated: the offset bench reads a mean offset of 9.4, 13.4 and 7.9 mV at
+tt, ss_cold and ff_hot, and at ss_cold VH ends 6 to 8 mV short of a quarter
+LSB after a full-scale step. The items stand in ``signoff/pending``
+(track_hold_vin_dip, track_hold_overstress, q_timing_ss_cold).

@@ -222,8 +222,8 @@ says that the core was extracted.
    at ss_cold with 0.13 ns of setup margin); a latch tail of 0.84 um instead
    of 2 um, as an edit of the extracted netlist, gave 6.47 mV, and both
    together 5.64 mV. No fix yet: the narrower tail needs the core redrawn,
-   and power, kickback and the Q timing must be run with it. The item stands
-   in ``signoff/pending`` (offset_sigma).
+   and power, kickback and the Q timing must be run with it. The rework of
+   section 7 met the row: 4.69, 4.11 and 4.85 mV at tt, ss_cold and ff_hot.
 
 3.14 Bootstrap overstress on the track edge
    On the track edge of a full-scale step at ff_hot the boost capacitor's TOP
@@ -272,9 +272,11 @@ says that the core was extracted.
    * lvt devices at L 1.2 (0.64, 0.14 and 0.89 ns before the hold) gave 0, 3
      and 0 errors, but the sine at ss_cold fitted 7.18 codes and failed.
 
-   Both were dropped, and the delay line stays at L 0.7. A fix needs VH to
-   settle closer to the input before the release or a faster preamplifier
-   output, so the item stands in ``signoff/pending`` (q_timing_memory).
+   Both were dropped, and the delay line stays at L 0.7. The rework of
+   section 7 releases the equalizer at the hold, and q_timing reads no
+   decision that fails to follow at tt, ss_cold or ff_hot. At two crossings
+   at -20 C and 1.62 V two decisions still fail, because VH does not reach
+   the input (``signoff/pending``, crossed_q_timing).
 
 4. Kickback attempts
 ====================
@@ -300,6 +302,11 @@ corner, on the schematic.
    * - 3
      - 250 ohm ladder units
      - 15.4 to 15.0 mV
+   * - 4
+     - Cascodes on the pair drains in place of the neutralizers, the
+       equalizer closed through the track phase, a latch pair of 4/0.5 um
+       (section 7), extracted core
+     - 14.2 to 7.96 mV; 6.18 mV at tt and 4.81 mV at ss_cold
 
 What is left at ff_hot comes in three parts of 5 to 8 mV each: the track
 start (VH steps at the PHI1 edges, through the tails), the equalizer edges,
@@ -335,6 +342,11 @@ its area is held by the hold-node load.
        140 uA, so the diodes carry about 3.5 uA and the gain at tap 8 rises
        from 5.5 to 7.0 at ff_hot (slice_op). Kept.
      - 5.24 / 5.36 / 5.68 mV; 5.18 mV at ff_hot with the extracted core
+   * - 4
+     - Cascodes, latch pair 4/0.5 um with a 1 um tail, the equalizer
+       released at the hold and PHI2 0.9 to 1.0 ns after it (section 7),
+       extracted core, the row's 30 samples
+     - 4.69 / 4.11 / 4.85 mV
 
 The third attempt lengthens the preamplifier's output time constant from
 about 0.4 to 0.55 ns at tt (an ac run of the preamplifier with its latch),
@@ -432,7 +444,7 @@ unless a note says schematic.
    whose gain at the strobe was 7.4 at ss_cold and 3.85 at ff_hot (q_timing).
    The MIM's own corner moved the delay by 22 % and 21 %. Fix: the replica is
    mostly an nfet gate, like the loads and latch inputs it stands for, with a
-   1 um MIM for the wiring. The strobe now comes 0.89, 1.04 and 0.92 ns after
+   1 um MIM for the wiring. The strobe now comes 0.90, 1.05 and 0.93 ns after
    the hold at tt, ss_cold and ff_hot, with a gain of 5.3, 6.7 and 4.1.
 
 7.7 Gain read as a ratio

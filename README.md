@@ -5,71 +5,77 @@ compute-in-memory column voltage per conversion. A bootstrapped transmission-gat
 holds the input on VH, fifteen comparators compare it with the taps of a res_high_po ladder, and
 a bubble-corrected Gray ROM encoder turns the thermometer code into four bits. Each comparator
 is an nfet_01v8_lvt preamplifier ahead of a StrongARM latch. The preamplifier keeps the latch
-kick off the ladder taps and divides the latch offset by its gain, 7 to 8.5 at mid-scale. Its
-pfet diode loads share their current with pfet current sources, which lifts the output common
-mode to 0.9 V at the slow corner for the nfet latch, and an equalizer shorts its outputs through
-the first part of every track phase, so that each decision starts from balance once VH is near
-its new value. A power-down pin stops the bias, opens the bias input and opens the ladder. The
-comparator core (four slices and their ladder segment) is drawn.
+kick off the ladder taps and divides the latch offset by its gain. An nfet cascode on each pair
+drain holds the pair still while the outputs and the latch move, so the taps and VH see under
+0.5 % of an output common-mode step. Its pfet diode loads share their current with pfet current
+sources, which keeps the output common mode at 0.95 V or more at the slow corner for the nfet
+latch. The outputs are shorted through the whole track phase and released at the hold, and the
+latch clock PHI2 rises once the preamplifier has built its gain on the held sample, after a delay
+made by the tail current charging a replica of the output load. The encoder takes Q on the CLK
+fall that starts the next conversion. A power-down pin stops the bias, opens the bias input and
+opens the ladder. The comparator core (four slices and their ladder segment) is drawn; slices 13
+to 15 are not, and carry the wiring extracted from slice 2 of the drawn core.
 
 ```
  VIN --1k-- track_hold --VH bus--------------------------------------+
              ^ PHI1, PHI1B (bootstrapped nfet gate)                   |
  CLK --> clock_gen --PHI2, EQ, EQB buses-------------------------+    |
-                                                                 v    v
+           ^ VBN (PHI2 delay)                                    v    v
  VREFP --100R-- bias (PD switch) -- ladder, 16 units -- tap k -> preamp -> latch -> Q[k]
- VREFN --100R-------------------------'  (90 fF per tap)                  (k = 1 .. 15)
- IBIAS (20 uA) --> bias --> VBN (tails), VBP (load sources)                |
+ VREFN --100R-------------------------'  (90 fF per tap)       (cascode)          (k = 1 .. 15)
+ IBIAS (20 uA) --> bias --> VBN (tails), VBP (load sources), VBC (cascodes)     |
  PD ------------> bias, mirrors off, IBIAS open, ladder open  Q[15:1] -> haalo_encoder -> D[3:0]
 ```
 
 ## 1. Results
 
-Every figure below comes from the `signoff run` of `.ci/run` on a fresh clone of 20 December
-2026 at commit "Failure notes for the offset and memory with the extracted core and the
-bootstrap overstress", read from its `spec/values.csv` and run logs. The converter benches and
-the offset bench simulate the comparator core (four slices and their ladder segment, three
-times in the converter) extracted from its layout with its wiring capacitance, and the other
-blocks from their schematics, so every figure of the table is an extracted-core figure;
-signoff labels such a run "schematic" in its netlist column because some blocks have no
-layout. `signoff/core.toml` passed whole (DRC, LVS, extraction, its offset row and its planted
-fault). Open items and their reasons are in `signoff/pending`.
+Every figure in the table comes from the `signoff run` of `.ci/run` on a fresh clone of
+21 December 2026 at commit "Open items after the comparator rework: track-and-hold dip and
+stress, ss_cold quarter-LSB timing, crossed corners, targets", read from its `spec/values.csv`
+and run logs. The converter benches and the offset bench simulate the comparator core (four
+slices and their ladder segment, three times in the converter) extracted from its layout with
+its wiring capacitance, and the other blocks from their schematics, so every figure of the table
+is an extracted-core figure; signoff labels such a run "schematic" in its netlist column because
+some blocks have no layout. `signoff/core.toml` passed whole (DRC, LVS, extraction, its offset
+row and its planted fault). Open items and their reasons are in `signoff/pending`.
 
 | row | limit | tt | ss_cold | ff_hot | state |
 |---|---|---|---|---|---|
 | function_tt, function (sine bad codes) | 0 | 0 | 0 | 0 | met |
+| sine fit and SNDR of its 64 codes (reported) | | 7.54, 24.4 dB | 7.48, 25.1 dB | 7.56, 25.7 dB | |
 | missing_codes | 0 | 0 | 0 | 0 | met |
-| dnl | 0.35 LSB | 0.117 | 0.117 | 0.109 | met |
-| kickback, tap 8 peak to peak | 8 mV | 9.61 | 6.19 | 14.15 | open, three attempts |
-| wake_time | 100 ns | 32.0 | 41.9 | 32.0 | met |
+| dnl | 0.35 LSB | 0.115 | 0.125 | 0.125 | met |
+| kickback, tap 8 peak to peak | 8 mV | 6.19 | 4.81 | 7.95 | met |
+| wake_time | 100 ns | 58.2 | 58.2 | 63.2 | met |
 | wake_code | 0 codes | 0 | 0 | 0 | met |
-| pd_current | 2 uA | 0.16 | 0.14 | 0.67 | met |
-| power, 200 MS/s | 6 mW | 2.85 | | | met |
-| offset_sigma, 30 samples | 6 mV | 5.36 | 5.10 | 7.12 | open at ff_hot |
-| offset_sigma_stretch | 4 mV | 5.36 | 5.10 | 7.12 | stretch, missed |
-| missing_codes_250, dnl_250 | 0, 0.35 LSB | 0, 0.135 | | | stretch, met |
-| core offset_systematic (core.toml) | 4.7 mV | -0.31 | -0.31 | -1.56 | met |
+| pd_current | 2 uA | 0.23 | 0.20 | 0.79 | met |
+| power, 200 MS/s | 6 mW | 3.21 | | | met |
+| offset_sigma, 30 samples | 6 mV | 4.69 | 4.11 | 4.85 | met |
+| offset_sigma_stretch | 4 mV | 4.69 | 4.11 | 4.85 | stretch, missed |
+| missing_codes_250, dnl_250 | 0, 0.35 LSB | 0, 0.133 | | | stretch, met |
+| core offset_systematic (core.toml) | 4.7 mV | -0.31 | 0.32 | -0.94 | met |
 | sndr, model_check | 22 dB, 0.15 LSB | | | | model not built |
 | logic, reset test, flow | | | | | not built |
 
 The planted fault on the ladder switch gate was caught by pd_current, and the one that swaps two
-taps of the drawn ladder segment by LVS. The core measures 52.33 x 97.84 um (core.area_um2 =
-5120 from its LVS check). In the same run the sine fitted 7.21 codes of amplitude at tt, 7.32 at
-ss_cold and 7.24 at ff_hot, and 7.2 is the floor below which the function row counts every code
-as bad. The CI run before it (3031620), which simulated the core's schematic, fitted 7.47, 7.62
-and 7.55 codes and gave an offset sigma of 4.71, 5.06 and 5.17 mV. The drawn core's wiring
-costs about 0.3 codes of fit (doc/failures.rst 3.11). At ff_hot the offset sigma over 90 seeds
-rises from 5.64 mV on the core's schematic to 6.16 mV extracted, and the row's first 30 seeds
-read high (doc/failures.rst 3.13).
+taps of the drawn ladder segment by LVS. The core measures 49.05 x 123.03 um (core.area_um2 =
+6035 from its LVS check), and its extraction puts 22.1 fF of wiring on each preamplifier output,
+9.2 fF of VH and 9.4 fF of CLK per slice. Those loads sit on slices 13 to 15, which are not
+drawn. The sine also reads the tap 8 bounce left at the strobe, 5.4, 5.7 and 4.4 mV.
 
-The block benches of `make blocks` give the figures behind these rows; slice_op and
-track_hold_ac (schematic blocks) were run at the three corners on 20 December 2026 for the
-figures below. The preamplifier gain at tap 8 is 8.5 at tt, 7.8 at ss_cold and 7.0 at ff_hot,
-with the output common mode at 0.94 V or more and 0.335 V of latch overdrive at ss_cold; every
-device of the slice is saturated at the three corners (least margin 43 mV, the tail at tap 1 at
-ss_cold, and 48 mV, a load source at ff_hot). The track-and-hold loses 0.37 dB at 31/64 fs at
-worst with 55 to 66 ohm of on-resistance. q_timing (extracted core, 20 December 2026) sets a
-quarter-LSB Q 1.92 ns after the CLK fall at ss_cold, 0.71 ns before the capture edge.
+The block benches of `make blocks` give the figures behind these rows, run with `signoff sim`
+on the commit of that CI run. slice_op (schematic) gives a gain of 9.1, 8.2 and 7.9 at tap 8 at
+tt, ss_cold and ff_hot, an output common mode of 0.93 V or more at ss_cold, and every device
+saturated with 59 mV or more at taps 1 and 15 at ss_cold and ff_hot. q_timing (extracted core)
+releases the equalizer 37 to 50 ps after PHI1 falls and raises PHI2 0.90, 1.05 and 0.93 ns after
+it, where the gain fitted over quarter-LSB inputs is 5.3, 6.7 and 4.1. No decision fails to
+follow a full-scale input of the other sign, the tap moves by 0.27 to 0.45 % of the outputs'
+common-mode step at the strobe, and VH moves by 1.9 mV or less from the hold to the strobe. A
+quarter-LSB Q changes 2.05, 2.76 and 1.78 ns after the CLK fall, so the capture on the next fall
+keeps 2.24 ns of setup at worst, and Q holds 1.52 ns or more past the capture fall. At ss_cold
+that decision ends only 0.005 ns before PHI1 rises (`signoff/pending`, q_timing_ss_cold). The
+latch alone (latch_offset, 30 samples at the preamplifier's common mode) has an offset sigma of
+7.1, 5.8 and 8.3 mV, which is 1.3, 0.9 and 2.0 mV at the preamplifier input at those gains.
 
 ## 2. Set-up
 
@@ -105,6 +111,7 @@ The Makefile holds the commands below.
 | `blocks` | every bench of signoff/haalo.toml with its deck in benches/blocks, at the three corners, and clock_gen again at 250 MS/s, in build/blocks |
 | `test` | installs what is missing, builds, runs the measurement tests and `signoff run` on every configuration, then prints `signoff/pending` |
 | `core-gds` | draws the core with scripts/core_gds.py into build/gds/core.gds, then runs its DRC and LVS through `signoff run signoff/core.toml --only drc,lvs` |
+| `slice-wires` | extracts the core and writes the wire loads of slice 2 into cells/slice.spice, the slice used for taps 13 to 15; `make test` fails when the two differ |
 | `model-check`, `datasheet` | not built yet, listed in `signoff/pending` |
 
 ## 4. Files
@@ -115,7 +122,7 @@ The Makefile holds the commands below.
 | rtl/ | haalo_encoder and its d_cosim wrapper |
 | benches/ | whole-converter and offset decks for `signoff`, their measurement scripts, block benches in benches/blocks and benches/crossed/crossed.toml, which runs the block benches at crossed corners |
 | haalo/ | tables bench and measurement code |
-| scripts/ | sizing scripts, which read the tables, and the core layout script |
+| scripts/ | sizing scripts, which read the tables, the core layout script, and the script that writes cells/slice.spice from the core's extraction |
 | signoff/ | the converter's configuration, the core's (drawn, kind analog), the copy of the locked limits, and `pending`, the list of open items |
 | doc/ | design review and failure notes |
 | tests/ | measurement tests, with their inputs in tests/cases, and the planted faults in tests/faults |
