@@ -11,52 +11,52 @@ track-and-hold block bench: step settling and pedestal at 200 MS/s
 iref    VDD ibias 20u
 vpd     pd    VSS 0
 vrefp   vrefp VSS 1.25
-xbias   ibias pd vbn vbp ltop vrefp VDD VSS bias
+xbias   ibias pd vbn vbp vbc ltop vrefp VDD VSS bias
 vtap1  tapsrc1  VSS 0.78125
 rtap1  tapsrc1  tap1  500
-xpre1  VH tap1  outp1  outn1  vbn vbp EQ EQB VDD VSS preamp
+xpre1  VH tap1  outp1  outn1  vbn vbp vbc EQ EQB VDD VSS preamp
 vtap2  tapsrc2  VSS 0.81250
 rtap2  tapsrc2  tap2  500
-xpre2  VH tap2  outp2  outn2  vbn vbp EQ EQB VDD VSS preamp
+xpre2  VH tap2  outp2  outn2  vbn vbp vbc EQ EQB VDD VSS preamp
 vtap3  tapsrc3  VSS 0.84375
 rtap3  tapsrc3  tap3  500
-xpre3  VH tap3  outp3  outn3  vbn vbp EQ EQB VDD VSS preamp
+xpre3  VH tap3  outp3  outn3  vbn vbp vbc EQ EQB VDD VSS preamp
 vtap4  tapsrc4  VSS 0.87500
 rtap4  tapsrc4  tap4  500
-xpre4  VH tap4  outp4  outn4  vbn vbp EQ EQB VDD VSS preamp
+xpre4  VH tap4  outp4  outn4  vbn vbp vbc EQ EQB VDD VSS preamp
 vtap5  tapsrc5  VSS 0.90625
 rtap5  tapsrc5  tap5  500
-xpre5  VH tap5  outp5  outn5  vbn vbp EQ EQB VDD VSS preamp
+xpre5  VH tap5  outp5  outn5  vbn vbp vbc EQ EQB VDD VSS preamp
 vtap6  tapsrc6  VSS 0.93750
 rtap6  tapsrc6  tap6  500
-xpre6  VH tap6  outp6  outn6  vbn vbp EQ EQB VDD VSS preamp
+xpre6  VH tap6  outp6  outn6  vbn vbp vbc EQ EQB VDD VSS preamp
 vtap7  tapsrc7  VSS 0.96875
 rtap7  tapsrc7  tap7  500
-xpre7  VH tap7  outp7  outn7  vbn vbp EQ EQB VDD VSS preamp
+xpre7  VH tap7  outp7  outn7  vbn vbp vbc EQ EQB VDD VSS preamp
 vtap8  tapsrc8  VSS 1.00000
 rtap8  tapsrc8  tap8  500
-xpre8  VH tap8  outp8  outn8  vbn vbp EQ EQB VDD VSS preamp
+xpre8  VH tap8  outp8  outn8  vbn vbp vbc EQ EQB VDD VSS preamp
 vtap9  tapsrc9  VSS 1.03125
 rtap9  tapsrc9  tap9  500
-xpre9  VH tap9  outp9  outn9  vbn vbp EQ EQB VDD VSS preamp
+xpre9  VH tap9  outp9  outn9  vbn vbp vbc EQ EQB VDD VSS preamp
 vtap10 tapsrc10 VSS 1.06250
 rtap10 tapsrc10 tap10 500
-xpre10 VH tap10 outp10 outn10 vbn vbp EQ EQB VDD VSS preamp
+xpre10 VH tap10 outp10 outn10 vbn vbp vbc EQ EQB VDD VSS preamp
 vtap11 tapsrc11 VSS 1.09375
 rtap11 tapsrc11 tap11 500
-xpre11 VH tap11 outp11 outn11 vbn vbp EQ EQB VDD VSS preamp
+xpre11 VH tap11 outp11 outn11 vbn vbp vbc EQ EQB VDD VSS preamp
 vtap12 tapsrc12 VSS 1.12500
 rtap12 tapsrc12 tap12 500
-xpre12 VH tap12 outp12 outn12 vbn vbp EQ EQB VDD VSS preamp
+xpre12 VH tap12 outp12 outn12 vbn vbp vbc EQ EQB VDD VSS preamp
 vtap13 tapsrc13 VSS 1.15625
 rtap13 tapsrc13 tap13 500
-xpre13 VH tap13 outp13 outn13 vbn vbp EQ EQB VDD VSS preamp
+xpre13 VH tap13 outp13 outn13 vbn vbp vbc EQ EQB VDD VSS preamp
 vtap14 tapsrc14 VSS 1.18750
 rtap14 tapsrc14 tap14 500
-xpre14 VH tap14 outp14 outn14 vbn vbp EQ EQB VDD VSS preamp
+xpre14 VH tap14 outp14 outn14 vbn vbp vbc EQ EQB VDD VSS preamp
 vtap15 tapsrc15 VSS 1.21875
 rtap15 tapsrc15 tap15 500
-xpre15 VH tap15 outp15 outn15 vbn vbp EQ EQB VDD VSS preamp
+xpre15 VH tap15 outp15 outn15 vbn vbp vbc EQ EQB VDD VSS preamp
 * VH bus, 200 um
 cwire VH VSS 20f
 .ends
