@@ -289,8 +289,7 @@ comparator of this landing (schematic core, 21 December 2026). The crossings
 are ss at 85 C and 1.62 V, ss at -20 C and 1.98 V, ff at 85 C and 1.62 V, ff
 at -20 C and 1.98 V, ss with low passives, ff with high passives, and sf and
 fs at -20 C and 1.62 V. q_timing and kickback run the real front end and
-preamplifier. track_hold_ac, bias_wake and ladder were not run again on this
-landing; their rows below come from the earlier run.
+preamplifier.
 
 .. list-table:: Block benches at the crossings
    :header-rows: 1
@@ -323,10 +322,18 @@ landing; their rows below come from the earlier run.
        1.98 V (-20 C, and 85 C with high passives) the bench's 6 kohm source
        lets 359 to 368 mV of kick swamp the input.
      - Listed (crossed_latch); q_timing decides there.
-   * - bias_wake, ladder, track_hold_ac
-     - From the earlier run: VBN within 1 % 25 to 28 ns after the release,
-       largest tap error 0.13 LSB, gain at 31/64 fs -0.43 dB at worst.
-     - Not run again with the wider tails.
+   * - bias_wake
+     - VBN within 1 % 49 to 54 ns after the release against the plan's
+       30 ns, from the wider tails (``doc/failures.rst`` 7.11); ladder switch
+       45 to 90 ohm.
+     - None; wake_time is met with 37 ns to spare at the locked corners.
+   * - ladder
+     - Largest tap error 4.19 mV (ss with low passives), 0.13 LSB.
+     - None; under the 0.15 LSB budget for systematic error.
+   * - track_hold_ac
+     - Gain at 31/64 fs -0.34 dB at worst (ss at 85 C and 1.62 V), R_on 40
+       to 90 ohm, hold-node spread 1.10 to 1.45.
+     - None.
 
 6. Open figures
 ===============
