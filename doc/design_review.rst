@@ -325,7 +325,7 @@ preamplifier.
    * - bias_wake
      - VBN within 1 % 49 to 54 ns after the release against the plan's
        30 ns, from the wider tails (``doc/failures.rst`` 7.11); ladder switch
-       45 to 90 ohm.
+       45 to 69 ohm.
      - None; wake_time is met with 37 ns to spare at the locked corners.
    * - ladder
      - Largest tap error 4.19 mV (ss with low passives), 0.13 LSB.
