@@ -69,13 +69,14 @@ set num_threads=1
 save q8 tap8 phi2 xcore.xlatch3.out_p xcore.xlatch3.out_n
 
 * bisection to 0.625 mV
-* The search starts over +-10 mV in five steps. A flip beyond that leaves it
-* in an edge bin, so the edge is tested, then +-20 mV, and the band found is
+* The search starts over +-20 mV in six steps, which holds the flips of this
+* comparator (their mean lies 8 to 13 mV up). A flip beyond that leaves it in
+* an edge bin, so the edge is tested, then the band out to +-40 mV is
 * searched. Every value tested is, to the bit, one that a seven-step search
 * over +-40 mV would test, and the result is the same.
-let low = -0.01
-let high = 0.01
-let steps = 5
+let low = -0.02
+let high = 0.02
+let steps = 6
 let phase = 0
 let side = 0
 let inner = 0
@@ -105,7 +106,7 @@ while steps gt 0
       if low_moved eq 0
         let side = -1
         let inner = high
-        let low = -0.02
+        let low = -0.04
         let high = 0
         let steps = 1
       end
@@ -113,7 +114,7 @@ while steps gt 0
         let side = 1
         let inner = low
         let low = 0
-        let high = 0.02
+        let high = 0.04
         let steps = 1
       end
       let phase = 1
@@ -121,39 +122,21 @@ while steps gt 0
       if phase eq 1
         if beyond
           let low = -0.04
-          let high = 0
+          let high = -0.02
           if side gt 0
-            let low = 0
+            let low = 0.02
             let high = 0.04
           end
-          let steps = 1
+          let steps = 5
         else
-          let low = -0.01
+          let low = -0.02
           let high = inner
           if side gt 0
             let low = inner
-            let high = 0.01
+            let high = 0.02
           end
         end
         let phase = 2
-      else
-        if phase eq 2
-          if beyond
-            let low = -0.04
-            let high = -0.02
-            let steps = 5
-          else
-            let low = -0.02
-            let high = -0.01
-            let steps = 4
-          end
-          if side gt 0
-            let swap = low
-            let low = -high
-            let high = -swap
-          end
-          let phase = 3
-        end
       end
     end
   end
