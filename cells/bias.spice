@@ -24,7 +24,7 @@ xclamp VBN PD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15
 + as=0.29 ad=0.29 ps=2.58 pd=2.58
 
 * load source reference
-* Seven times the 20 uA of one preamplifier load source at the same
+* About seven times the 19 uA of one preamplifier load source at the same
 * current density, because VBP carries 30 source gates (about 5 pF) and must
 * slew from VDD after power-down.
 xvbp_n VBP VBN VSS VSS sky130_fd_pr__nfet_01v8 w=89.6 l=0.5 nf=8

@@ -97,8 +97,7 @@ xeqb2_p  EQB   eqp   VDD   VDD sky130_fd_pr__pfet_01v8 w=20 l=0.18
 * ------------------------------------------------------------------------------
 * The ramp node stands for a preamplifier output. From the release of eqn,
 * half a tail's current discharges the replica capacitor from VDD until the
-* trip inverter switches, so the PHI2 delay follows C/I of the preamplifier
-* and the capacitor's corner follows the wiring's.
+* trip inverter switches, so the PHI2 delay follows C/I of the preamplifier.
 
 * ramp precharge and switch
 xpre_p   ramp  eqn   VDD   VDD sky130_fd_pr__pfet_01v8 w=1 l=0.18

@@ -37,7 +37,7 @@ xcpn out_n out_p VDD VDD sky130_fd_pr__pfet_01v8
 * Reset pfets
 * Every pfet_01v8 of the latch is drawn at L 0.18. At L 0.15 the fifteen
 * latches leaked 1.7 uA of the power-down current at ff_hot (pd bench), at
-* L 0.18 the whole macro draws 0.6 uA.
+* L 0.18 the whole macro draws under 0.8 uA.
 xrop out_p CLK VDD VDD sky130_fd_pr__pfet_01v8
 + w=0.42 l=0.18 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 xron out_n CLK VDD VDD sky130_fd_pr__pfet_01v8

@@ -20,12 +20,13 @@ xcasc_n OUTP VBC DRAIN_P VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 nf=2
 + as=2.32 ad=0.58 ps=17.16 pd=4.29
 
 * load current sources
-* 19.7 uA of each 25 uA half-tail, so the diodes carry about 3.5 uA. That
-* lifts the output common mode to 0.94 V at ss_cold for the latch and puts the
-* gain at 7 to 8.5, which divides the latch offset. A side whose pair is off is
-* held at VDD by its source in triode, not left floating for the latch kick.
-* W 24 at L 1 keeps V_dsat 50 mV under the diode drop at ff_hot, and the area
-* holds the pair of sources to about 1.3 mV of input-referred mismatch.
+* About 19 uA of each 24 uA half-tail, so the diodes carry 3.5 to 3.9 uA.
+* That lifts the output common mode to 0.93 V or more at ss_cold for the latch
+* and puts the gain at tap 8 at 7.9 to 9.1, which divides the latch offset. A
+* side whose pair is off is held at VDD by its source in triode, not left
+* floating for the latch kick. W 24 at L 1 keeps 74 mV of saturation margin at
+* tap 1 at ff_hot, and the area holds the pair of sources to about 1.3 mV of
+* input-referred mismatch.
 xsrc_p OUTN VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=24 l=1 nf=2
 + as=3.48 ad=3.48 ps=26.32 pd=26.32
 xsrc_n OUTP VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=24 l=1 nf=2

@@ -532,14 +532,17 @@ of its own.
      - 362
      -
 
-The offset search starts over +-10 mV instead of +-40 mV and widens only when
-the flip lies outside, testing values that the seven-step search would test,
-so every sample ends in the same 0.625 mV step. It takes 5 transients for a
-flip within 9.4 mV of 1.0 V, 6 in the two edge steps and 11 or 12 beyond,
-against 7 before. With the comparator of this landing the flips lie 8 to
-13 mV above the tap on average, which costs it the saving (section 7). A
-shorter settle before the conversion changes single samples by one step
-(``doc/failures.rst`` 6.5), and was not taken.
+The offset search starts over +-20 mV in six steps instead of +-40 mV in
+seven, and widens only when the flip lies outside, testing values that the
+seven-step search would test, so every sample ends in the same 0.625 mV step.
+It takes 6 transients for a flip within 19.4 mV of 1.0 V and 12 beyond. A
+first version started over +-10 mV, which the comparator of this landing
+defeats: its flips lie 8 to 13 mV up on average, so most samples took 11 or
+12 transients and the 90 runs 44 CPU minutes in the first CI run of this
+landing. Four samples at tt and three at ss_cold, two of them beyond 20 mV,
+gave the same offsets with the new start. A shorter settle before the
+conversion changes single samples by one step (``doc/failures.rst`` 6.5),
+and was not taken.
 
 The pd bench was not shortened. Its currents still move in both averaging
 windows, so a shorter run would read another current. A 1 ns maximum step in
