@@ -35,11 +35,17 @@ DRIVERS = {
 }
 PREDRIVERS = [("p2", 6.0, 12.0), ("p1", 1.2, 4.0)]
 
-# PHI2 ramp: the bias diode and the ramp mirror at L 0.5, the replica MIM
+# PHI2 ramp: the bias diode and the ramp mirror at L 0.5, the replica an nfet
+# gate beside a small MIM
 BIAS_UA = 20.0
-DIODE_W = 6.4
-MIRROR_W = 8.0
-MIM_SIDE = 2.3
+DIODE_W = 12.8
+MIRROR_W = 16.0
+MIM_SIDE = 1.0
+GATE_W, GATE_L = 1.8, 1.0
+# nfet_01v8 gate in inversion, fF/um2, taken as the same at every corner. The
+# gate leaves inversion over the low end of the swing, so the estimate runs
+# about a quarter over the block bench (811 ps at tt).
+COX_FF = 8.3
 # Ramp node besides the MIM: trip inverter gates, precharge, switch and
 # bleeder drains, estimated
 RAMP_PARASITIC_FF = 4.0
@@ -156,16 +162,17 @@ def main():
     ramp_ua = BIAS_UA * MIRROR_W / DIODE_W
     chain = 0.4 * fo4_ps("tt") + 3 * fo4_ps("tt")
     swing = CORNERS["tt"] / 2
+    replica_gate_ff = COX_FF * GATE_W * GATE_L
     need_ff = ramp_ua * (PHI2_DELAY_PS - chain) / swing * 1e-3 - RAMP_PARASITIC_FF
     area, edge = MIM["tt"]
-    side = (-4 * edge + (16 * edge ** 2 + 4 * area * need_ff) ** 0.5) / (2 * area)
-    print(f"ramp {ramp_ua:.0f} uA, chain {chain:.0f} ps at tt: MIM {need_ff:.1f} fF "
-          f"(side {side:.2f} um) for {PHI2_DELAY_PS:.0f} ps, drawn {MIM_SIDE} um, "
+    mim_ff = area * MIM_SIDE ** 2 + 4 * edge * MIM_SIDE
+    print(f"ramp {ramp_ua:.0f} uA, chain {chain:.0f} ps at tt: {need_ff:.1f} fF for "
+          f"{PHI2_DELAY_PS:.0f} ps, drawn gate {replica_gate_ff:.1f} fF and MIM {mim_ff:.1f} fF, "
           f"{swing / ramp_ua * 1e3:.0f} ps/fF")
     gm_id_tt = lookup_gm_id("tt")
     for corner in CORNERS:
         area, edge = MIM[corner]
-        cap = area * MIM_SIDE ** 2 + 4 * edge * MIM_SIDE + RAMP_PARASITIC_FF
+        cap = area * MIM_SIDE ** 2 + 4 * edge * MIM_SIDE + replica_gate_ff + RAMP_PARASITIC_FF
         delay = chain * fo4_ps(corner) / fo4_ps("tt") + cap * CORNERS[corner] / 2 / ramp_ua * 1e3
         c_over_gm = (area / MIM["tt"][0]) * gm_id_tt / lookup_gm_id(corner)
         print(f"  {corner:8s} ramp node {cap:4.1f} fF, PHI2 delay {delay:4.0f} ps, "
