@@ -354,14 +354,17 @@ These items stand in ``signoff/pending`` with their figures.
 
 The times below were read from the run folders of one whole CI run (``.ci/run``
 in a fresh clone beside a copy of the shared folder, empty HOME, 8 cores,
-21 December 2026, commit "Open items after the comparator rework:
-track-and-hold dip and stress, ss_cold quarter-LSB timing, crossed corners,
-targets"), as the time from each run's deck to its last file. Every ngspice
-run is single-threaded, so the times are CPU time within the load of eight
-runs at once; one other simulation of two runs was going on beside the CI
-run. The run took 26.1 minutes of wall time and 115 CPU minutes by the
-shell's count, and the run folders add up to about 136 CPU minutes. The CI
-run of the third landing took 46.5 minutes and 214 CPU minutes.
+21 December 2026, commit "Offset search starts over +-20 mV in six steps,
+which holds this comparator's flips, with the same values tested"), as the
+time from each run's deck to its last file. Every ngspice run is
+single-threaded, so the times are CPU time within the load of eight runs at
+once; one other simulation of two runs was going on beside the CI run. The
+run took 29.2 minutes of wall time and 123 CPU minutes by the shell's count,
+and the run folders add up to about 142 CPU minutes. The CI run of the third
+landing took 46.5 minutes and 214 CPU minutes. The CI run at the commit
+before (first search bracket of +-10 mV) took 26.1 minutes and 133 CPU
+minutes in its run folders, with every bench but the offset 15 to 30 % faster
+under a lighter load.
 
 .. list-table:: CPU time per bench
    :header-rows: 1
@@ -375,45 +378,45 @@ run of the third landing took 46.5 minutes and 214 CPU minutes.
    * - ramp
      - 4
      - 148
-     - 48.7
-     - 827 s
+     - 59.0
+     - 991 s
    * - offset
      - 90
-     - 1, 5 to 12 times
-     - 44.2
-     - 72 s
+     - 1, 6 or 12 times
+     - 34.1
+     - 60 s
    * - sine
      - 3
      - 69
-     - 15.7
-     - 323 s
+     - 20.2
+     - 416 s
    * - wakeup
      - 3
      - 26.1 to 27.1
-     - 11.9
-     - 265 s
+     - 13.2
+     - 282 s
    * - kickback
      - 3
      - 15.5
-     - 6.7
-     - 165 s
-   * - power
-     - 1
-     - 17
-     - 3.2
-     - 193 s
+     - 8.5
+     - 199 s
    * - pd
      - 3
      - 4, then 560 ns held
-     - 3.1
-     - 64 s
+     - 4.3
+     - 95 s
+   * - power
+     - 1
+     - 17
+     - 2.8
+     - 171 s
 
-The pd fault reruns pd at three corners (60 s), and the core configuration
+The pd fault reruns pd at three corners (76 s), and the core configuration
 took under a minute in all. The converter benches other than the ramps come
-to 362 conversions against the budget of 360. The offset runs took 44 CPU
-minutes against 30: the bench reads a mean offset of 9.4, 13.4 and 7.9 mV,
-so most searches leave the first +-10 mV bracket and take 11 or 12
-transients. That item stands in ``signoff/pending`` (ci_time).
+to 362 conversions against the budget of 360. The 90 offset runs made 552
+transients against 699 in the run before, about 3.7 CPU seconds each, so
+they took 34 CPU minutes against their budget of 30. That item stands in
+``signoff/pending`` (ci_time).
 
 8. Extracted core
 =================

@@ -30,9 +30,9 @@ to 15 are not, and carry the wiring extracted from slice 2 of the drawn core.
 ## 1. Results
 
 Every figure in the table comes from the `signoff run` of `.ci/run` on a fresh clone of
-21 December 2026 at commit "Open items after the comparator rework: track-and-hold dip and
-stress, ss_cold quarter-LSB timing, crossed corners, targets", read from its `spec/values.csv`
-and run logs. The converter benches and the offset bench simulate the comparator core (four
+21 December 2026 at commit "Offset search starts over +-20 mV in six steps, which holds this
+comparator's flips, with the same values tested", read from its `spec/values.csv` and run logs.
+The CI run before it, at the commit before the offset search changed, gave the same figures. The converter benches and the offset bench simulate the comparator core (four
 slices and their ladder segment, three times in the converter) extracted from its layout with
 its wiring capacitance, and the other blocks from their schematics, so every figure of the table
 is an extracted-core figure; signoff labels such a run "schematic" in its netlist column because
