@@ -698,14 +698,25 @@ and where the design now stands are below.
 12. Track-and-hold at the track start
 =====================================
 
-The track start still pulls the VIN pin through the boost capacitor (E6),
-and the bootstrap devices still see up to 2.52 V on the track edge at ff_hot
-(``doc/failures.rst`` 3.14). A track-and-hold that pre-charges the boost
-capacitor's bottom plate and sequences the bootstrap was started beside the
-comparator work. Its intermediate runs left a pedestal of 15 to 20 mV against
-1 mV, and it was not finished, so the landed track-and-hold is the one of the
-third landing. Two figures of this landing may share that cause, which was
-not isolated: the offset bench reads a mean offset of 9.4, 13.4 and 7.9 mV at
-tt, ss_cold and ff_hot, and at ss_cold VH ends 6 to 8 mV short of a quarter
-LSB after a full-scale step. The items stand in ``signoff/pending``
-(track_hold_vin_dip, track_hold_overstress, q_timing_ss_cold).
+The track_hold bench now runs the cell from clock_gen's phases with the
+comparator row on VH, and prints the VIN dip at every track start of a held
+input (vin_dip_mv), the held error at 0.75, 1.0 and 1.25 V and the largest
+voltage between two terminals of any device of the cell (stress_max_v). On
+the landed cell it reads a dip of 457, 359 and 514 mV and a stress of 2.76,
+2.63 and 2.86 V at tt, ss_cold and ff_hot, the latter on the main nfet from
+its boosted gate to its body on VSS.
+
+Four designs of the bootstrap's bottom plate were run at the corners
+(``doc/failures.rst`` section 8). They put the main nfet and the discharge
+guard in p-wells of their own, hold the bottom plate at ground until the gate
+has charged, precharge it from VDD through a follower on VIN and tie it to
+VIN last. The best held the dip to 87, 85 and 99 mV at tt, ss_cold and
+ff_hot, but each moved the held error to between -14 and -28 mV or spread it
+over 7 to 14 mV, where the landed cell has -6 to 3 mV, so none is landed.
+None brought stress_max_v under 1.98 V either, because the phases overshoot
+the rails by 112 to 153 mV on their edges. Two figures of this landing may
+share the cause of the short track, which was not isolated: the offset bench
+reads a mean offset of 9.4, 13.4 and 7.9 mV at tt, ss_cold and ff_hot, and at
+ss_cold VH ends 6 to 8 mV short of a quarter LSB after a full-scale step. The
+items stand in ``signoff/pending`` (track_hold_vin_dip,
+track_hold_overstress, track_hold_pedestal, q_timing_ss_cold).

@@ -249,7 +249,8 @@ says that the core was extracted.
    dips 0.12 V below ground on the track edge from the charge that xoff
    releases, and xoff_guard sees 2.08 to 2.14 V from drain to source on the
    hold edge at every corner. No fix yet. The item stands in
-   ``signoff/pending`` (track_hold_overstress).
+   ``signoff/pending`` (track_hold_overstress), and section 8 has the later
+   attempts.
 
 3.15 Decisions that follow a full-scale input
    With the extracted core a quarter LSB of one sign after a full-scale input
@@ -481,3 +482,81 @@ unless a note says schematic.
    VBP reference), and settles within 1 % 58 to 62 ns after the release
    against the plan's 30 ns. wake_ns reads 58, 58 and 63 ns at tt, ss_cold
    and ff_hot, inside the 100 ns row.
+
+8. Track-and-hold input dip and stress
+======================================
+
+The track_hold bench drives the cell from clock_gen's own phases and prints
+the VIN dip at each track start of a held input, the held error at 0.75, 1.0
+and 1.25 V, and the largest voltage between any two terminals of any device
+(stress_max_v, read from every node of the cell). The landed cell gives these
+figures (schematic, ``signoff sim`` of track_hold):
+
+.. list-table:: Landed track-and-hold, track_hold bench
+   :header-rows: 1
+   :widths: 30 20 20 20
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - VIN dip (mV)
+     - 457
+     - 359
+     - 514
+   * - Held error at 0.75, 1.0, 1.25 V (mV)
+     - 1.84, -0.82, -5.05
+     - 2.82, -0.07, 0.67
+     - -0.05, -0.33, -5.98
+   * - stress_max_v (V)
+     - 2.76
+     - 2.63
+     - 2.86
+
+The dip is larger than the 0.27 V seen in the converter because the bench's
+phases now come from clock_gen. The stress is on xmain_n from gate to body,
+since the body sits on VSS while the gate is boosted to VIN plus the boost.
+Each attempt below was run in the track_hold bench on the schematic, and none
+is landed because each moved the held error further than the dip gained.
+
+.. list-table:: Track-and-hold attempts
+   :header-rows: 1
+   :widths: 6 50 34
+
+   * - Attempt
+     - Change
+     - Result
+   * - 1
+     - Pre-charged boost bottom plate with its own kick drivers and the main
+       nfet's body switched (an earlier worker's cut, not finished)
+     - held error 15 to 20 mV
+   * - 2
+     - Main nfet and xoff_guard in p-wells of their own (body on VIN and on
+       MID), xpass_hold removed; local NOR phases that hold BOTTOM at ground
+       until GATE has charged from TOP, precharge BOTTOM through a follower
+       on VIN, tie it to VIN last, and on the hold edge open the VIN path
+       before grounding BOTTOM and discharging GATE
+     - ff_hot: dip 40 to 47 mV; held error -18 to -25 mV with a 7 mV spread
+       after retuning the kick; GATE falls about 80 ps later than with the
+       landed cell, which moves the equalizer release more than 50 ps ahead
+       of the hold
+   * - 3
+     - Hold edge on the phases as landed, late GROUND and JOIN on the track
+       edge only, follower precharge enabled on its drain side
+     - ff_hot: dip 43 to 120 mV; held error spread 3.6 to 14 mV, set by the
+       charge that VIN gives the follower's channel when BOTTOM is grounded
+       while the switch is still closed
+   * - 4
+     - As 3 with the follower's enable on its source side (nfets on PHI1 and
+       on PHI1 two inverters late) and one JOIN gate one gate from the
+       phases
+     - dip 87, 85 and 99 mV at tt, ss_cold and ff_hot; held error -14 to -28
+       mV with a 1.8 to 6.8 mV spread
+
+Every attempt kept the bootstrap nodes within the boost, but stress_max_v
+still read 2.09 to 2.30 V at ff_hot: PHI1 and PHI1B overshoot the rails by
+112 to 153 mV on their edges (clock_gen's inverters with the cell's gate
+load), and the local logic nodes by up to 0.2 V, so devices with a gate on a
+phase and a terminal on the other rail see more than VDD. The items stay in
+``signoff/pending`` (track_hold_vin_dip, track_hold_overstress,
+track_hold_pedestal) with the landed figures.

@@ -216,6 +216,55 @@ def worst_peak_to_peak(time, values, windows):
     return worst
 
 
+def largest_drop(time, values, starts, span):
+    """Largest fall below the value at each start within the span after it."""
+    time, values = _trace(time, values)
+    starts = np.asarray(starts, dtype=float)
+    if starts.ndim != 1 or starts.size == 0:
+        raise MeasureError("no start given")
+    if not span > 0:
+        raise MeasureError("the span must be positive")
+    worst = 0.0
+    for start in starts:
+        if start < time[0] or start + span > time[-1]:
+            raise MeasureError(f"the record does not cover {start} to {start + span}")
+        inside = (time >= start) & (time <= start + span)
+        lowest = min(float(values[inside].min()) if np.any(inside) else np.inf,
+                     float(np.interp(start + span, time, values)))
+        worst = max(worst, float(np.interp(start, time, values)) - lowest)
+    return worst
+
+
+def terminal_stress(time, nodes, devices, start):
+    """Largest voltage between two terminals of one device from start on.
+
+    nodes maps a node to its waveform, devices maps a device to its terminal
+    nodes. Returns the voltage, the device, the two nodes and the instant.
+    """
+    time = np.asarray(time, dtype=float)
+    inside = time >= start
+    if not np.any(inside):
+        raise MeasureError(f"no samples after {start}")
+    if not devices:
+        raise MeasureError("no device given")
+    worst = None
+    for device, terminals in devices.items():
+        missing = sorted({node for node in terminals if node not in nodes})
+        if missing:
+            raise MeasureError(f"{device} has no waveform for {', '.join(missing)}")
+        if len(terminals) < 2:
+            raise MeasureError(f"{device} has fewer than two terminals")
+        for first in range(len(terminals)):
+            for second in range(first + 1, len(terminals)):
+                across = np.abs(np.asarray(nodes[terminals[first]], dtype=float)[inside]
+                                - np.asarray(nodes[terminals[second]], dtype=float)[inside])
+                index = int(np.argmax(across))
+                if worst is None or across[index] > worst[0]:
+                    worst = (float(across[index]), device, terminals[first],
+                             terminals[second], float(time[inside][index]))
+    return worst
+
+
 # ------------------------------------------------------------------------------
 # Records written by the benches
 # ------------------------------------------------------------------------------

@@ -372,6 +372,69 @@ def test_clock_edges_tell_rises_from_falls():
     assert np.allclose(measure.clock_edges(time, phi2, 0.9, rising=False), [2.995e-9], atol=1e-12)
 
 
+def test_largest_drop_takes_the_worst_start_in_either_order():
+    time = np.arange(0, 20, 1.0)
+    values = np.ones_like(time)
+    values[3] = 0.9
+    values[13] = 0.6
+    assert measure.largest_drop(time, values, [2, 12], 4) == pytest.approx(0.4)
+    assert measure.largest_drop(time, values, [12, 2], 4) == pytest.approx(0.4)
+    values[3], values[13] = 0.6, 0.9
+    assert measure.largest_drop(time, values, [2, 12], 4) == pytest.approx(0.4)
+
+
+def test_largest_drop_is_measured_from_the_start_not_from_zero():
+    time = np.arange(0, 10, 1.0)
+    values = np.full_like(time, 2.0)
+    values[5] = 1.5
+    assert measure.largest_drop(time, values, [4], 3) == pytest.approx(0.5)
+
+
+def test_largest_drop_ignores_rises_and_later_dips():
+    time = np.arange(0, 20, 1.0)
+    values = np.ones_like(time)
+    values[4] = 1.5
+    values[9] = 0.2
+    assert measure.largest_drop(time, values, [2], 4) == 0.0
+
+
+def test_largest_drop_rejects_missing_input():
+    time = np.arange(0, 10, 1.0)
+    with pytest.raises(measure.MeasureError):
+        measure.largest_drop(time, time, [8], 4)
+    with pytest.raises(measure.MeasureError):
+        measure.largest_drop(time, time, [], 2)
+    with pytest.raises(measure.MeasureError):
+        measure.largest_drop(time, time[:-1], [2], 2)
+
+
+def test_terminal_stress_finds_the_worst_pair_in_either_order():
+    time = np.arange(0, 4, 1.0)
+    nodes = {"a": np.array([0.0, 1.0, 2.0, 0.0]),
+             "b": np.array([0.0, 0.0, 0.0, 0.0]),
+             "c": np.array([0.0, -1.5, 0.0, 0.0])}
+    devices = {"m1": ["a", "b"], "m2": ["b", "c", "a"]}
+    assert measure.terminal_stress(time, nodes, devices, 0.0) == (2.5, "m2", "c", "a", 1.0)
+    devices = {"m2": ["a", "c", "b"], "m1": ["b", "a"]}
+    assert measure.terminal_stress(time, nodes, devices, 0.0) == (2.5, "m2", "a", "c", 1.0)
+
+
+def test_terminal_stress_counts_only_time_after_start():
+    time = np.arange(0, 4, 1.0)
+    nodes = {"a": np.array([3.0, 1.0, 1.5, 0.0]), "b": np.zeros(4)}
+    assert measure.terminal_stress(time, nodes, {"m1": ["a", "b"]}, 1.0)[0] == 1.5
+
+
+def test_terminal_stress_rejects_a_missing_node():
+    time = np.arange(0, 4, 1.0)
+    with pytest.raises(measure.MeasureError):
+        measure.terminal_stress(time, {"a": time}, {"m1": ["a", "b"]}, 0.0)
+    with pytest.raises(measure.MeasureError):
+        measure.terminal_stress(time, {"a": time}, {}, 0.0)
+    with pytest.raises(measure.MeasureError):
+        measure.terminal_stress(time, {"a": time, "b": time}, {"m1": ["a", "b"]}, 9.0)
+
+
 # ------------------------------------------------------------------------------
 # Bench records
 # ------------------------------------------------------------------------------

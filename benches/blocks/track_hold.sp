@@ -1,17 +1,13 @@
-track-and-hold block bench: step settling and pedestal at 200 MS/s
+track-and-hold block bench: steps, pedestal, input dip and device stress
 * ==============================================================================
-* track_hold.sp : track-and-hold step settling and pedestal
+* track_hold.sp : track-and-hold steps, pedestal, input dip, stress
 * ==============================================================================
 
 * ------------------------------------------------------------------------------
 * Comparator row on VH
 * ------------------------------------------------------------------------------
-* Taps are ideal sources through 500 ohm. The bias cell feeds the tails and load sources.
-.subckt th_load VH EQ EQB VDD VSS
-iref    VDD ibias 20u
-vpd     pd    VSS 0
-vrefp   vrefp VSS 1.25
-xbias   ibias pd vbn vbp vbc ltop vrefp VDD VSS bias
+* Taps are ideal sources through 500 ohm.
+.subckt th_load VH EQ EQB VBN VBP VBC VDD VSS
 vtap1  tapsrc1  VSS 0.78125
 rtap1  tapsrc1  tap1  500
 xpre1  VH tap1  outp1  outn1  vbn vbp vbc EQ EQB VDD VSS preamp
@@ -62,75 +58,44 @@ cwire VH VSS 20f
 .ends
 
 * ------------------------------------------------------------------------------
-* Supplies and clock
+* Supplies, bias and clock
 * ------------------------------------------------------------------------------
-vdd vdd 0 {vdd}
-vss vss 0 0
+vdd   vdd   0 {vdd}
+vss   vss   0 0
+iref  vdd   ibias 20u
+vpd   pd    0 0
+vrefp vrefp 0 1.25
+xbias ibias pd vbn vbp vbc ltop vrefp vdd vss bias
 
-* CLK high is track; each phase has its own inverter driver
-vclk1 clk1 0 pulse({vdd} 0 0 30p 30p 2.47n 5n)
-xdrv1_n phi1 clk1 vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=2 as=1.305 ad=0.87 ps=11.74 pd=6.58
-xdrv1_p phi1 clk1 vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 nf=2 as=2.61 ad=1.74 ps=20.74 pd=12.58
-vclk2 clk2 0 pulse(0 {vdd} 0 30p 30p 2.47n 5n)
-xdrv2_n phi1b clk2 vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=2 as=1.305 ad=0.87 ps=11.74 pd=6.58
-xdrv2_p phi1b clk2 vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 nf=2 as=2.61 ad=1.74 ps=20.74 pd=12.58
-
-* preamplifier outputs equalized for the first 0.6 ns of each track
-veqb eqb 0 pulse({vdd} 0 0 30p 30p 0.57n 5n)
-veq  eq  0 pulse(0 {vdd} 0 30p 30p 0.57n 5n)
+* CLK high is track, through two bench inverters as in the converter bench
+vclk_src clk_src 0 pulse(0 {vdd} 0 30p 30p 2.47n 5n)
+xclk_n1 clk_mid clk_src vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xclk_p1 clk_mid clk_src vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xclk_n2 clk     clk_mid vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xclk_p2 clk     clk_mid vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xclock clk vbn phi1 phi1b phi2 eq eqb vdd vss clock_gen
 
 * ------------------------------------------------------------------------------
 * Input and device under test
 * ------------------------------------------------------------------------------
-* Full-scale steps arrive with the PHI1 rise, then the input rests at mid-scale.
+* Full-scale steps arrive with the CLK rise, and every level is held for four
+* conversions: 0.75 V, 1.25 V, 0.75 V, then mid-scale.
 vsrc src 0 pwl(0 0.75 20n 0.75 20.03n 1.25 40n 1.25 40.03n 0.75 60n 0.75 60.03n 1.0)
 rsrc src vin 1k
 
 xdut  vin vh phi1 phi1b vdd vss track_hold
-xload vh eq eqb vdd vss th_load
+xload vh eq eqb vbn vbp vbc vdd vss th_load
 
 .options reltol=1e-5 vntol=1e-8 abstol=1e-14 chgtol=1e-17
 
+* Every node of the track-and-hold is written, because the post script checks
+* the voltage between each pair of terminals of each device.
 .control
 set num_threads=1
-save v(vh) v(phi1) v(phi1b)
+save v(src) v(vin) v(vh) v(phi1) v(phi1b) v(vdd) v(vss) v(xdut.bottom) v(xdut.gate) v(xdut.mid) v(xdut.pass) v(xdut.top)
 tran 2p 80n 0 10p
-
-* samples at the end of track and 1.5 ns into hold
-let up_held = -1
-let up_settled = -1
-let down_held = -1
-let down_settled = -1
-let mid_track = -1
-let mid_held = -1
-meas tran up_held      find v(vh) at=24n
-meas tran up_settled   find v(vh) at=39n
-meas tran down_held    find v(vh) at=44n
-meas tran down_settled find v(vh) at=59n
-meas tran mid_track    find v(vh) at=77.4n
-meas tran mid_held     find v(vh) at=79n
-
-if up_held < 0 or up_settled < 0 or down_held < 0 or down_settled < 0
-  echo step_err_lsb measurement failed
-else
-  let up_err = abs(up_held - up_settled) / 31.25m
-  let down_err = abs(down_held - down_settled) / 31.25m
-  if up_err > down_err
-    let step_err_lsb = up_err
-  else
-    let step_err_lsb = down_err
-  end
-  print step_err_lsb
-  let pedestal_hi_mv = (up_settled - 1.25) * 1000
-  let pedestal_lo_mv = (down_settled - 0.75) * 1000
-  print pedestal_hi_mv pedestal_lo_mv
-end
-
-if mid_track < 0 or mid_held < 0
-  echo pedestal_mv measurement failed
-else
-  let pedestal_mv = (mid_held - mid_track) * 1000
-  print pedestal_mv
-end
+set wr_singlescale
+set wr_vecnames
+wrdata track_hold.txt v(src) v(vin) v(vh) v(phi1) v(phi1b) v(vdd) v(vss) v(xdut.bottom) v(xdut.gate) v(xdut.mid) v(xdut.pass) v(xdut.top)
 .endc
 .end

@@ -76,6 +76,10 @@ keeps 2.24 ns of setup at worst, and Q holds 1.52 ns or more past the capture fa
 that decision ends only 0.005 ns before PHI1 rises (`signoff/pending`, q_timing_ss_cold). The
 latch alone (latch_offset, 30 samples at the preamplifier's common mode) has an offset sigma of
 7.1, 5.8 and 8.3 mV, which is 1.3, 0.9 and 2.0 mV at the preamplifier input at those gains.
+The track-and-hold on clock_gen's phases (track_hold, schematic) pulls the VIN pin down by 457,
+359 and 514 mV at each track start against the plan's 100 mV, and its main nfet sees up to 2.86 V
+from gate to body against 1.98 V. Both stand in `signoff/pending` with the attempts of
+doc/failures.rst section 8.
 
 ## 2. Set-up
 
