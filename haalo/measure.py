@@ -1,6 +1,7 @@
 # ==============================================================================
 # measure.py : transition levels, DNL, sine fit and SNDR
 # ==============================================================================
+import itertools
 import math
 
 import numpy as np
@@ -248,20 +249,21 @@ def terminal_stress(time, nodes, devices, start):
     if not devices:
         raise MeasureError("no device given")
     worst = None
+    window = {}
     for device, terminals in devices.items():
         missing = sorted({node for node in terminals if node not in nodes})
         if missing:
             raise MeasureError(f"{device} has no waveform for {', '.join(missing)}")
         if len(terminals) < 2:
             raise MeasureError(f"{device} has fewer than two terminals")
-        for first in range(len(terminals)):
-            for second in range(first + 1, len(terminals)):
-                across = np.abs(np.asarray(nodes[terminals[first]], dtype=float)[inside]
-                                - np.asarray(nodes[terminals[second]], dtype=float)[inside])
-                index = int(np.argmax(across))
-                if worst is None or across[index] > worst[0]:
-                    worst = (float(across[index]), device, terminals[first],
-                             terminals[second], float(time[inside][index]))
+        for node in terminals:
+            if node not in window:
+                window[node] = np.asarray(nodes[node], dtype=float)[inside]
+        for first, second in itertools.combinations(terminals, 2):
+            across = np.abs(window[first] - window[second])
+            index = int(np.argmax(across))
+            if worst is None or across[index] > worst[0]:
+                worst = (float(across[index]), device, first, second, float(time[inside][index]))
     return worst
 
 
