@@ -24,11 +24,11 @@ module haalo_model (
     real strobe_ps    = 1000.0;    // CLK fall to PHI2 rise
     real decide_ps    = 500.0;     // PHI2 rise to Q
     real tau_track_ps = 470.0;     // VIN to VH through the source and switch
+    real memory       = 0.0;       // share of the last step left at the hold beyond the pole's
     real tau_pre_ps   = 1000.0;    // preamplifier output pole
-    real gain         = 1.0;       // held VH against settled VIN, about mid-scale
-    real pedestal     = 0.0;       // held VH less VIN at mid-scale
-    real step_mid     = 0.0;       // VH step from the equalizer release, mid-scale
-    real step_slope   = 0.0;       // its change per volt of VH
+    real pedestal     = 0.0;       // VH at the strobe less VH at the hold, mid-scale
+    real gain         = 1.0;       // slope of that map
+    real curvature    = 0.0;       // its second-order term, per volt
     real bounce_mid   = 0.0;       // tap 8 at the strobe, per volt of VH step
     real noise        = 0.0;       // input-referred comparator noise, rms
     int  seed         = 1;         // noise draws
@@ -49,35 +49,31 @@ module haalo_model (
             fd = $fopen(file, "r");
             if (fd == 0) $fatal(1, "haalo_model: cannot open %s", file);
             while ($fscanf(fd, "%s %f\n", name, value) == 2) begin
-                case (name)
-                    "step_ps":      step_ps      = value;
-                    "hold_ps":      hold_ps      = value;
-                    "track_ps":     track_ps     = value;
-                    "release_ps":   release_ps   = value;
-                    "strobe_ps":    strobe_ps    = value;
-                    "decide_ps":    decide_ps    = value;
-                    "tau_track_ps": tau_track_ps = value;
-                    "tau_pre_ps":   tau_pre_ps   = value;
-                    "gain":         gain         = value;
-                    "pedestal":     pedestal     = value;
-                    "step_mid":     step_mid     = value;
-                    "step_slope":   step_slope   = value;
-                    "bounce_mid":   bounce_mid   = value;
-                    "noise":        noise        = value;
-                    "seed":         seed         = int'(value);
-                    default: begin
-                        if (name.len() > 10 && name.substr(0, 9) == "threshold_") begin
-                            string digits;
-                            digits = name.substr(10, name.len() - 1);
-                            index  = digits.atoi();
-                            if (index < 1 || index > 15)
-                                $fatal(1, "haalo_model: no comparator %s", name);
-                            threshold[index] = value;
-                        end else begin
-                            $fatal(1, "haalo_model: unknown parameter %s", name);
-                        end
-                    end
-                endcase
+                // Icarus takes no case on a string
+                if      (name == "step_ps")      step_ps      = value;
+                else if (name == "hold_ps")      hold_ps      = value;
+                else if (name == "track_ps")     track_ps     = value;
+                else if (name == "release_ps")   release_ps   = value;
+                else if (name == "strobe_ps")    strobe_ps    = value;
+                else if (name == "decide_ps")    decide_ps    = value;
+                else if (name == "tau_track_ps") tau_track_ps = value;
+                else if (name == "tau_pre_ps")   tau_pre_ps   = value;
+                else if (name == "memory")       memory       = value;
+                else if (name == "gain")         gain         = value;
+                else if (name == "pedestal")     pedestal     = value;
+                else if (name == "curvature")    curvature    = value;
+                else if (name == "bounce_mid")   bounce_mid   = value;
+                else if (name == "noise")        noise        = value;
+                else if (name == "seed")         seed         = int'(value);
+                else if (name.len() > 10 && name.substr(0, 9) == "threshold_") begin
+                    string digits;
+                    digits = name.substr(10, name.len() - 1);
+                    index  = digits.atoi();
+                    if (index < 1 || index > 15)
+                        $fatal(1, "haalo_model: no comparator %s", name);
+                    threshold[index] = value;
+                end
+                else $fatal(1, "haalo_model: unknown parameter %s", name);
             end
             if (!$feof(fd)) $fatal(1, "haalo_model: unreadable line in %s", file);
             $fclose(fd);
@@ -89,9 +85,11 @@ module haalo_model (
     // -------------------------------------------------------------------------
     // Track-and-hold
     // -------------------------------------------------------------------------
-    // VH follows VIN through one pole while PHI1 is high. The hold applies the
-    // gain and pedestal, and the fifteen equalizer releases then step VH.
+    // VH follows VIN through one pole while PHI1 is high. What VH does from the
+    // hold to the strobe (the switch's pedestal and the step that the fifteen
+    // equalizer releases put on the floating node) is one linear map.
     real vh       = 1.0;
+    real vh_start = 1.0;
     real vh_held  = 1.0;
     real vh_last  = 1.0;
     bit  tracking = 1'b1;
@@ -103,7 +101,10 @@ module haalo_model (
 
     always @(posedge clk) begin
         #(track_ps);
-        if (clk) tracking = 1'b1;
+        if (clk) begin
+            vh_start = vh;
+            tracking = 1'b1;
+        end
     end
 
     // -------------------------------------------------------------------------
@@ -123,7 +124,6 @@ module haalo_model (
 
     always @(negedge clk) begin
         real start;
-        real vh_step;
 
         weight_sum  = 0.0;
         weighted_vh = 0.0;
@@ -140,12 +140,12 @@ module haalo_model (
             #(hold_ps);
         end
 
-        // hold and the equalizer step
+        // hold, pedestal and equalizer step
         tracking = 1'b0;
+        vh       = vh + memory * (vh_start - vin);
         vh_last  = vh_held;
-        vh_held  = 1.0 + gain * (vh - 1.0) + pedestal;
-        vh_step  = step_mid + step_slope * (vh_held - 1.0);
-        vh       = vh_held + vh_step;
+        vh_held  = 1.0 + pedestal + gain * (vh - 1.0) + curvature * (vh - 1.0) ** 2;
+        vh       = vh_held;
 
         // held VH up to the strobe
         start        = (release_ps > hold_ps) ? release_ps : hold_ps;
@@ -157,12 +157,17 @@ module haalo_model (
 
     // Tap bounce left at the strobe follows the VH step from the last sample,
     // largest at mid-ladder and zero at the stiff ends.
+    // One delayed write of the whole vector, because Verilator keeps only the
+    // last of several delayed writes to bits of one variable.
+    logic [15:1] decisions;
+
     task automatic decide(input real seen);
         real shift;
         for (int k = 1; k <= 15; k++) begin
             shift = bounce_mid * k * (16 - k) / 64.0 * (vh_held - vh_last);
-            q[k] <= #(decide_ps) (seen + noise * gaussian() > threshold[k] + shift);
+            decisions[k] = seen + noise * gaussian() > threshold[k] + shift;
         end
+        q <= #(decide_ps) decisions;
     endtask
 
     // comparator noise draws

@@ -7,11 +7,12 @@ module model_sine;
 
     real  period_ps = 5000.0;
     real  step_ps   = 10.0;
+    real  delay_ps  = 0.0;
     int   samples   = 1024;
     int   cycles    = 497;
     real  amplitude = 0.25;
     real  vin       = 1.0;
-    logic clk       = 1'b1;
+    logic clk       = 1'b0;
     logic rst_n     = 1'b0;
     logic [15:1] q;
     logic [3:0]  d;
@@ -29,28 +30,30 @@ module model_sine;
     initial begin
         void'($value$plusargs("samples=%d", samples));
         void'($value$plusargs("cycles=%d", cycles));
+        void'($value$plusargs("delay_ps=%f", delay_ps));
         if (!$value$plusargs("out=%s", out)) $fatal(1, "model_sine: no +out=FILE");
         fd = $fopen(out, "w");
         if (fd == 0) $fatal(1, "model_sine: cannot write %s", out);
     end
 
     // 200 MS/s clock, high while tracking
+    // The first fall, at one period, holds conversion 0, as in the sine bench.
     always #(period_ps / 2) clk = ~clk;
 
     // input
-    // Conversion n holds at its CLK fall, n * period + period / 2, so the
-    // sine's phase runs from the first hold.
+    // The sine bench's CLK reaches the macro through two inverters, so its
+    // sine runs delay_ps ahead of this clock.
     always begin
-        #(step_ps);
         vin = 1.0 + amplitude * $sin(6.283185307179586 * cycles / samples
-                                     * ($realtime - period_ps / 2) / period_ps);
+                                     * ($realtime + delay_ps) / period_ps);
+        #(step_ps);
     end
 
-    // D of conversion n follows its hold by two CLK falls; the first is
-    // skipped as the register leaves reset.
+    // D of conversion n is registered at the second fall after its hold
     initial begin
-        @(negedge clk);
+        #(period_ps / 4);
         rst_n = 1'b1;
+        @(negedge clk);
         @(negedge clk);
         @(negedge clk);
         for (int n = 0; n < samples; n++) begin
