@@ -44,13 +44,37 @@ module haalo_encoder (
         end
     end
 
-    // Gray ROM
+    // Gray ROM, one row per code
+    // Every selected row drives the bit lines, so rows that a double bubble
+    // leaves selected together read as the OR of their codes.
+    function automatic logic [3:0] gray_row(input int code);
+        case (code)
+            0:  return 4'b0000;
+            1:  return 4'b0001;
+            2:  return 4'b0011;
+            3:  return 4'b0010;
+            4:  return 4'b0110;
+            5:  return 4'b0111;
+            6:  return 4'b0101;
+            7:  return 4'b0100;
+            8:  return 4'b1100;
+            9:  return 4'b1101;
+            10: return 4'b1111;
+            11: return 4'b1110;
+            12: return 4'b1010;
+            13: return 4'b1011;
+            14: return 4'b1001;
+            15: return 4'b1000;
+            default: return 4'b0000;
+        endcase
+    endfunction
+
     logic [3:0] gray;
 
     always_comb begin
         gray = '0;
         for (int k = 0; k <= 15; k++) begin
-            if (row[k]) gray = gray | 4'(k ^ (k >> 1));
+            if (row[k]) gray = gray | gray_row(k);
         end
     end
 
