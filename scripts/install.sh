@@ -13,7 +13,7 @@ missing() {
 # Tools
 # ------------------------------------------------------------------------------
 command -v python3 > /dev/null || missing "python3 is not on PATH"
-for tool in ngspice signoff verilator g++ magic netgen klayout; do
+for tool in ngspice signoff verilator iverilog vvp g++ magic netgen klayout; do
     command -v "$tool" > /dev/null || missing "$tool is not on PATH"
 done
 test -n "${PDK_ROOT:-}" || missing "PDK_ROOT is not set; it must hold the sky130A kit"
