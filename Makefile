@@ -28,7 +28,7 @@ block_list := import tomllib; config = tomllib.load(open("$(CONFIG)", "rb")); \
 BLOCK_BENCHES = $(shell $(PYTHON) -c '$(block_list)')
 corner_names  = $(subst $(comma), ,$(CORNERS))
 
-.PHONY: all install cosim tables sim mc blocks measure-tests test core-gds slice-wires model-check datasheet clean
+.PHONY: all install cosim tables sim mc blocks flow measure-tests test core-gds slice-wires model-check datasheet clean
 
 all: cosim $(CORE_GDS)
 
@@ -80,6 +80,10 @@ sim: install cosim $(CORE_GDS)
 
 mc: cosim $(CORE_GDS)
 	$(SIGNOFF) sim $(CONFIG) offset --corner $(corner_$(CORNER)) --samples 30
+
+# encoder through ORFS on sky130hd, timed at the slow and fast corners
+flow:
+	$(SIGNOFF) sim $(CONFIG) flow --out build/flow
 
 # core layout, drawn from the cell files, then its DRC and LVS
 $(CORE_GDS): scripts/core_gds.py scripts/gen_devices.tcl cells/preamp.spice cells/latch.spice \
