@@ -21,6 +21,11 @@ CONFIG  := signoff/haalo.toml
 CORNERS := tt,ss_cold,ff_hot
 JOBS    := -j 2
 
+# signoff run and commit that the datasheet reads; the commit defaults to git's
+SIGNOFF_BUILD ?= build/signoff
+COMMIT        ?=
+commit_args   := $(if $(COMMIT),--commit "$(COMMIT)")
+
 # every [[bench]] whose deck is under benches/blocks
 block_list := import tomllib; config = tomllib.load(open("$(CONFIG)", "rb")); \
 	print(*(bench["name"] for bench in config.get("bench", []) \
@@ -94,8 +99,18 @@ slice-wires: $(CORE_GDS)
 	$(SIGNOFF) run signoff/core.toml --only pex
 	$(PYTHON) scripts/slice_wires.py
 
-model-check datasheet:
+model-check:
 	@echo "make $@: not built yet, listed in signoff/pending"; exit 1
+
+# ------------------------------------------------------------------------------
+# Datasheet
+# ------------------------------------------------------------------------------
+datasheet:
+	@test -f $(SIGNOFF_BUILD)/haalo/spec/values.csv || { \
+		echo "make datasheet: $(SIGNOFF_BUILD)/haalo/spec/values.csv is missing, run make test first"; \
+		exit 1; }
+	$(PYTHON) scripts/plots.py $(SIGNOFF_BUILD) $(commit_args)
+	$(PYTHON) scripts/datasheet.py $(SIGNOFF_BUILD) $(commit_args)
 
 # ------------------------------------------------------------------------------
 # Tests

@@ -3,6 +3,7 @@
 # core_png.py : generates doc/core_layout.png from build/gds/core.gds
 # ==============================================================================
 # Run with the Python that has the klayout module ($PYTHON_EXE).
+import argparse
 import os
 import sys
 
@@ -30,14 +31,20 @@ WIDTH = 1000
 
 
 def main():
-    if not os.path.exists(SOURCE):
-        sys.exit(f"core_png.py: {SOURCE} is missing, run make core-gds first")
+    parser = argparse.ArgumentParser(description="image of the core layout")
+    parser.add_argument("--gds", default=SOURCE)
+    parser.add_argument("--out", default=TARGET)
+    parser.add_argument("--width", type=int, default=WIDTH)
+    args = parser.parse_args()
+
+    if not os.path.exists(args.gds):
+        sys.exit(f"core_png.py: {args.gds} is missing, run make core-gds first")
     view = lay.LayoutView()
     view.set_config("background-color", "#ffffff")
     view.set_config("grid-visible", "false")
     view.set_config("text-visible", "true")
     view.set_config("text-color", "#000000")
-    view.load_layout(SOURCE, True)
+    view.load_layout(args.gds, True)
     view.max_hier()
     view.clear_layers()
     for (layer, datatype), colour, pattern, name in LAYERS:
@@ -57,10 +64,10 @@ def main():
     view.zoom_fit()
 
     box = view.cellview(0).layout().top_cell().dbbox()
-    height = int(WIDTH * box.height() / box.width())
-    os.makedirs(os.path.dirname(TARGET), exist_ok=True)
-    view.save_image_with_options(TARGET, WIDTH, height, 0, 0, 0, db.DBox(), False)
-    print(f"core_png.py: wrote {os.path.relpath(TARGET, ROOT)}")
+    height = int(args.width * box.height() / box.width())
+    os.makedirs(os.path.dirname(os.path.abspath(args.out)), exist_ok=True)
+    view.save_image_with_options(args.out, args.width, height, 0, 0, 0, db.DBox(), False)
+    print(f"core_png.py: wrote {os.path.relpath(args.out, ROOT)}")
 
 
 if __name__ == "__main__":

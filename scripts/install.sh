@@ -22,6 +22,7 @@ test -d "$PDK_ROOT/sky130A" || missing "PDK_ROOT ($PDK_ROOT) holds no sky130A ki
 # ------------------------------------------------------------------------------
 # Python packages
 # ------------------------------------------------------------------------------
-python3 -m pip install --quiet --disable-pip-version-check numpy pytest gdstk \
-    || missing "pip could not install numpy, pytest and gdstk"
-python3 -c "import gdstk, numpy, pytest" || missing "numpy, pytest or gdstk does not import after pip"
+python3 -m pip install --quiet --disable-pip-version-check numpy pytest gdstk matplotlib \
+    || missing "pip could not install numpy, pytest, gdstk and matplotlib"
+python3 -c "import gdstk, matplotlib, numpy, pytest" \
+    || missing "numpy, pytest, gdstk or matplotlib does not import after pip"

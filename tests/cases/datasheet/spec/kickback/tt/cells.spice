@@ -1,0 +1,4 @@
+* The cells of bench kickback
+* core
+.subckt core VH BOT
+.ends
