@@ -25,6 +25,7 @@ test -d "$FLOW_HOME/platforms/sky130hd" || missing "FLOW_HOME ($FLOW_HOME) has n
 # ------------------------------------------------------------------------------
 # Python packages
 # ------------------------------------------------------------------------------
-python3 -m pip install --quiet --disable-pip-version-check numpy pytest gdstk \
-    || missing "pip could not install numpy, pytest and gdstk"
-python3 -c "import gdstk, numpy, pytest" || missing "numpy, pytest or gdstk does not import after pip"
+python3 -m pip install --quiet --disable-pip-version-check numpy pytest gdstk matplotlib \
+    || missing "pip could not install numpy, pytest, gdstk and matplotlib"
+python3 -c "import gdstk, matplotlib, numpy, pytest" \
+    || missing "numpy, pytest, gdstk or matplotlib does not import after pip"
