@@ -22,44 +22,9 @@ RESET_FIGURES = ["held_samples", "running_samples", "unknown_in_reset",
 # every code on the ramp and a bubble at every bit
 BENCH_COVERAGE = {"ramp_codes": 16, "single_bubble_positions": 15}
 
-# ------------------------------------------------------------------------------
-# Model for Verilator
-# ------------------------------------------------------------------------------
-# Verilator 5.046 keeps one pending value for an intra-assignment delay, so
-# the model's fifteen q[k] <= #(decide_ps) writes in a loop leave only the
-# last one. The run folder gets a copy of the model that collects the
-# decisions first and writes Q once with the same delay. Icarus gave the
-# same bench log on the model as it stands.
-DECIDE_LOOP = re.compile(
-    r"(?P<head>\n(?P<indent>[ \t]*)real shift;\n)"
-    r"(?P<loop>[ \t]*for \(int k = 1; k <= 15; k\+\+\) begin\n"
-    r"(?:.*\n)*?)"
-    r"(?P<write>[ \t]*)q\[k\] <= #\(decide_ps\) (?P<value>.*);\n"
-    r"(?P<end>[ \t]*end\n)")
-
 
 class LogicError(RuntimeError):
     pass
-
-
-def verilator_model(source, target):
-    """Copy the model with its Q written as one vector."""
-    text = pathlib.Path(source).read_text()
-    matches = list(DECIDE_LOOP.finditer(text))
-    if len(matches) != 1:
-        raise LogicError(f"{source}: expected one decide loop with per-bit delayed Q writes, "
-                         f"found {len(matches)}; revisit the Verilator copy in haalo/logic.py")
-    match = matches[0]
-    indent = match["indent"]
-    text = (text[:match.start()] + match["head"]
-            + f"{indent}logic [15:1] decisions;\n"
-            + match["loop"]
-            + f"{match['write']}decisions[k] = {match['value']};\n"
-            + match["end"]
-            + f"{indent}q <= #(decide_ps) decisions;\n"
-            + text[match.end():])
-    note = f"// copy of {source} for the Verilator build, written by haalo/logic.py\n"
-    pathlib.Path(target).write_text(note + text)
 
 
 # ------------------------------------------------------------------------------
@@ -128,10 +93,9 @@ def encoder_bench(root, folder):
     root, folder = pathlib.Path(root), pathlib.Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     shutil.rmtree(folder / "obj", ignore_errors=True)
-    verilator_model(root / "model" / "haalo_model.sv", folder / "haalo_model.sv")
 
     # The model's real-valued delays draw ZERODLY warnings; they are never zero.
-    sources = [root / "benches" / "logic" / "encoder_bench.sv", folder / "haalo_model.sv",
+    sources = [root / "benches" / "logic" / "encoder_bench.sv", root / "model" / "haalo_model.sv",
                root / "rtl" / "haalo_encoder.sv"]
     run(["verilator", "--binary", "--timing", "-j", "2", "-Wno-ZERODLY",
          "--top-module", "encoder_bench", "-Mdir", "obj", *map(str, sources)],

@@ -73,24 +73,6 @@ def test_short_bench_fails(name, value):
 
 
 # ------------------------------------------------------------------------------
-# Model copy for Verilator
-# ------------------------------------------------------------------------------
-def test_model_copy_writes_q_once(tmp_path):
-    logic.verilator_model(ROOT / "model" / "haalo_model.sv", tmp_path / "model.sv")
-    text = (tmp_path / "model.sv").read_text()
-    assert "q[k] <=" not in text
-    assert text.count("q <= #(decide_ps) decisions;") == 1
-    assert text.count("decisions[k] = (seen + noise * gaussian() > threshold[k] + shift);") == 1
-
-
-def test_model_without_the_loop_fails(tmp_path):
-    source = tmp_path / "other.sv"
-    source.write_text("module other;\nendmodule\n")
-    with pytest.raises(logic.LogicError, match="found 0"):
-        logic.verilator_model(source, tmp_path / "model.sv")
-
-
-# ------------------------------------------------------------------------------
 # Reset test
 # ------------------------------------------------------------------------------
 RESET_LOG = """\
