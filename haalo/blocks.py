@@ -33,6 +33,9 @@ RAMP_FROM  = 0.75
 RAMP_SLOPE = 0.1e9
 RAMP_TIME  = 3.5e-9
 
+# VH settles on one pole from this long after the track start
+SETTLE     = 0.6e-9
+
 
 # ------------------------------------------------------------------------------
 # Shared bench parts
@@ -202,7 +205,7 @@ def front_deck():
         lines += [f"xslice{tap} vh tap{tap} phi2 equalize equalize_b q{tap} vbn vbp vbc vdd 0 slice",
                   f"cq{tap} q{tap} 0 5f"]
     # The equalizer net is not called eq, which wrdata reads as an operator.
-    nodes = "clk_src clk phi1 phi2 equalize vh vin_src tap8"
+    nodes = "clk_src clk phi1 phi2 equalize vh vin_src vin_pin tap8"
     lines += [".option klu", ".control", "set num_threads=1", f"save {nodes}",
               f"tran 10p {stop:.4e} 0 10p", "set wr_singlescale", "set wr_vecnames",
               "linearize", f"wrdata front.txt {nodes}", ".endc", ".end"]
@@ -245,7 +248,7 @@ def front_end(folder, vdd):
         nominal = FIRST + index * PERIOD
         fall = _first_crossing(time, record["clk"], half, nominal - 0.2e-9, False)
         source_fall = _first_crossing(time, record["clk_src"], half, nominal - 0.2e-9, False)
-        hold = _first_crossing(time, record["phi1"], 0.9 * vdd, fall - 0.1e-9, False)
+        hold = _first_crossing(time, record["phi1"], half, fall - 0.1e-9, False)
         falls.append(fall)
         holds.append(hold)
         releases.append(_first_crossing(time, record["equalize"], half, fall - 0.3e-9, False))
@@ -259,7 +262,7 @@ def front_end(folder, vdd):
             start = _first_crossing(time, record["phi1"], half, rise - 0.1e-9, True)
             track_starts.append((rise, start, sample("vh", start)))
 
-    # hold map: VH at the strobe against VH as PHI1 starts to fall
+    # hold map: VH at the strobe against VH as PHI1 falls through VDD/2
     # The switch opens later at low VH, so the equalizer releases land on a
     # tracking node there and on a floating one at the top of the range. A
     # parabola through the three held levels carries that.
@@ -268,50 +271,57 @@ def front_end(folder, vdd):
                                              np.array(at_strobe[held]) - 1.0, 2)
     hold_map = lambda vh: 1.0 + intercept + slope * (vh - 1.0) + curvature * (vh - 1.0) ** 2
 
-    # memory: what is left of each step at the hold beyond the pole's share
-    # It may have either sign, as the pin's recovery can carry VH past VIN.
-    def memory(tau):
-        left = []
-        for index in range(1, len(LEVELS)):
-            _, start, start_vh = track_starts[index - 1]
-            left.append((before[index] - LEVELS[index]) / (start_vh - LEVELS[index])
-                        - math.exp(-(holds[index] - start) / tau))
-        return float(np.mean(left))
+    # track pole and start share, from the settling of the held steps
+    # The bootstrap's charge sharing pulls the pin and VH together within
+    # 0.3 ns of the track start. From then on VH settles through the source
+    # and the switch with one pole, whose line, drawn back to the track start,
+    # leaves start_share of the step.
+    taus, shares = [], []
+    for index in range(1, len(LEVELS)):
+        _, start, start_vh = track_starts[index - 1]
+        target = LEVELS[index]
+        inside = (time > start + SETTLE) & (time < holds[index] - 50e-12)
+        deficit = (record["vh"] - record["vin_src"])[inside]
+        if np.any(deficit * (start_vh - target) <= 0) or np.min(np.abs(deficit)) < 2e-4:
+            raise measure.MeasureError(f"conversion {index + 1}: VH does not settle from one "
+                                       "side onto its input, so no pole fits")
+        rate, offset = np.polyfit(time[inside] - start, np.log(np.abs(deficit)), 1)
+        if rate >= 0:
+            raise measure.MeasureError(f"conversion {index + 1}: VH does not settle")
+        taus.append(-1 / rate)
+        shares.append(math.exp(offset) / abs(start_vh - target))
+    tau = float(np.exp(np.mean(np.log(taus))))
+    share = float(np.mean(shares))
 
-    # track pole: the one that holds the ramp conversion's VH at the strobe
-    # Its lag behind the ramp sets the sine's gain and phase at the hold.
+    # aperture: the switch opens after PHI1 crosses VDD/2, so a moving VH is
+    # held later. The delay is what brings the model's hold of the ramp
+    # conversion onto the transistors'.
     _, start, start_vh = track_starts[-1]
-    source = float(np.interp(holds[-1], time, record["vin_src"]))
-
-    def held_on_ramp(tau):
-        _, trace = track(time, record["vin_src"], start, start_vh, tau, holds[-1])
-        return hold_map(trace[-1] + memory(tau) * (start_vh - source))
-
-    low, high = 20e-12, 3e-9
-    if not held_on_ramp(high) < at_strobe[-1] < held_on_ramp(low):
-        raise measure.MeasureError(f"no track pole from {low * 1e12:.0f} ps to "
-                                   f"{high * 1e9:.0f} ns holds the ramp conversion's "
-                                   f"{at_strobe[-1]:.4f} V")
-    for _ in range(30):
-        middle = (low + high) / 2
-        if held_on_ramp(middle) > at_strobe[-1]:
-            low = middle
-        else:
-            high = middle
-    tau = (low + high) / 2
+    source = float(np.interp(start, time, record["vin_src"]))
+    steps, trace = track(time, record["vin_src"], start, source + share * (start_vh - source),
+                         tau, strobes[-1])
+    mapped = hold_map(trace)
+    at_phi1 = int(np.searchsorted(steps, holds[-1]))
+    later = np.nonzero(mapped[at_phi1:] >= at_strobe[-1])[0]
+    if mapped[at_phi1] >= at_strobe[-1] or later.size == 0:
+        raise measure.MeasureError(f"the ramp conversion holds {at_strobe[-1]:.4f} V, which the "
+                                   f"model's track reaches neither at nor after PHI1 "
+                                   f"({mapped[at_phi1]:.4f} to {mapped[-1]:.4f} V)")
+    aperture = steps[at_phi1 + later[0]] - holds[-1]
 
     # tap 8 bounce at the strobe against the VH step from the last sample
     steps_vh = np.diff(at_strobe[:len(LEVELS)])
     bounce, _ = np.polyfit(steps_vh, np.array(tap_strobe[1:len(LEVELS)]), 1)
 
     return {
-        "hold_ps":        np.mean(np.subtract(holds, falls)) * 1e12,
+        "hold_ps":        (np.mean(np.subtract(holds, falls)) + aperture) * 1e12,
+        "aperture_ps":    aperture * 1e12,
         "release_ps":     np.mean(np.subtract(releases, falls)) * 1e12,
         "strobe_ps":      np.mean(np.subtract(strobes, falls)) * 1e12,
         "track_ps":       np.mean([(start - rise) for rise, start, _ in track_starts]) * 1e12,
         "clock_delay_ps": np.mean(clock_delay) * 1e12,
         "tau_track_ps":   tau * 1e12,
-        "memory":         memory(tau),
+        "start_share":    share,
         "gain":           float(slope),
         "pedestal":       float(intercept),
         "curvature":      float(curvature),

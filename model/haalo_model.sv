@@ -24,7 +24,7 @@ module haalo_model (
     real strobe_ps    = 1000.0;    // CLK fall to PHI2 rise
     real decide_ps    = 500.0;     // PHI2 rise to Q
     real tau_track_ps = 470.0;     // VIN to VH through the source and switch
-    real memory       = 0.0;       // share of the last step left at the hold beyond the pole's
+    real start_share  = 1.0;       // share of the step left once the track start has shared charge
     real tau_pre_ps   = 1000.0;    // preamplifier output pole
     real pedestal     = 0.0;       // VH at the strobe less VH at the hold, mid-scale
     real gain         = 1.0;       // slope of that map
@@ -58,7 +58,7 @@ module haalo_model (
                 else if (name == "decide_ps")    decide_ps    = value;
                 else if (name == "tau_track_ps") tau_track_ps = value;
                 else if (name == "tau_pre_ps")   tau_pre_ps   = value;
-                else if (name == "memory")       memory       = value;
+                else if (name == "start_share")  start_share  = value;
                 else if (name == "gain")         gain         = value;
                 else if (name == "pedestal")     pedestal     = value;
                 else if (name == "curvature")    curvature    = value;
@@ -85,11 +85,11 @@ module haalo_model (
     // -------------------------------------------------------------------------
     // Track-and-hold
     // -------------------------------------------------------------------------
-    // VH follows VIN through one pole while PHI1 is high. What VH does from the
+    // VH follows VIN through one pole while PHI1 is high, from a start at
+    // which the bootstrap has already shared its charge. What VH does from the
     // hold to the strobe (the switch's pedestal and the step that the fifteen
     // equalizer releases put on the floating node) is one linear map.
     real vh       = 1.0;
-    real vh_start = 1.0;
     real vh_held  = 1.0;
     real vh_last  = 1.0;
     bit  tracking = 1'b1;
@@ -102,7 +102,7 @@ module haalo_model (
     always @(posedge clk) begin
         #(track_ps);
         if (clk) begin
-            vh_start = vh;
+            vh       = vin + start_share * (vh - vin);
             tracking = 1'b1;
         end
     end
@@ -142,7 +142,6 @@ module haalo_model (
 
         // hold, pedestal and equalizer step
         tracking = 1'b0;
-        vh       = vh + memory * (vh_start - vin);
         vh_last  = vh_held;
         vh_held  = 1.0 + pedestal + gain * (vh - 1.0) + curvature * (vh - 1.0) ** 2;
         vh       = vh_held;
