@@ -107,8 +107,9 @@ slice-wires: $(CORE_GDS)
 	$(SIGNOFF) run signoff/core.toml --only pex
 	$(PYTHON) scripts/slice_wires.py
 
-model-check:
-	@echo "make $@: not built yet, listed in signoff/pending"; exit 1
+# model against the whole converter's transition levels at tt
+model-check: cosim $(CORE_GDS)
+	$(SIGNOFF) sim $(CONFIG) model_check --corner tt --out build/model_check
 
 # ------------------------------------------------------------------------------
 # Datasheet
@@ -127,11 +128,13 @@ measure-tests:
 	$(PYTHON) -m pytest -q tests
 
 # The core runs first, so the undrawn slices' wire loads are checked against
-# its extraction before the converter uses them.
+# its extraction before the converter uses them. The model's run without
+# mismatch gives the datasheet its comparison with the transistor sine.
 test: install cosim $(CORE_GDS) measure-tests
 	$(SIGNOFF) run signoff/core.toml
 	$(PYTHON) scripts/slice_wires.py --check
 	@set -e; for config in $(filter-out signoff/core.toml,$(RUNS)); do $(SIGNOFF) run $$config; done
+	$(SIGNOFF) sim $(CONFIG) model --corner $(CORNERS) --samples 0 -j 3 --out build/model_nominal
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
 

@@ -206,9 +206,10 @@ def front_deck():
                   f"cq{tap} q{tap} 0 5f"]
     # The equalizer net is not called eq, which wrdata reads as an operator.
     nodes = "clk_src clk phi1 phi2 equalize vh vin_src vin_pin tap8"
+    # time steps as in the converter benches, whose sine the model must match
     lines += [".option klu", ".control", "set num_threads=1", f"save {nodes}",
-              f"tran 10p {stop:.4e} 0 10p", "set wr_singlescale", "set wr_vecnames",
-              "linearize", f"wrdata front.txt {nodes}", ".endc", ".end"]
+              f"tran 20p {stop:.4e} 0 100p", "set wr_singlescale", "set wr_vecnames",
+              f"wrdata front.txt {nodes}", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
@@ -248,7 +249,7 @@ def front_end(folder, vdd):
         nominal = FIRST + index * PERIOD
         fall = _first_crossing(time, record["clk"], half, nominal - 0.2e-9, False)
         source_fall = _first_crossing(time, record["clk_src"], half, nominal - 0.2e-9, False)
-        hold = _first_crossing(time, record["phi1"], half, fall - 0.1e-9, False)
+        hold = _first_crossing(time, record["phi1"], 0.9 * vdd, fall - 0.1e-9, False)
         falls.append(fall)
         holds.append(hold)
         releases.append(_first_crossing(time, record["equalize"], half, fall - 0.3e-9, False))
@@ -262,7 +263,9 @@ def front_end(folder, vdd):
             start = _first_crossing(time, record["phi1"], half, rise - 0.1e-9, True)
             track_starts.append((rise, start, sample("vh", start)))
 
-    # hold map: VH at the strobe against VH as PHI1 falls through VDD/2
+    # hold map: VH at the strobe against VH as PHI1 starts to fall
+    # PHI1B's edge kicks VH by some 20 mV for 0.2 ns as the switch opens, so
+    # VH is read ahead of that edge.
     # The switch opens later at low VH, so the equalizer releases land on a
     # tracking node there and on a floating one at the top of the range. A
     # parabola through the three held levels carries that.

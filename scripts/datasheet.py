@@ -253,12 +253,19 @@ def figure(path, name):
     return values[0]
 
 
+LOGS = ("run.log", "post.log", "command.log")
+
+
 def run_figure(folder, name):
-    """The one value printed under name in a run folder's run.log and post.log."""
+    """The one value printed under name in a run folder's logs.
+
+    A deck bench prints into run.log and post.log, a command bench into
+    command.log.
+    """
     folder = pathlib.Path(folder)
-    logs = [folder / log for log in ("run.log", "post.log") if (folder / log).is_file()]
+    logs = [folder / log for log in LOGS if (folder / log).is_file()]
     if not logs:
-        raise DatasheetError(f"{folder} holds no run.log")
+        raise DatasheetError(f"{folder} holds no run.log or command.log")
     values = [value for log in logs for value in read_figures(log).get(name, [])]
     if len(values) != 1:
         raise DatasheetError(f"{folder} prints {name} {len(values)} times, once expected")
@@ -462,22 +469,15 @@ def core_area(gds, report):
 
 
 def encoder_area(values, spec):
-    """Area of the encoder from a um2 flow row, or from the flow bench's log."""
+    """Die area of the routed encoder, from a um2 flow row or the flow bench's log."""
     for name, entries in values.items():
         if name.startswith("flow") and entries and entries[0].unit == "um2":
             return entries[0].value, f"row {name}"
-    logs = sorted((pathlib.Path(spec) / "flow").glob("*/run.log"))
-    for log in logs:
-        areas = {name: found for name, found in read_figures(log).items()
-                 if name.endswith("area_um2")}
-        if len(areas) > 1:
-            raise DatasheetError(f"{log} prints several areas: {', '.join(areas)}")
-        if areas:
-            name, found = next(iter(areas.items()))
-            if len(found) != 1:
-                raise DatasheetError(f"{log} prints {name} {len(found)} times, once expected")
-            return found[0], f"flow.{name}"
-    return None, "flow run absent" if not logs else "the flow log prints no area"
+    folders = sorted(folder for folder in (pathlib.Path(spec) / "flow").glob("*")
+                     if folder.is_dir())
+    for folder in folders:
+        return run_figure(folder, "die_area_um2"), "flow.die_area_um2"
+    return None, "flow run absent"
 
 
 # ------------------------------------------------------------------------------
@@ -687,16 +687,14 @@ def model_section(run):
 
     check = run.spec / "model_check" / "tt"
     lines.append("\nmodel_check compares each transition level of the model with the transistors' "
-                 "at tt. The levels that its log prints are listed below, in LSB.\n")
+                 "at tt. Its levels are listed below, in LSB above VREFN.\n")
     if check.is_dir():
-        names = {name for log in ("run.log", "post.log") if (check / log).is_file()
-                 for name in read_figures(check / log)}
-        levels = sorted((int(re.search(r"\d+", name).group()), run_figure(check, name))
-                        for name in names if re.fullmatch(r"level_?\d+\w*", name))
-        if not levels:
-            raise DatasheetError(f"{check} prints no level figure")
-        lines.append(markdown_table(["level", "model less transistors"],
-                                    [[level, number(error)] for level, error in levels]))
+        table = []
+        for level in range(1, 16):
+            table.append([level] + [number(run_figure(check, f"level_{level}_{kind}_lsb"))
+                                    for kind in ("transistor", "model", "err")])
+        lines.append(markdown_table(["level", "transistors", "model", "model less transistors"],
+                                    table))
     else:
         lines.append(f"No level is listed, because model_check was {NOT_RUN}.")
     return "\n".join(lines)
