@@ -8,30 +8,26 @@ import numpy as np
 
 from haalo import measure, spice
 
-LSB      = 0.03125
-VREFN    = 0.75
-PERIOD   = 5e-9
-FIRST    = 0.5e-9
-TAPS     = range(1, 16)
+ROOT = pathlib.Path(__file__).resolve().parent.parent
 
-# bisection of the comparator bank
+LSB        = 0.03125
+VREFN      = 0.75
+PERIOD     = 5e-9
+TAPS       = range(1, 16)
+
+# bisection of the comparator bank, first CLK fall at FIRST
 # Six decisions over +-24 mV leave a 0.75 mV bracket. The span holds the
 # ladder's own error (tap 15 sits about 5 mV low) and four sigma of offset.
-SPAN     = 0.024
-DECISIONS = 6
-READ     = 3.0e-9
-WINDOW   = 0.35e-9
-RAMP     = 50e-12
+FIRST      = 0.5e-9
+SPAN       = 0.024
+DECISIONS  = 6
+READ       = 3.0e-9
+WINDOW     = 0.35e-9
+RAMP       = 50e-12
 
-# front-end inputs, one conversion each
-# The first conversion from the operating point puts about 30 mV on VH that
-# no later one does, so it only warms the bootstrap and the phases up.
-LEVELS   = [1.0, 0.75, 1.25, 1.0]
-
-# ramp of the last conversion, 0.1 V/ns through the hold
-RAMP_FROM  = 0.75
-RAMP_SLOPE = 0.1e9
-RAMP_TIME  = 3.5e-9
+# front-end inputs, one conversion each, first CLK fall at FRONT_FALL
+LEVELS     = [0.75, 1.25, 1.0]
+FRONT_FALL = 2.8e-9
 
 # VH settles on one pole from this long after the track start
 SETTLE     = 0.6e-9
@@ -44,7 +40,7 @@ def _bench_head(title):
     return f"""{title}
 .include "{spice.header()}"
 .include "{spice.setting('NETLIST')}"
-.include "{pathlib.Path(__file__).resolve().parent.parent / 'cells' / 'slice.spice'}"
+.include "{ROOT / 'cells' / 'slice.spice'}"
 
 * supplies and references through their 100 ohm sources
 vdd    vdd    0 {{vdd}}
@@ -65,11 +61,18 @@ xbias ibias_pin pd vbn vbp vbc ltop vrefp_pin vdd 0 bias
 """
 
 
-def _clock():
-    # CLK starts high (tracking) and falls first at 1 ns
+def _clock(rise=None):
+    """CLK through an inverter pair: high from the start and falling first at
+    FIRST, or low from the start and rising first at rise."""
+    if rise is None:
+        source = f"pulse({{vdd}} 0 {FIRST} 30p 30p {PERIOD / 2 - 30e-12} {PERIOD})"
+        label = f"first fall at {FIRST * 1e9:g} ns"
+    else:
+        source = f"pulse(0 {{vdd}} {rise} 30p 30p {PERIOD / 2 - 30e-12} {PERIOD})"
+        label = f"first rise at {rise * 1e9:g} ns"
     return f"""
-* clock through an inverter pair, first fall at {FIRST * 1e9:g} ns
-vclk_src clk_src 0 pulse({{vdd}} 0 {FIRST} 30p 30p {PERIOD / 2 - 30e-12} {PERIOD})
+* clock through an inverter pair, {label}
+vclk_src clk_src 0 {source}
 xclk_n1 clk_mid clk_src 0      0      sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
 xclk_p1 clk_mid clk_src vbench vbench sky130_fd_pr__pfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
 xclk_n2 clk     clk_mid 0      0      sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
@@ -77,7 +80,7 @@ xclk_p2 clk     clk_mid vbench vbench sky130_fd_pr__pfet_01v8 w=4 l=0.15 as=1.16
 xclock clk vbn phi1 phi1b phi2 equalize equalize_b vdd 0 clock_gen
 
 * phase buses, lumped: 200 um at 0.1 fF/um each
-cbus_phi2 phi2 0 20f
+cbus_phi2 phi2       0 20f
 cbus_eq   equalize   0 20f
 cbus_eqb  equalize_b 0 20f
 """
@@ -178,25 +181,23 @@ def thresholds(folder, vdd):
 # Front end
 # ------------------------------------------------------------------------------
 def front_deck():
-    """Track-and-hold with the fifteen comparators on VH, held inputs, then a ramp.
+    """Track-and-hold with the fifteen comparators on VH, three held inputs.
 
-    VIN starts settled at the first level and steps to the next 0.5 ns after
-    each hold, so the later conversions hold after half- and full-scale steps.
-    The last conversion tracks a ramp as steep as the sine's near mid-scale.
+    CLK starts low, so the operating point finds the bootstrap precharged as
+    in any hold phase, and VH starts at the first level. VIN steps to the next
+    level 0.5 ns after each hold, so the later conversions hold after a full-
+    and a half-scale step.
     """
     points = [(0.0, LEVELS[0])]
     for index, level in enumerate(LEVELS[1:]):
-        start = FIRST + index * PERIOD + 0.5e-9
+        start = FRONT_FALL + index * PERIOD + 0.5e-9
         points += [(start, LEVELS[index]), (start + 50e-12, level)]
-    start = FIRST + (len(LEVELS) - 1) * PERIOD + 0.5e-9
-    ramp = start + 1.5e-9
-    points += [(start, LEVELS[-1]), (start + 50e-12, RAMP_FROM), (ramp, RAMP_FROM),
-               (ramp + RAMP_TIME, RAMP_FROM + RAMP_SLOPE * RAMP_TIME)]
-    stop = FIRST + len(LEVELS) * PERIOD + 1.4e-9
+    stop = FRONT_FALL + (len(LEVELS) - 1) * PERIOD + 1.4e-9
     pwl = " ".join(f"{t:.5e} {v:.5f}" for t, v in points)
+    rise = FRONT_FALL - PERIOD / 2
 
     lines = [_bench_head("front end: track-and-hold and fifteen comparators on VH"),
-             _clock(), _ladder(),
+             _clock(rise), _ladder(),
              "\n* input through its 1 kohm source", f"vin_src vin_src 0 pwl({pwl})",
              "rvin_src vin_src vin_pin 1k",
              "xtrack vin_pin vh phi1 phi1b vdd 0 track_hold",
@@ -205,11 +206,11 @@ def front_deck():
         lines += [f"xslice{tap} vh tap{tap} phi2 equalize equalize_b q{tap} vbn vbp vbc vdd 0 slice",
                   f"cq{tap} q{tap} 0 5f"]
     # The equalizer net is not called eq, which wrdata reads as an operator.
-    nodes = "clk_src clk phi1 phi2 equalize vh vin_src vin_pin tap8"
+    nodes = "clk_src clk phi1 phi2 equalize vh vin_src tap8"
     # time steps as in the converter benches, whose sine the model must match
-    lines += [".option klu", ".control", "set num_threads=1", f"save {nodes}",
-              f"tran 20p {stop:.4e} 0 100p", "set wr_singlescale", "set wr_vecnames",
-              f"wrdata front.txt {nodes}", ".endc", ".end"]
+    lines += [f".ic v(vh)={LEVELS[0]}", ".option klu", ".control", "set num_threads=1",
+              f"save {nodes}", f"tran 20p {stop:.4e} 0 100p", "set wr_singlescale",
+              "set wr_vecnames", f"wrdata front.txt {nodes}", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
@@ -236,20 +237,22 @@ def _first_crossing(time, values, level, after, rising):
 
 
 def front_end(folder, vdd):
-    """Timing, hold map, track pole and memory, and tap bounce."""
-    columns = ["time", "clk_src", "clk", "phi1", "phi2", "equalize", "vh", "vin_src", "tap8"]
-    record = _read(folder, "front.txt", columns)
+    """Timing, hold map, track pole and start share, and tap bounce."""
+    record = _read(folder, "front.txt", ["time", "clk_src", "clk", "phi1", "phi2", "equalize",
+                                         "vh", "vin_src", "tap8"])
     time = record["time"]
     half = vdd / 2
     sample = lambda name, instant: float(measure.sample_at(time, record[name], [instant])[0])
 
     falls, holds, strobes, releases, clock_delay = [], [], [], [], []
     before, at_strobe, tap_strobe, track_starts = [], [], [], []
-    for index in range(len(LEVELS) + 1):
-        nominal = FIRST + index * PERIOD
+    for index in range(len(LEVELS)):
+        nominal = FRONT_FALL + index * PERIOD
         fall = _first_crossing(time, record["clk"], half, nominal - 0.2e-9, False)
         source_fall = _first_crossing(time, record["clk_src"], half, nominal - 0.2e-9, False)
         hold = _first_crossing(time, record["phi1"], 0.9 * vdd, fall - 0.1e-9, False)
+        rise = _first_crossing(time, record["clk"], half, fall - PERIOD * 0.75, True)
+        start = _first_crossing(time, record["phi1"], half, rise - 0.1e-9, True)
         falls.append(fall)
         holds.append(hold)
         releases.append(_first_crossing(time, record["equalize"], half, fall - 0.3e-9, False))
@@ -258,10 +261,7 @@ def front_end(folder, vdd):
         before.append(sample("vh", hold))
         at_strobe.append(sample("vh", strobes[-1]))
         tap_strobe.append(sample("tap8", strobes[-1]))
-        if index:
-            rise = _first_crossing(time, record["clk"], half, falls[index - 1], True)
-            start = _first_crossing(time, record["phi1"], half, rise - 0.1e-9, True)
-            track_starts.append((rise, start, sample("vh", start)))
+        track_starts.append((rise, start, sample("vh", start)))
 
     # hold map: VH at the strobe against VH as PHI1 starts to fall
     # PHI1B's edge kicks VH by some 20 mV for 0.2 ns as the switch opens, so
@@ -269,62 +269,55 @@ def front_end(folder, vdd):
     # The switch opens later at low VH, so the equalizer releases land on a
     # tracking node there and on a floating one at the top of the range. A
     # parabola through the three held levels carries that.
-    held = slice(1, len(LEVELS))
+    held = slice(0, len(LEVELS))
     curvature, slope, intercept = np.polyfit(np.array(before[held]) - 1.0,
                                              np.array(at_strobe[held]) - 1.0, 2)
     hold_map = lambda vh: 1.0 + intercept + slope * (vh - 1.0) + curvature * (vh - 1.0) ** 2
 
-    # track pole and start share, from the settling of the held steps
-    # The bootstrap's charge sharing pulls the pin and VH together within
-    # 0.3 ns of the track start. From then on VH settles through the source
-    # and the switch with one pole, whose line, drawn back to the track start,
-    # leaves start_share of the step.
-    taus, shares = [], []
-    for index in range(1, len(LEVELS)):
-        _, start, start_vh = track_starts[index - 1]
-        target = LEVELS[index]
+    # track pole, start share and dip, from the settling of the held steps
+    # Within 0.3 ns of the track start the bootstrap shares its charge with
+    # the pin and VH and pulls both down, which slows a rising step and helps
+    # a falling one. From then on VH settles through the source and the switch
+    # with one pole. The pole's line drawn back to the track start leaves
+    # start_share of each step, less the dip, which the first conversion,
+    # with no step, shows alone.
+    windows = []
+    for index in range(len(LEVELS)):
+        _, start, start_vh = track_starts[index]
         inside = (time > start + SETTLE) & (time < holds[index] - 50e-12)
-        deficit = (record["vh"] - record["vin_src"])[inside]
-        if np.any(deficit * (start_vh - target) <= 0) or np.min(np.abs(deficit)) < 2e-4:
-            raise measure.MeasureError(f"conversion {index + 1}: VH does not settle from one "
-                                       "side onto its input, so no pole fits")
-        rate, offset = np.polyfit(time[inside] - start, np.log(np.abs(deficit)), 1)
-        if rate >= 0:
-            raise measure.MeasureError(f"conversion {index + 1}: VH does not settle")
-        taus.append(-1 / rate)
-        shares.append(math.exp(offset) / abs(start_vh - target))
-    tau = float(np.exp(np.mean(np.log(taus))))
-    share = float(np.mean(shares))
-
-    # aperture: the switch opens after PHI1 crosses VDD/2, so a moving VH is
-    # held later. The delay is what brings the model's hold of the ramp
-    # conversion onto the transistors'.
-    _, start, start_vh = track_starts[-1]
-    source = float(np.interp(start, time, record["vin_src"]))
-    steps, trace = track(time, record["vin_src"], start, source + share * (start_vh - source),
-                         tau, strobes[-1])
-    mapped = hold_map(trace)
-    at_phi1 = int(np.searchsorted(steps, holds[-1]))
-    later = np.nonzero(mapped[at_phi1:] >= at_strobe[-1])[0]
-    if mapped[at_phi1] >= at_strobe[-1] or later.size == 0:
-        raise measure.MeasureError(f"the ramp conversion holds {at_strobe[-1]:.4f} V, which the "
-                                   f"model's track reaches neither at nor after PHI1 "
-                                   f"({mapped[at_phi1]:.4f} to {mapped[-1]:.4f} V)")
-    aperture = steps[at_phi1 + later[0]] - holds[-1]
+        windows.append((time[inside] - start, (record["vh"] - record["vin_src"])[inside],
+                        start_vh - LEVELS[index]))
+    best = None
+    for tau in np.geomspace(100e-12, 4e-9, 400):
+        amplitudes, error = [], 0.0
+        for elapsed, deficit, _ in windows:
+            shape = np.exp(-elapsed / tau)
+            amplitude = float(np.dot(shape, deficit) / np.dot(shape, shape))
+            amplitudes.append(amplitude)
+            error += float(np.sum((deficit - amplitude * shape) ** 2))
+        if best is None or error < best[0]:
+            best = (error, tau, amplitudes)
+    _, tau, amplitudes = best
+    if tau in (100e-12, 4e-9):
+        raise measure.MeasureError(f"VH settles with no pole between 0.1 and 4 ns")
+    steps = np.array([step for _, _, step in windows])
+    (share, dip), *_ = np.linalg.lstsq(np.column_stack([steps, -np.ones(steps.size)]),
+                                       np.array(amplitudes), rcond=None)
 
     # tap 8 bounce at the strobe against the VH step from the last sample
-    steps_vh = np.diff(at_strobe[:len(LEVELS)])
-    bounce, _ = np.polyfit(steps_vh, np.array(tap_strobe[1:len(LEVELS)]), 1)
+    # one step per conversion after the first, so the line runs through both
+    steps_vh = np.diff(at_strobe)
+    bounce, _ = np.polyfit(steps_vh, np.array(tap_strobe[1:]), 1)
 
     return {
-        "hold_ps":        (np.mean(np.subtract(holds, falls)) + aperture) * 1e12,
-        "aperture_ps":    aperture * 1e12,
+        "hold_ps":        np.mean(np.subtract(holds, falls)) * 1e12,
         "release_ps":     np.mean(np.subtract(releases, falls)) * 1e12,
         "strobe_ps":      np.mean(np.subtract(strobes, falls)) * 1e12,
         "track_ps":       np.mean([(start - rise) for rise, start, _ in track_starts]) * 1e12,
         "clock_delay_ps": np.mean(clock_delay) * 1e12,
         "tau_track_ps":   tau * 1e12,
-        "start_share":    share,
+        "start_share":    float(share),
+        "dip":            float(dip),
         "gain":           float(slope),
         "pedestal":       float(intercept),
         "curvature":      float(curvature),

@@ -21,7 +21,7 @@ LONG   = (1024, 497)
 RECORD = (64, 31)
 
 # parameters handed to the model, in its own names
-MODEL_KEYS = ["hold_ps", "track_ps", "release_ps", "strobe_ps", "tau_track_ps", "start_share", "tau_pre_ps",
+MODEL_KEYS = ["hold_ps", "track_ps", "release_ps", "strobe_ps", "tau_track_ps", "start_share", "dip", "tau_pre_ps",
               "gain", "pedestal", "curvature", "bounce_mid", "noise", "seed"]
 
 
@@ -123,7 +123,7 @@ def main():
                  "tau_track_ps", "tau_pre_ps", "gain_dc"]:
         print(f"{name} = {parameters[name]:.4f}")
     print(f"track_start_share = {parameters['start_share']:.4f}")
-    print(f"aperture_ps = {parameters['aperture_ps']:.2f}")
+    print(f"track_dip_mv = {parameters['dip'] * 1e3:.3f}")
     print(f"hold_gain = {parameters['gain']:.5f}")
     print(f"hold_offset_mv = {parameters['pedestal'] * 1e3:.4f}")
     for index, step in enumerate(parameters["hold_steps_mv"], start=1):

@@ -25,6 +25,7 @@ module haalo_model (
     real decide_ps    = 500.0;     // PHI2 rise to Q
     real tau_track_ps = 470.0;     // VIN to VH through the source and switch
     real start_share  = 1.0;       // share of the step left once the track start has shared charge
+    real dip          = 0.0;       // VH pulled down by that charge sharing
     real tau_pre_ps   = 1000.0;    // preamplifier output pole
     real pedestal     = 0.0;       // VH at the strobe less VH at the hold, mid-scale
     real gain         = 1.0;       // slope of that map
@@ -59,6 +60,7 @@ module haalo_model (
                 else if (name == "tau_track_ps") tau_track_ps = value;
                 else if (name == "tau_pre_ps")   tau_pre_ps   = value;
                 else if (name == "start_share")  start_share  = value;
+                else if (name == "dip")          dip          = value;
                 else if (name == "gain")         gain         = value;
                 else if (name == "pedestal")     pedestal     = value;
                 else if (name == "curvature")    curvature    = value;
@@ -86,7 +88,8 @@ module haalo_model (
     // Track-and-hold
     // -------------------------------------------------------------------------
     // VH follows VIN through one pole while PHI1 is high, from a start at
-    // which the bootstrap has already shared its charge. What VH does from the
+    // which the bootstrap has shared its charge with VH and pulled it down by
+    // dip, whatever the step. What VH does from the
     // hold to the strobe (the switch's pedestal and the step that the fifteen
     // equalizer releases put on the floating node) is one linear map.
     real vh       = 1.0;
@@ -102,7 +105,7 @@ module haalo_model (
     always @(posedge clk) begin
         #(track_ps);
         if (clk) begin
-            vh       = vin + start_share * (vh - vin);
+            vh       = vin + start_share * (vh - vin) - dip;
             tracking = 1'b1;
         end
     end
