@@ -170,7 +170,8 @@ def thresholds(folder, vdd):
         if abs(simulated - walked) > 1e-5:
             raise measure.MeasureError(f"comparator {tap}: the search moved its input to "
                                        f"{simulated * 1e3:.3f} mV, not {walked * 1e3:.3f} mV")
-        if abs(x) > SPAN - SPAN / 2 ** DECISIONS:
+        # six equal decisions leave x half a step inside the span
+        if abs(x) > SPAN - 1.5 * SPAN / 2 ** DECISIONS:
             raise measure.MeasureError(f"comparator {tap} flips beyond +-{SPAN * 1e3:.0f} mV "
                                        "of its ideal tap")
         levels[tap] = center(tap) + x
@@ -212,19 +213,6 @@ def front_deck():
               f"save {nodes}", f"tran 20p {stop:.4e} 0 100p", "set wr_singlescale",
               "set wr_vecnames", f"wrdata front.txt {nodes}", ".endc", ".end"]
     return "\n".join(lines) + "\n"
-
-
-def track(time, vin, start, start_vh, tau, until):
-    """VH of the model's one-pole track from start to until, in 1 ps steps."""
-    steps = np.arange(start, until, 1e-12)
-    source = np.interp(steps, time, vin)
-    decay = math.exp(-1e-12 / tau)
-    vh = start_vh
-    trace = np.empty(steps.size)
-    for index, level in enumerate(source):
-        vh = level + (vh - level) * decay
-        trace[index] = vh
-    return steps, trace
 
 
 def _first_crossing(time, values, level, after, rising):

@@ -82,12 +82,16 @@ def run_model(image, folder, arguments):
 
 def read_codes(path, count):
     try:
-        codes = np.loadtxt(path, dtype=int, ndmin=1)
+        codes = np.loadtxt(path, dtype=int, ndmin=2)
     except (OSError, ValueError) as error:
         raise ModelError(f"unreadable codes in {path}: {error}") from error
-    if codes.size != count or codes.min() < 0 or codes.max() > 15:
-        raise ModelError(f"{path} holds {codes.size} codes from {codes.min()} to {codes.max()}, "
-                         f"{count} codes from 0 to 15 expected")
+    if codes.shape != (count, 1):
+        raise ModelError(f"{path} holds {codes.shape[0]} lines of {codes.shape[1]} numbers, "
+                         f"{count} lines of one code expected")
+    codes = codes[:, 0]
+    if codes.min() < 0 or codes.max() > 15:
+        raise ModelError(f"{path} holds codes from {codes.min()} to {codes.max()}, 0 to 15 "
+                         "expected")
     return codes
 
 

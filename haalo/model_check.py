@@ -99,7 +99,7 @@ def levels(convert):
     """Level k is the input at which the code reaches k.
 
     Each step converts the midpoints of all fifteen brackets in one run, in
-    rising order, so an input lies about one LSB from the last one.
+    level order, so an input lies about one LSB from the last one.
     """
     low = {k: ideal(k) - BRACKET / 2 for k in LEVELS}
     high = {k: ideal(k) + BRACKET / 2 for k in LEVELS}

@@ -303,33 +303,6 @@ def test_preamp_fails_a_value_that_is_not_positive(line):
 
 
 # ------------------------------------------------------------------------------
-# Model track
-# ------------------------------------------------------------------------------
-# The trace is one 1 ps step ahead of its time axis (the first point has
-# already decayed once from start_vh), so it is held to within one step.
-def test_track_settles_on_one_pole():
-    tau = 250 * PS
-    steps, trace = blocks.track([0.0, 10e-9], [0.9, 0.9], 1e-9, 1.3, tau, 2e-9)
-    assert steps[0] == pytest.approx(1e-9, abs=1e-16)
-    assert steps[-1] == pytest.approx(2e-9, abs=1.01 * PS)
-    assert np.allclose(np.diff(steps), PS)
-    exact = 0.9 + 0.4 * np.exp(-(steps - 1e-9) / tau)
-    assert np.max(np.abs(trace - exact)) <= 0.4 * PS / tau
-    assert np.all(np.diff(trace) < 0)
-
-
-def test_track_follows_a_step_in_vin():
-    tau = 400 * PS
-    steps, trace = blocks.track([0.0, 1.5e-9, 1.5e-9 + 0.1 * PS, 10e-9], [1.1, 1.1, 0.8, 0.8],
-                                1e-9, 1.0, tau, 3e-9)
-    before_step = 1.1 - 0.1 * math.exp(-0.5e-9 / tau)
-    exact = np.where(steps < 1.5e-9, 1.1 - 0.1 * np.exp(-(steps - 1e-9) / tau),
-                     0.8 + (before_step - 0.8) * np.exp(-(steps - 1.5e-9) / tau))
-    assert np.max(np.abs(trace - exact)) <= 0.3 * PS / tau
-    assert trace[-1] == pytest.approx(0.8 + (before_step - 0.8) * math.exp(-1.5e-9 / tau), abs=1e-3)
-
-
-# ------------------------------------------------------------------------------
 # Codes and parameters
 # ------------------------------------------------------------------------------
 def test_read_codes_passes_a_full_record(tmp_path):
@@ -353,8 +326,6 @@ def test_read_codes_fails_a_missing_file(tmp_path):
         model.read_codes(tmp_path / "codes.txt", 4)
 
 
-# An empty file raises a bare ValueError from codes.min(), which main does not catch.
-@pytest.mark.xfail(strict=True, raises=ValueError, reason="read_codes formats min() of no codes")
 @pytest.mark.filterwarnings("ignore:loadtxt")
 def test_read_codes_fails_an_empty_file(tmp_path):
     path = tmp_path / "codes.txt"
@@ -363,8 +334,6 @@ def test_read_codes_fails_an_empty_file(tmp_path):
         model.read_codes(path, 4)
 
 
-# Two codes a line are read as a 2 x 2 array whose size matches the count.
-@pytest.mark.xfail(strict=True, reason="read_codes counts every number, not every line")
 def test_read_codes_fails_two_codes_a_line(tmp_path):
     path = tmp_path / "codes.txt"
     path.write_text("1 2\n3 4\n")
