@@ -560,3 +560,82 @@ load), and the local logic nodes by up to 0.2 V, so devices with a gate on a
 phase and a terminal on the other rail see more than VDD. The items stay in
 ``signoff/pending`` (track_hold_vin_dip, track_hold_overstress,
 track_hold_pedestal) with the landed figures.
+
+9. Model against the transistor sine
+====================================
+
+The model must give the sine bench's own 64 samples (31/64 of fs, no
+mismatch) within 1 dB of the SNDR that the sine bench reads on transistors
+with the extracted core: 24.4, 25.1 and 25.7 dB at tt, ss_cold and ff_hot
+(CI run of 3bb12b2). Each attempt below changed how the front-end run is read
+into the model's track-and-hold, and was run with ``signoff sim`` of the
+model bench without mismatch (``--samples 0``). The figures are the model's
+SNDR on those 64 samples less the transistors', in dB.
+
+.. list-table:: Model track-and-hold attempts
+   :header-rows: 1
+   :widths: 6 52 14 14 14
+
+   * - Attempt
+     - Front-end run and its reading
+     - tt
+     - ss_cold
+     - ff_hot
+   * - 1
+     - First conversion straight from the operating point at 1.25 V, then
+       0.75 and 1.0 V. Hold map through the three, pole from the share of
+       each step left at the hold.
+     - +0.24
+     - -0.81
+     - -1.26
+   * - 2
+     - A warm-up conversion first, because the first one from the
+       operating point puts about 30 mV on VH that no later one does, which
+       had bent the map. Pole from the time to 10 % of each step, the hold
+       instant moved so that the model holds a ramp conversion as the
+       transistors do.
+     - +1.38
+     - +0.51
+     - failed, the ramp's held VH lay below the model's track
+   * - 3
+     - As 2, with the pole chosen to hold the ramp conversion and a memory
+       term for the rest of each step.
+     - +1.48
+     - +0.67
+     - +0.30
+   * - 4
+     - Map read from the PHI1 crossing of VDD/2, pole and start share from
+       the settling of the held steps, hold instant from the ramp, time
+       step as in the converter benches.
+     - +1.15
+     - +0.47
+     - +0.06
+   * - 5
+     - The converter macro itself (extracted core) in place of the slices.
+     - ramp held 61 ps ahead of PHI1
+     - not read
+     - ramp held before the CLK fall
+   * - 6 (landed)
+     - Slices, CLK starting low so that the operating point is a hold
+       phase. Map read ahead of PHI1's fall, pole, start share and dip from
+       the settling of the held steps, no ramp.
+     - +1.60
+     - +0.89
+     - +0.21
+
+Attempt 4 met the 1 dB at every corner but read the map from the PHI1
+crossing of VDD/2, where PHI1B's edge kicks VH by about 20 mV for 0.2 ns.
+Its model put every transition level about 0.15 LSB above the transistors',
+and level 15 0.22 LSB above, against model_check's 0.15 LSB. The landed
+reading meets model_check (0.094 LSB) and misses the 1 dB at tt.
+
+A probe run of the sine bench at tt with VH, PHI1 and VIN saved shows where
+the 1.6 dB goes. Quantizing the transistors' own VH at each strobe gives
+25.0 dB, so the comparators cost 0.6 dB (7 of 64 codes differ from that
+quantization, 6 of them one code high, with VH up to 9 mV below the level).
+The model's track-and-hold run on the probe's own VIN puts VH at the strobe
+4.4 mV high on average, and 11 to 17 mV high on samples that end above
+1.04 V after a rising step, where the held steps of the front-end run settle
+within 3 mV of the model. The track on a moving input is slower than on a
+held one, which the block run does not show. The item stands in
+``signoff/pending`` (model_sine_tt).

@@ -73,11 +73,31 @@ terminal_stress slices each node's waveform once instead of once per terminal pa
 | model SNDR on the same 64 samples (reported) |  | not run | not run | not run | model |  |
 <!-- end of results table -->
 
-The planted fault on the ladder switch gate was caught by pd_current, and the one that swaps two
-taps of the drawn ladder segment by LVS. The core measures 49.05 x 123.03 um (core.area_um2 =
+The planted fault on the ladder switch gate was caught by pd_current, the one that swaps two
+taps of the drawn ladder segment by LVS, the hold capacitor drawn 20 by 20 um by the model's
+sndr row, and the Gray ROM row with a wrong bit by logic_bench. The datasheet, doc/datasheet.md,
+holds every row with its source and run, the pins, the operating conditions, the area and the
+plots. The core measures 49.05 x 123.03 um (core.area_um2 =
 6035 from its LVS check), and its extraction puts 22.1 fF of wiring on each preamplifier output,
 9.2 fF of VH and 9.4 fF of CLK per slice. Those loads sit on slices 13 to 15, which are not
 drawn. The sine also reads the tap 8 bounce left at the strobe, 5.4, 5.7 and 4.4 mV.
+
+The model (model/haalo_model.sv) is a real-number SystemVerilog module that drives the encoder
+RTL. Its command bench, `model`, first runs three decks at the corner and mismatch sample of the
+row: a bank of the fifteen comparators on the real ladder and bias, each bisected from its own
+input source in one transient (thresholds to 0.75 mV), the track-and-hold with the fifteen
+comparators on VH on three held inputs (hold instant, track pole, the charge shared at the track
+start, VH from the hold to the strobe, tap 8 bounce against the VH step), and one preamplifier's
+AC and noise analysis (output pole, and the input-referred noise, an estimate). The model then
+converts a 1024-sample sine at 497/1024 of fs in Icarus Verilog and prints sndr_db. model_check
+bisects the fifteen transition levels of the whole converter (extracted core) and of the model
+side by side, one conversion for each level in every step, six steps to 1/32 LSB, and prints
+each level and the largest difference. The encoder bench (Verilator) drives the encoder from the
+model and through a bubble mask, and the reset test (Icarus) counts unknown D bits from reset on.
+The flow bench runs the ORFS flow on the encoder for sky130_fd_sc_hd at 200 MHz with a 5 %
+derate, Yosys reading it with read_slang, and times the routed block one library at a time at
+ss_n40C_1v60, ss_100C_1v60, ff_n40C_1v95 and ff_100C_1v95. Q is constrained from the CLK fall at
+1.52 ns (min) and 2.76 ns (max), the q_timing figures with the extracted core.
 
 The block benches of `make blocks` give the figures behind these rows, run with `signoff sim`
 on the commit of that CI run. slice_op (schematic) gives a gain of 9.1, 8.2 and 7.9 at tap 8 at
@@ -113,8 +133,10 @@ these tools on PATH, and the SKY130 kit (sky130A) under `PDK_ROOT`.
 |---|---|
 | `signoff` | the project's sign-off. Its last line is the verdict, and only SIGNOFF PASS is signed off |
 | ngspice 45 | every simulation, with the encoder in d_cosim |
-| Verilator | builds the encoder library for d_cosim (`ngspice vlnggen`) |
+| Verilator | builds the encoder library for d_cosim (`ngspice vlnggen`) and the encoder bench |
+| Icarus Verilog (`iverilog`, `vvp`) | the model's runs and the encoder's reset test |
 | g++ | links that library |
+| Yosys, OpenROAD and ORFS under `FLOW_HOME` | the encoder's flow on sky130_fd_sc_hd |
 | Python 3 with numpy, pytest, gdstk and matplotlib | measurement code and its tests, the core layout script and the datasheet plots, installed by `make test` |
 | Magic, netgen, KLayout | DRC, LVS and extraction of the core, run by `signoff` |
 
@@ -124,16 +146,18 @@ The Makefile holds the commands below.
 
 | target | does |
 |---|---|
-| `install` | installs numpy, pytest, gdstk and matplotlib, and stops with a message when ngspice, signoff, Verilator, g++ or `PDK_ROOT` is missing |
+| `install` | installs numpy, pytest, gdstk and matplotlib, and stops with a message when ngspice, signoff, Verilator, Icarus, g++, Magic, netgen, KLayout, make, Yosys, OpenROAD, sta, `FLOW_HOME` or `PDK_ROOT` is missing |
 | `tables` | gm/ID and delay tables of nfet_01v8, nfet_01v8_lvt, pfet_01v8 and pfet_01v8_lvt at tt, ss_cold and ff_hot, from the `tables` bench of signoff/haalo.toml, in build/tables |
 | `sim CORNER= VDD= T=` | installs, builds the encoder, and runs the ramp bench at one corner, printing input and code for each point |
 | `mc` | the offset bench on one core, 30 fixed seeds |
 | `blocks` | every bench of signoff/haalo.toml with its deck in benches/blocks, at the three corners, and clock_gen again at 250 MS/s, in build/blocks |
-| `test` | installs what is missing, builds, runs the measurement tests and `signoff run` on every configuration, then prints `signoff/pending` |
+| `test` | installs what is missing, builds, runs the measurement tests and `signoff run` on every configuration, runs the model without mismatch at the three corners for the datasheet (build/model_nominal), then prints `signoff/pending` |
 | `core-gds` | draws the core with scripts/core_gds.py into build/gds/core.gds, then runs its DRC and LVS through `signoff run signoff/core.toml --only drc,lvs` |
 | `slice-wires` | extracts the core and writes the wire loads of slice 2 into cells/slice.spice, the slice used for taps 13 to 15; `make test` fails when the two differ |
 | `datasheet` | rebuilds doc/datasheet.md, its plots in doc/ and the results table of section 1 from build/signoff, and stops when `make test` has not run |
-| `model-check` | not built yet, listed in `signoff/pending` |
+| `model-check` | the model against the whole converter's transition levels at tt, in build/model_check |
+| `logic` | the encoder bench around the model in Verilator and the reset test in Icarus, in build/logic |
+| `flow` | the encoder through ORFS on sky130hd, timed at the slow and fast libraries, in build/flow |
 
 ## 4. Files
 
@@ -141,8 +165,10 @@ The Makefile holds the commands below.
 |---|---|
 | cells/ | one subcircuit a file: track_hold, ladder, preamp, latch, clock_gen, bias, and the levels slice, core and haalo |
 | rtl/ | haalo_encoder and its d_cosim wrapper |
-| benches/ | whole-converter and offset decks for `signoff`, their measurement scripts, block benches in benches/blocks and benches/crossed/crossed.toml, which runs the block benches at crossed corners |
-| haalo/ | tables bench and measurement code |
+| model/ | haalo_model, the real-number model of the converter |
+| flow/ | the encoder's ORFS settings, constraints and timing script |
+| benches/ | whole-converter and offset decks for `signoff`, their measurement scripts, block benches in benches/blocks and benches/crossed/crossed.toml, which runs the block benches at crossed corners, the model's benches in benches/model and the encoder bench and reset test in benches/logic |
+| haalo/ | tables bench, measurement code, and the model, model_check, logic and flow commands |
 | scripts/ | sizing scripts, which read the tables, the core layout script, the script that writes cells/slice.spice from the core's extraction, and the datasheet and plot scripts |
 | signoff/ | the converter's configuration, the core's (drawn, kind analog), the copy of the locked limits, and `pending`, the list of open items |
 | doc/ | design review, failure notes, and the datasheet with its plots |
