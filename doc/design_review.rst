@@ -52,8 +52,11 @@ run in ``make test``.
      - A fault crossing one slice's outputs is invisible to the model and the
        code count.
      - Serious
-     - Faults as listed in the plan. Not built yet, they come with the model.
-     - Not yet, listed in ``signoff/pending``.
+     - Faults as listed in the plan: the ladder switch gate on PD_B, two taps
+       of the drawn segment swapped, the hold capacitor drawn 20 by 20 um
+       (E5) and one Gray ROM row with a wrong bit.
+     - ``[[fault]]`` entries of ``signoff/haalo.toml`` and
+       ``signoff/core.toml``, each caught in the CI run (section 13).
    * - R6
      - IBIAS parked on VSS keeps 10 uA flowing in power-down.
      - Serious
@@ -69,15 +72,17 @@ run in ``make test``.
      - Tap 15 sits 0.14 to 0.18 LSB low at tt, so a model on nominal taps fails
        model_check.
      - Serious
-     - Model thresholds from the comparator bank run. Not built yet.
-     - Not yet, listed in ``signoff/pending``.
+     - Model thresholds are the flip levels of the comparator bank run (the
+       real ladder with its 100 ohm ends, bias and fifteen comparators, each
+       bisected from its own source in one transient).
+     - model_check prints every level, taps 1 and 15 included (section 13).
    * - R9
      - Fifteen gates of 6.6 um2 put 525 to 625 fF on the hold node.
      - Serious
      - Preamplifier pair of 4 um2 with 22 fF of input load, hold capacitor
-       30 fF. The node is 420 to 440 fF at tt. The model part is not built.
-     - ``benches/blocks/track_hold_ac.sp`` (c_hold_ff, gain_db); the SNDR row
-       is listed in ``signoff/pending``.
+       30 fF. The node is 420 to 440 fF at tt. The model's SNDR with 10
+       samples at each corner is in section 13.
+     - ``benches/blocks/track_hold_ac.sp`` (c_hold_ff, gain_db); sndr row.
    * - R10
      - The latch term is 3.0 mV at a gain of 4, not 2.5 mV.
      - Minor
@@ -123,7 +128,9 @@ A second reading of the plan raised two cases. Both held for the plan.
        can change Q about 0.3 ns later at ff_hot.
      - Serious
      - The encoder captures Q on the rising CLK edge, half a period from
-       either change of Q. The flow's constraint on Q is not built yet.
+       either change of Q. The capture later moved to the falling edge that
+       starts the next conversion (D5), and the flow times Q from the CLK
+       fall with -min 1.52 ns and -max 2.76 ns (q_timing, extracted core).
      - ``benches/blocks/q_timing.sp`` (Q delay after the CLK fall), the
        converter benches in d_cosim, and ``signoff/pending``.
 
@@ -208,7 +215,7 @@ the change made and the run that covers it now.
        quarter-LSB Q changes 1.92 ns after the CLK fall at ss_cold, 0.71 ns
        before the capture edge (q_timing).
      - ``benches/blocks/q_timing.sp`` and ``benches/blocks/clock_gen.sp`` at
-       three corners; ``signoff/pending`` (flow_q_constraint).
+       three corners; the flow bench, whose SDC times Q from the CLK fall.
 
 4. Changes to the plan
 ======================
@@ -613,8 +620,11 @@ ss_cold and ff_hot in that order, unless the entry says otherwise.
    * - E5
      - The planned model fault cannot be caught.
      - Serious
-     - Handled with the model, which is not built yet.
-     - ``signoff/pending`` (fault_hold_capacitor).
+     - The fault is the hold capacitor drawn 20 by 20 um. The model's front
+       end then settles with a pole of 1.3 to 1.5 ns in place of 0.5 ns,
+       and its SNDR falls to 20.3 to 21.7 dB over 10 samples at tt and
+       ss_cold.
+     - ``[[fault]]`` hold_capacitor, fails = "spec:sndr".
    * - E6
      - The track start pulled the VIN pin from 1.000 to 0.733 V at ff_hot.
      - Serious
@@ -625,8 +635,9 @@ ss_cold and ff_hot in that order, unless the entry says otherwise.
      - Minor
      - Moved to the sine run, 5.4, 5.7 and 4.4 mV now, against a target of
        2 mV that is not met. It enters the sine's SNDR, which meets its
-       24 dB target.
-     - sine bench, bounce_strobe_mv.
+       24 dB target. The model moves every threshold by the tap 8 bounce
+       per volt of VH step from its front-end run, scaled along the ladder.
+     - sine bench, bounce_strobe_mv; model bench, bounce_tap8_mv_per_v.
    * - E8
      - CI took 46.5 minutes of wall time and 214 CPU minutes on 8 cores.
      - Serious
@@ -673,8 +684,10 @@ and where the design now stands are below.
      - Serious
      - The cascodes hold the pair drains: VH moves 1.5, 1.9 and 1.3 mV from
        the held sample to the strobe, the largest over full-scale and
-       quarter-LSB conversions.
-     - q_timing (vh_step_hold_to_strobe_mv).
+       quarter-LSB conversions. The model's front end has the fifteen
+       comparators on one VH and maps VH at the hold onto VH at the strobe.
+     - q_timing (vh_step_hold_to_strobe_mv); model bench (hold_step_*_mv);
+       model_check.
    * - P3
      - No single common-mode window exists with the 5/0.5 um diode, and
        the offset budget is 5.3 mV, not 4.5.
