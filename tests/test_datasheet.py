@@ -138,7 +138,7 @@ def test_absent_run_folder_is_not_run_but_an_empty_one_fails(tmp_path):
 
 
 def test_pending_rows_match_with_wildcards():
-    pending = datasheet.read_pending(ROOT / "signoff" / "pending")
+    pending = datasheet.read_pending(CASES / "pending")
     assert datasheet.pending_reason(pending, "haalo", "flow_setup_slow") is not None
     assert datasheet.pending_reason(pending, "haalo", "dnl") is None
     assert datasheet.pending_reason(pending, "core", "sndr") is None
