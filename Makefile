@@ -114,10 +114,16 @@ model-check: cosim $(CORE_GDS)
 # ------------------------------------------------------------------------------
 # Datasheet
 # ------------------------------------------------------------------------------
+# The model's run without mismatch, which the datasheet sets beside the
+# transistor sine, is made here once beside the sign-off run.
+NOMINAL := $(SIGNOFF_BUILD)/../model_nominal
+
 datasheet:
 	@test -f $(SIGNOFF_BUILD)/haalo/spec/values.csv || { \
 		echo "make datasheet: $(SIGNOFF_BUILD)/haalo/spec/values.csv is missing, run make test first"; \
 		exit 1; }
+	test -d $(NOMINAL)/spec/model || \
+		$(SIGNOFF) sim $(CONFIG) model --corner $(CORNERS) --samples 0 -j 3 --out $(NOMINAL)
 	$(PYTHON) scripts/plots.py $(SIGNOFF_BUILD) $(commit_args)
 	$(PYTHON) scripts/datasheet.py $(SIGNOFF_BUILD) $(commit_args)
 
@@ -128,13 +134,11 @@ measure-tests:
 	$(PYTHON) -m pytest -q tests
 
 # The core runs first, so the undrawn slices' wire loads are checked against
-# its extraction before the converter uses them. The model's run without
-# mismatch gives the datasheet its comparison with the transistor sine.
+# its extraction before the converter uses them.
 test: install cosim $(CORE_GDS) measure-tests
 	$(SIGNOFF) run signoff/core.toml
 	$(PYTHON) scripts/slice_wires.py --check
 	@set -e; for config in $(filter-out signoff/core.toml,$(RUNS)); do $(SIGNOFF) run $$config; done
-	$(SIGNOFF) sim $(CONFIG) model --corner $(CORNERS) --samples 0 -j 3 --out build/model_nominal
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
 

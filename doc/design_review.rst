@@ -733,3 +733,183 @@ reads a mean offset of 9.4, 13.4 and 7.9 mV at tt, ss_cold and ff_hot, and at
 ss_cold VH ends 6 to 8 mV short of a quarter LSB after a full-scale step. The
 items stand in ``signoff/pending`` (track_hold_vin_dip,
 track_hold_overstress, track_hold_pedestal, q_timing_ss_cold).
+
+13. Model, encoder logic and flow
+=================================
+
+The model, its check against the transistors, the encoder's bench and reset
+test and its flow were built in this landing. The figures below are from the
+CI run of section 14 (commit 5d80b0a) unless the entry names another run.
+
+The model bench runs three decks at the row's corner and mismatch sample and
+reads the model's parameters from them. The comparator bank holds the ladder
+with its 100 ohm ends, the bias, clock_gen and the fifteen slices of
+``cells/slice.spice``, each on its own input, and bisects all fifteen flips
+in one transient of six conversions: a bench current pulse after each
+decision moves each input by half its last move. The front end holds the
+track-and-hold with the fifteen slices on one VH and converts 0.75, 1.25 and
+1.0 V in turn with CLK starting low. It gives the hold instant, the track
+pole, the share of each step and the dip that the bootstrap's charge sharing
+leaves at the track start, the map from VH at the hold to VH at the strobe
+(the pedestal and the step of the fifteen equalizer releases together), and
+the tap 8 bounce at the strobe per volt of VH step. One preamplifier at tap 8,
+its equalizer open, gives the output pole and, from ``.noise``, the
+input-referred noise (an estimate, 0.26 to 0.31 mV). The model then converts
+1024 samples of a sine at 497/1024 of fs in Icarus and prints sndr_db.
+
+.. list-table:: Model, logic and flow rows
+   :header-rows: 1
+   :widths: 22 16 30 32
+
+   * - Row
+     - Limit
+     - Figure
+     - Run
+   * - sndr
+     - 22 dB
+     - 24.7, 24.7 and 24.6 dB at tt, ss_cold and ff_hot, the worst of 10 samples (30 values from 24.6 to 25.5 dB)
+     - model bench, 10 samples at each corner
+   * - model_check
+     - 0.15 LSB
+     - 0.094 LSB (level 2); every level lies 0 to 0.094 LSB below the transistors'
+     - model_check at tt, extracted core for the transistors
+   * - logic_bench
+     - 0 failures
+     - 0
+     - logic (Verilator)
+   * - logic_reset
+     - 0 unknown bits
+     - 0
+     - logic_reset (Icarus)
+   * - flow_violations, flow_setup_slow, flow_hold_slow,
+       flow_setup_fast, flow_hold_fast
+     - 0, and at least 0 ns
+     - 0 violations; setup 0.421 and hold 1.048 ns at the slow libraries, setup 2.198 and hold 0.243 ns at the fast ones
+     - flow (ORFS on sky130_fd_sc_hd)
+
+Without mismatch the model converts the sine bench's own 64 samples at
+26.1, 26.0 and 26.0 dB, against the transistors' 24.4, 25.1 and 25.7 dB at tt,
+ss_cold and ff_hot. tt misses the 1 dB of agreement. Six readings of the
+front-end run were tried (``doc/failures.rst`` section 9), and the item
+stands in ``signoff/pending`` (model_sine_tt). With the hold capacitor drawn
+20 by 20 um the front end settles with a pole of 1.3 to 1.5 ns in place of
+0.5 ns and the model's SNDR falls to 20.3 to 22.8 dB over its 30 runs, 21 of them under 22 dB, so the hold_capacitor fault is
+caught.
+
+The encoder's Gray ROM is a sixteen-row table, one row for each code, with
+the same function as before (all 32768 Q vectors gave the same D). The
+encoder bench drives a second encoder from the model's Q through a bubble
+mask. It checks every code of a ramp, 182 single bubbles at all fifteen
+positions, eight inputs beyond the range (0 and 15, no wrap) and reset in
+the middle of a stream, and prints 50 double bubbles without counting them,
+because a three-input majority cannot correct them. A single bubble next to
+the transition makes the same pattern as a bubble on the code two away
+(1110100 can be code 3 or code 5), so those 28 cases are held to one code.
+The reset test in Icarus holds every input at X, then asserts RST_N with CLK
+high for two periods and releases it. Unknown D bits count while reset is
+asserted and from the second CLK fall after the release, because an output
+register without reset loads a known code on the first fall after reset and
+would pass a count taken only after the release. With
+``tests/cases/encoder_no_reset.patch`` on a copy it counts 40 unknown bits,
+from ``tests/test_logic.py``.
+
+The flow reads the encoder through Yosys with read_slang
+(``SYNTH_HDL_FRONTEND = slang``), runs the stock ORFS flow for sky130hd at a
+5 ns clock with a 5 % derate set in the SDC (early 0.95, late 1.05) and
+repairs timing at ss_n40C_1v60 and ff_n40C_1v95 (``CORNERS = slow fast``,
+0.1 ns setup and hold margins, 40 % utilization). The cold slow library is
+the slower at 1.60 V: repaired at ss_100C_1v60 alone, the block missed setup
+by 0.60 ns at ss_n40C_1v60. OpenSTA then times the routed block with its SPEF
+one library at a time at ss_n40C_1v60, ss_100C_1v60, ff_n40C_1v95 and
+ff_100C_1v95, and each slack is the worse of its pair. Q is constrained from
+the CLK fall with -min 1.52 ns and -max 2.76 ns (q_timing, extracted core), D
+for a register on the next CLK fall, and RST_N as an asynchronous input. The
+routed block holds 146 cells (1274 um2 of cell area) on a die of 2531 um2.
+
+14. CPU time of this landing
+============================
+
+The times below were read from the run folders of one whole CI run
+(``.ci/run`` in a fresh clone of 5d80b0a beside a copy of the shared folder,
+empty HOME, 8 cores, 21 December 2026), as the time from each run's first
+file to its last. The run took 33.5 minutes of wall time and 174 CPU minutes
+by the shell's count, and both configurations ended in SIGNOFF PASS. In that
+run each model bench run started its three decks at once, so the model's
+times hold up to three ngspice processes in one bench slot; the decks now run
+one after another. The model runs without mismatch for the datasheet ran
+after the sign-off runs in ``make test`` and took 1.7 minutes of wall time;
+they now run in ``make datasheet``.
+
+.. list-table:: CPU time per bench, CI run of 5d80b0a
+   :header-rows: 1
+   :widths: 22 10 22 18
+
+   * - Bench
+     - Runs
+     - Conversions a run
+     - Minutes in all
+   * - ramp (three corners and 250 MS/s)
+     - 4
+     - 148
+     - 54.3
+   * - offset
+     - 90
+     - 6 to 12 transients
+     - 31.9
+   * - sine
+     - 3
+     - 69
+     - 21.7
+   * - wakeup
+     - 3
+     - 26 to 27
+     - 12.5
+   * - kickback
+     - 3
+     - 15.5
+     - 8.6
+   * - pd
+     - 3
+     - 4, then 560 ns held
+     - 3.0
+   * - power
+     - 1
+     - 17
+     - 2.7
+   * - model, 10 samples at three corners
+     - 30
+     - bank 6, front end 3
+     - 15.2
+   * - model, hold_capacitor fault
+     - 30
+     - bank 6, front end 3
+     - 8.4
+   * - model_check
+     - 1
+     - 6 transients of 18 periods
+     - 7.7
+   * - flow
+     - 1
+     -
+     - 1.6
+   * - logic, logic_reset, gray_rom_row fault
+     - 3
+     -
+     - 0.4
+   * - ladder_switch_pd_b fault (pd)
+     - 3
+     -
+     - 2.7
+   * - core_offset (core.toml)
+     - 3
+     -
+     - 0.8
+
+The model and its fault took 23.6 minutes against their budget of 20, about
+26 CPU seconds a run alone, of which the comparator bank is 12.6 s, the front
+end 8 s and the rest the preamplifier, Icarus and Python. model_check
+simulates 108 periods (90 conversions and the encoder's latency) against its
+150, and the logic and flow runs 2 minutes against 8. The 250 MS/s ramp,
+whose row comes late in the list, started 17 minutes into the sign-off run
+and set its end, so the run took 33.5 minutes against the plan's 30. These
+items stand in ``signoff/pending`` (ci_time).

@@ -1,7 +1,6 @@
 # ==============================================================================
 # model.py : block runs, then the converter model on a sine
 # ==============================================================================
-import concurrent.futures
 import os
 import pathlib
 import shutil
@@ -34,11 +33,10 @@ class ModelError(RuntimeError):
 # ------------------------------------------------------------------------------
 def block_runs(folder, vdd):
     """Bank, front end and preamplifier decks at this corner and sample."""
+    # one after another, as the sign-off run gives each bench run one core
     decks = {"bank": blocks.bank_deck(), "front": blocks.front_deck(),
              "preamp": blocks.preamp_deck()}
-    with concurrent.futures.ThreadPoolExecutor(max_workers=len(decks)) as pool:
-        runs = {name: pool.submit(spice.run, deck, folder / name) for name, deck in decks.items()}
-        logs = {name: run.result() for name, run in runs.items()}
+    logs = {name: spice.run(deck, folder / name) for name, deck in decks.items()}
 
     parameters = {}
     parameters.update(blocks.front_end(folder / "front", vdd))

@@ -253,6 +253,8 @@ def figure(path, name):
     return values[0]
 
 
+# model and transistors on the sine bench's own record
+AGREEMENT_DB = 1.0
 LOGS = ("run.log", "post.log", "command.log")
 
 
@@ -569,6 +571,24 @@ def sine_figures(run, corner):
     }
 
 
+def agreement(sines, pending):
+    """Where the model's 64 codes lie within AGREEMENT_DB of the transistors'."""
+    apart = {corner: found["model_record"] - found["sndr"] for corner, found in sines.items()
+             if found["model_record"] is not None}
+    if not apart:
+        return f"The comparison was {NOT_RUN}."
+    within = [corner for corner, gap in apart.items() if abs(gap) <= AGREEMENT_DB]
+    beyond = [f"{gap:+.1f} dB at {corner}" for corner, gap in apart.items()
+              if abs(gap) > AGREEMENT_DB]
+    text = (f"The model lies within {AGREEMENT_DB:g} dB of the transistors at "
+            f"{', '.join(within) if within else 'no corner'}")
+    if beyond:
+        reason = next((why for key, why in pending if key == "model_sine_tt"), None)
+        text += (f", and differs by {', '.join(beyond)}, against {AGREEMENT_DB:g} dB"
+                 + (" (signoff/pending, model_sine_tt)" if reason else ""))
+    return text + "."
+
+
 def shown_or_not_run(value, unit=""):
     if value is None:
         return NOT_RUN
@@ -684,6 +704,7 @@ def model_section(run):
               shown_or_not_run(sines[corner]["model_sine"])] for corner in run.corners]
     lines.append(markdown_table(["corner", "transistors, 64 codes", "model, same 64 samples",
                                  "model, 1024 codes"], table))
+    lines.append("\n" + agreement(sines, run.pending))
 
     check = run.spec / "model_check" / "tt"
     lines.append("\nmodel_check compares each transition level of the model with the transistors' "

@@ -196,3 +196,13 @@ def test_half_scale_sine_reads_six_db_down():
     assert spectrum[497] == pytest.approx(-6.02, abs=0.01)
     with pytest.raises(DatasheetError):
         datasheet.spectrum_dbfs([1, 2, 3])
+
+
+def test_agreement_names_each_corner_on_its_side():
+    sines = {"tt": {"sndr": 24.4, "model_record": 26.1}, "ss_cold": {"sndr": 25.1, "model_record": 26.0},
+             "ff_hot": {"sndr": 25.7, "model_record": 24.5}}
+    text = datasheet.agreement(sines, [("model_sine_tt", "over at tt")])
+    assert "within 1 dB of the transistors at ss_cold, and differs by +1.7 dB at tt, -1.2 dB at ff_hot" in text
+    assert "model_sine_tt" in text
+    assert datasheet.agreement({"tt": {"sndr": 24.4, "model_record": None}}, []) == (
+        f"The comparison was {datasheet.NOT_RUN}.")
