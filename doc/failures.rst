@@ -636,6 +636,16 @@ quantization, 6 of them one code high, with VH up to 9 mV below the level).
 The model's track-and-hold run on the probe's own VIN puts VH at the strobe
 4.4 mV high on average, and 11 to 17 mV high on samples that end above
 1.04 V after a rising step, where the held steps of the front-end run settle
-within 3 mV of the model. The track on a moving input is slower than on a
-held one, which the block run does not show. The item stands in
-``signoff/pending`` (model_sine_tt).
+within 3 mV of the model. The same probe splits that error. From the PHI1
+crossing of 0.9 VDD to the strobe the transistors' VH moves 8 to 12 mV with
+the input rising at the hold (0.15 V/ns) and -3 to 4 mV otherwise, so the
+switch keeps tracking for about 70 ps after the model's hold. Moving the
+model's hold 60 to 80 ps later on the probe's own input (attempt 7, in
+Python, no run of the bench) cuts the VH error from 7.9 to 4.0 mV rms, but
+quantizing the model's VH then gives 25.7 to 26.2 dB against 25.0 dB for the
+transistors' VH: with 64 samples a few millivolts move single codes across
+levels, and the comparators' own 0.6 dB is not in the model. A ramp
+conversion in the front-end run, which would set that delay, costs a period
+(about 2 CPU seconds a run) and was not added, as the model's CPU time is
+already over its budget. The item stands in ``signoff/pending``
+(model_sine_tt).
