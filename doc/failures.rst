@@ -645,7 +645,11 @@ Python, no run of the bench) cuts the VH error from 7.9 to 4.0 mV rms, but
 quantizing the model's VH then gives 25.7 to 26.2 dB against 25.0 dB for the
 transistors' VH: with 64 samples a few millivolts move single codes across
 levels, and the comparators' own 0.6 dB is not in the model. A ramp
-conversion in the front-end run, which would set that delay, costs a period
-(about 2 CPU seconds a run) and was not added, as the model's CPU time is
-already over its budget. The item stands in ``signoff/pending``
+conversion added to the front-end run to set that delay (attempt 8, 0.15
+V/ns from a held 0.75 V, tracked from the CLK rise) gave -5, 37 and 5 ps at
+tt, ss_cold and ff_hot, not the 60 to 80 ps of the probe: the model lags such
+a ramp by about 75 mV, so a few per cent of error in its pole moves the
+delay by tens of picoseconds. It cost a period of the front end as well
+(about 2 CPU seconds a run, with the model already over its budget), and was
+not landed. The item stands in ``signoff/pending``
 (model_sine_tt).
