@@ -528,7 +528,7 @@ is landed because each moved the held error further than the dip gained.
      - Result
    * - 1
      - Pre-charged boost bottom plate with its own kick drivers and the main
-       nfet's body switched (an earlier worker's cut, not finished)
+       nfet's body switched (a first cut, not finished)
      - held error 15 to 20 mV
    * - 2
      - Main nfet and xoff_guard in p-wells of their own (body on VIN and on
