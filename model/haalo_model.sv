@@ -18,7 +18,7 @@ module haalo_model (
     // block simulations from the file named by +params=FILE, one "name value"
     // line each; times are in ps, voltages in V.
     real step_ps      = 10.0;      // integration step
-    real hold_ps      = 100.0;     // CLK fall to PHI1 fall
+    real hold_ps      = 100.0;     // CLK fall to the start of PHI1's fall
     real track_ps     = 160.0;     // CLK rise to PHI1 rise
     real release_ps   = 100.0;     // CLK fall to the equalizer release
     real strobe_ps    = 1000.0;    // CLK fall to PHI2 rise
@@ -89,9 +89,9 @@ module haalo_model (
     // -------------------------------------------------------------------------
     // VH follows VIN through one pole while PHI1 is high, from a start at
     // which the bootstrap has shared its charge with VH and pulled it down by
-    // dip, whatever the step. What VH does from the
-    // hold to the strobe (the switch's pedestal and the step that the fifteen
-    // equalizer releases put on the floating node) is one linear map.
+    // dip, whatever the step. What VH does from the hold to the strobe (the
+    // switch's pedestal and the step that the fifteen equalizer releases put
+    // on the floating node) is one parabola in VH.
     real vh       = 1.0;
     real vh_held  = 1.0;
     real vh_last  = 1.0;
@@ -158,9 +158,9 @@ module haalo_model (
     end
 
     // Tap bounce left at the strobe follows the VH step from the last sample,
-    // largest at mid-ladder and zero at the stiff ends.
-    // One delayed write of the whole vector, because Verilator keeps only the
-    // last of several delayed writes to bits of one variable.
+    // largest at mid-ladder and zero at the stiff ends. Q gets one delayed
+    // write of the whole vector, because Verilator keeps only the last of
+    // several delayed writes to bits of one variable.
     logic [15:1] decisions;
 
     task automatic decide(input real seen);
