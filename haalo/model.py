@@ -20,8 +20,8 @@ LONG   = (1024, 497)
 RECORD = (64, 31)
 
 # parameters handed to the model, in its own names
-MODEL_KEYS = ["hold_ps", "track_ps", "release_ps", "strobe_ps", "tau_track_ps", "start_share", "dip", "tau_pre_ps",
-              "gain", "pedestal", "curvature", "bounce_mid", "noise", "seed"]
+MODEL_KEYS = ["hold_ps", "track_ps", "release_ps", "strobe_ps", "tau_track_ps", "start_share",
+              "dip", "tau_pre_ps", "gain", "pedestal", "curvature", "bounce_mid", "noise", "seed"]
 
 
 class ModelError(RuntimeError):
