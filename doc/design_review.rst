@@ -739,7 +739,7 @@ track_hold_overstress, track_hold_pedestal, q_timing_ss_cold).
 
 The model, its check against the transistors, the encoder's bench and reset
 test and its flow were built in this landing. The figures below are from the
-CI run of section 14 (commit 5d80b0a) unless the entry names another run.
+CI run of section 14 (commit 8b909d6) unless the entry names another run.
 
 The model bench runs three decks at the row's corner and mismatch sample and
 reads the model's parameters from them. The comparator bank holds the ladder
@@ -830,17 +830,14 @@ routed block holds 146 cells (1274 um2 of cell area) on a die of 2531 um2.
 ============================
 
 The times below were read from the run folders of one whole CI run
-(``.ci/run`` in a fresh clone of 5d80b0a beside a copy of the shared folder,
+(``.ci/run`` in a fresh clone of 8b909d6 beside a copy of the shared folder,
 empty HOME, 8 cores, 21 December 2026), as the time from each run's first
-file to its last. The run took 33.5 minutes of wall time and 174 CPU minutes
-by the shell's count, and both configurations ended in SIGNOFF PASS. In that
-run each model bench run started its three decks at once, so the model's
-times hold up to three ngspice processes in one bench slot; the decks now run
-one after another. The model runs without mismatch for the datasheet ran
-after the sign-off runs in ``make test`` and took 1.7 minutes of wall time;
-they now run in ``make datasheet``.
+file to its last. The run took 32.6 minutes of wall time and 156 CPU minutes
+by the shell's count, and both configurations ended in SIGNOFF PASS. The CI
+run of 5d80b0a before it, whose model runs started their three decks at
+once, took 33.5 minutes and 174 CPU minutes with the same figures.
 
-.. list-table:: CPU time per bench, CI run of 5d80b0a
+.. list-table:: CPU time per bench, CI run of 8b909d6
    :header-rows: 1
    :widths: 22 10 22 18
 
@@ -851,47 +848,47 @@ they now run in ``make datasheet``.
    * - ramp (three corners and 250 MS/s)
      - 4
      - 148
-     - 54.3
+     - 50.3
    * - offset
      - 90
      - 6 to 12 transients
-     - 31.9
+     - 27.0
    * - sine
      - 3
      - 69
-     - 21.7
+     - 20.0
    * - wakeup
      - 3
      - 26 to 27
-     - 12.5
+     - 10.7
    * - kickback
      - 3
      - 15.5
-     - 8.6
+     - 8.2
    * - pd
      - 3
      - 4, then 560 ns held
-     - 3.0
+     - 3.1
    * - power
      - 1
      - 17
-     - 2.7
+     - 2.5
    * - model, 10 samples at three corners
      - 30
      - bank 6, front end 3
-     - 15.2
+     - 11.3
    * - model, hold_capacitor fault
      - 30
      - bank 6, front end 3
-     - 8.4
+     - 11.5
    * - model_check
      - 1
      - 6 transients of 18 periods
-     - 7.7
+     - 7.2
    * - flow
      - 1
      -
-     - 1.6
+     - 1.7
    * - logic, logic_reset, gray_rom_row fault
      - 3
      -
@@ -903,13 +900,17 @@ they now run in ``make datasheet``.
    * - core_offset (core.toml)
      - 3
      -
-     - 0.8
+     - 0.7
 
-The model and its fault took 23.6 minutes against their budget of 20, about
-26 CPU seconds a run alone, of which the comparator bank is 12.6 s, the front
-end 8 s and the rest the preamplifier, Icarus and Python. model_check
-simulates 108 periods (90 conversions and the encoder's latency) against its
-150, and the logic and flow runs 2 minutes against 8. The 250 MS/s ramp,
-whose row comes late in the list, started 17 minutes into the sign-off run
-and set its end, so the run took 33.5 minutes against the plan's 30. These
-items stand in ``signoff/pending`` (ci_time).
+The model and its fault took 22.8 minutes against their budget of 20, about
+23 CPU seconds a run, of which the comparator bank's six conversions are
+about 12.6 s, the front end 8 s and the rest the preamplifier, Icarus and
+Python. model_check simulates 108 periods (90 conversions and the encoder's
+latency) against its 150, and the logic and flow runs 2.1 minutes against 8.
+The offset runs took 27.0 minutes against their 30. The sign-off run of the
+converter spent 1557 s on its rows and 352 s on its faults. The 250 MS/s
+ramp, whose row comes late in the list, starts about 17 minutes into the
+rows and sets their end, so the run took 32.6 minutes against the plan's 30.
+The model runs without mismatch for the datasheet run in ``make datasheet``
+(three runs, about 1.5 minutes). These items stand in ``signoff/pending``
+(ci_time).
