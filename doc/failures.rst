@@ -619,9 +619,9 @@ SNDR on those 64 samples less the transistors', in dB.
      - Slices, CLK starting low so that the operating point is a hold
        phase. Map read ahead of PHI1's fall, pole, start share and dip from
        the settling of the held steps, no ramp.
-     - +1.60
-     - +0.89
-     - +0.21
+     - +1.61
+     - +0.93
+     - +0.24
 
 Attempt 4 met the 1 dB at every corner but read the map from the PHI1
 crossing of VDD/2, where PHI1B's edge kicks VH by about 20 mV for 0.2 ns.
