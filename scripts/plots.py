@@ -59,6 +59,15 @@ def save(figure, path):
     save_png(Image.open(buffer), path)
 
 
+def finish(figure, axes, run, path):
+    """Legend, grid and run label of a one-axes plot of an extracted-core run."""
+    axes.legend(fontsize=8)
+    axes.grid(alpha=0.3)
+    figure.tight_layout()
+    label(figure, run, "extracted core")
+    save(figure, path)
+
+
 def corner_vdd(run, corner):
     return next(float(setting["vdd"]) for setting in run.corner_settings
                 if setting["name"] == corner)
@@ -97,11 +106,7 @@ def plot_transfer(run, folder):
     axes.set_ylabel("code")
     axes.set_yticks(range(0, measure.CODES, 3))
     axes.set_title("Transfer curve, eighth-LSB ramp, tt", fontsize=10)
-    axes.legend(fontsize=8)
-    axes.grid(alpha=0.3)
-    figure.tight_layout()
-    label(figure, run, "extracted core")
-    save(figure, folder / PLOTS["transfer"])
+    finish(figure, axes, run, folder / PLOTS["transfer"])
 
 
 def plot_dnl(run, folder):
@@ -143,11 +148,7 @@ def plot_offset(run, folder):
     axes.set_xlabel("offset (mV)")
     axes.set_ylabel("samples")
     axes.set_title(f"Comparator offset, {row.samples} mismatch samples", fontsize=10)
-    axes.legend(fontsize=8)
-    axes.grid(alpha=0.3)
-    figure.tight_layout()
-    label(figure, run, "extracted core")
-    save(figure, folder / PLOTS["offset"])
+    finish(figure, axes, run, folder / PLOTS["offset"])
 
 
 # ------------------------------------------------------------------------------
@@ -209,11 +210,7 @@ def plot_wakeup(run, folder):
     axes.set_ylabel("code")
     axes.set_ylim(-0.5, measure.CODES - 0.5)
     axes.set_title("Codes after power-down, input at the code 14 centre", fontsize=10)
-    axes.legend(fontsize=8)
-    axes.grid(alpha=0.3)
-    figure.tight_layout()
-    label(figure, run, "extracted core")
-    save(figure, folder / PLOTS["wakeup"])
+    finish(figure, axes, run, folder / PLOTS["wakeup"])
 
 
 # ------------------------------------------------------------------------------
