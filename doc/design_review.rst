@@ -835,7 +835,9 @@ empty HOME, 8 cores, 21 December 2026), as the time from each run's first
 file to its last. The run took 32.6 minutes of wall time and 156 CPU minutes
 by the shell's count, and both configurations ended in SIGNOFF PASS. The CI
 run of 5d80b0a before it, whose model runs started their three decks at
-once, took 33.5 minutes and 174 CPU minutes with the same figures.
+once, took 33.5 minutes and 174 CPU minutes, and the one of 82f70be after
+it (comments, documents and a plot helper changed) 30.5 minutes and 140 CPU
+minutes, both with the same figures.
 
 .. list-table:: CPU time per bench, CI run of 8b909d6
    :header-rows: 1
