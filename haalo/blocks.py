@@ -102,11 +102,6 @@ xdecap15 tap15 0 sky130_fd_pr__cap_mim_m3_1 w=6.5 l=6.5
 """
 
 
-def _read(folder, name, columns):
-    record = measure.read_record(pathlib.Path(folder) / name, columns)
-    return record
-
-
 # ------------------------------------------------------------------------------
 # Comparator bank
 # ------------------------------------------------------------------------------
@@ -154,7 +149,7 @@ def bank_deck():
 def thresholds(folder, vdd):
     """Flip level of each comparator from its six decisions."""
     columns = ["time", "clk"] + [f"{kind}{tap}" for tap in TAPS for kind in ("q", "x")]
-    record = _read(folder, "bank.txt", columns)
+    record = measure.read_record(pathlib.Path(folder) / "bank.txt", columns)
     time = record["time"]
     reads = [FIRST + step * PERIOD + READ for step in range(DECISIONS)]
     if time[-1] < reads[-1]:
@@ -226,8 +221,9 @@ def _first_crossing(time, values, level, after, rising):
 
 def front_end(folder, vdd):
     """Timing, hold map, track pole and start share, and tap bounce."""
-    record = _read(folder, "front.txt", ["time", "clk_src", "clk", "phi1", "phi2", "equalize",
-                                         "vh", "vin_src", "tap8"])
+    record = measure.read_record(pathlib.Path(folder) / "front.txt",
+                                 ["time", "clk_src", "clk", "phi1", "phi2", "equalize", "vh",
+                                  "vin_src", "tap8"])
     time = record["time"]
     half = vdd / 2
     sample = lambda name, instant: float(measure.sample_at(time, record[name], [instant])[0])
@@ -257,10 +253,8 @@ def front_end(folder, vdd):
     # The switch opens later at low VH, so the equalizer releases land on a
     # tracking node there and on a floating one at the top of the range. A
     # parabola through the three held levels carries that.
-    held = slice(0, len(LEVELS))
-    curvature, slope, intercept = np.polyfit(np.array(before[held]) - 1.0,
-                                             np.array(at_strobe[held]) - 1.0, 2)
-    hold_map = lambda vh: 1.0 + intercept + slope * (vh - 1.0) + curvature * (vh - 1.0) ** 2
+    curvature, slope, intercept = np.polyfit(np.array(before) - 1.0,
+                                             np.array(at_strobe) - 1.0, 2)
 
     # track pole, start share and dip, from the settling of the held steps
     # Within 0.3 ns of the track start the bootstrap shares its charge with
@@ -287,7 +281,7 @@ def front_end(folder, vdd):
             best = (error, tau, amplitudes)
     _, tau, amplitudes = best
     if tau in (100e-12, 4e-9):
-        raise measure.MeasureError(f"VH settles with no pole between 0.1 and 4 ns")
+        raise measure.MeasureError("VH settles with no pole between 0.1 and 4 ns")
     steps = np.array([step for _, _, step in windows])
     (share, dip), *_ = np.linalg.lstsq(np.column_stack([steps, -np.ones(steps.size)]),
                                        np.array(amplitudes), rcond=None)
@@ -309,7 +303,7 @@ def front_end(folder, vdd):
         "gain":           float(slope),
         "pedestal":       float(intercept),
         "curvature":      float(curvature),
-        "hold_steps_mv":  [1e3 * (after - vh) for vh, after in zip(before[held], at_strobe[held])],
+        "hold_steps_mv":  [1e3 * (after - vh) for vh, after in zip(before, at_strobe)],
         "bounce_mid":     float(bounce),
     }
 

@@ -111,7 +111,6 @@ def main():
     seed = int(os.environ.get("SIGNOFF_SEED") or 1)
 
     parameters = block_runs(folder, vdd)
-    parameters["seed"] = seed
     parameters_path = folder / "model_parameters.txt"
     write_parameters(parameters, parameters_path, seed)
 

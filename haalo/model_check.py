@@ -10,8 +10,8 @@ from haalo import blocks, measure, model, spice
 
 ROOT   = pathlib.Path(__file__).resolve().parent.parent
 LSB    = blocks.LSB
-LEVELS = range(1, 16)
-PERIOD = 5e-9
+LEVELS = blocks.TAPS
+PERIOD = blocks.PERIOD
 CHANGE = 0.5e-9
 
 # Six halvings of a two-LSB bracket about each ideal level leave 1/32 LSB.
@@ -20,10 +20,6 @@ STEPS   = 6
 
 STEP_SOURCES = [ROOT / "model" / "haalo_model.sv", ROOT / "rtl" / "haalo_encoder.sv",
                 ROOT / "benches" / "model" / "model_steps.sv"]
-
-
-def ideal(level):
-    return blocks.VREFN + level * LSB
 
 
 # ------------------------------------------------------------------------------
@@ -101,8 +97,8 @@ def levels(convert):
     Each step converts the midpoints of all fifteen brackets in one run, in
     level order, so an input lies about one LSB from the last one.
     """
-    low = {k: ideal(k) - BRACKET / 2 for k in LEVELS}
-    high = {k: ideal(k) + BRACKET / 2 for k in LEVELS}
+    low = {k: blocks.center(k) - BRACKET / 2 for k in LEVELS}
+    high = {k: blocks.center(k) + BRACKET / 2 for k in LEVELS}
     moved = {k: [False, False] for k in LEVELS}
     for step in range(STEPS):
         inputs = [(low[k] + high[k]) / 2 for k in LEVELS]

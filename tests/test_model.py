@@ -389,7 +389,7 @@ def test_write_parameters_writes_only_names_the_model_reads(tmp_path):
 def quantizer(moves):
     """Ideal quantizer with level k moved by moves[k] LSB; its code counts the
     levels at or below the input. Keeps each call for inspection."""
-    levels = np.array([model_check.ideal(k) + moves.get(k, 0.0) * LSB for k in model_check.LEVELS])
+    levels = np.array([blocks.center(k) + moves.get(k, 0.0) * LSB for k in model_check.LEVELS])
     calls = []
 
     def convert(step, inputs):
@@ -405,7 +405,7 @@ def test_levels_found_within_a_64th_of_an_lsb():
     convert, calls = quantizer(moves)
     found = model_check.levels(convert)
     for k in model_check.LEVELS:
-        expected = model_check.ideal(k) + moves[k] * LSB
+        expected = blocks.center(k) + moves[k] * LSB
         assert abs(found[k] - expected) <= LSB / 64 + 1e-12
 
     assert [step for step, _ in calls] == list(range(model_check.STEPS))
