@@ -599,6 +599,13 @@ ss_cold and ff_hot in that order, unless the entry says otherwise.
        per slice), and ``make test`` fails if the file and the extraction
        differ.
      - ``make slice-wires``; the check in ``make test``.
+   * - E2b
+     - The README said slices 13 to 15 carry slice 2's extracted wiring;
+       ``cells/slice.spice`` holds only its port nets' loads.
+     - Minor
+     - README corrected: their preamplifier and latch nodes carry no
+       wiring estimate, so they decide earlier.
+     - None; a document change.
    * - E3
      - The latch's offset sigma doubled at the 1.72 V output common mode of
        ff_hot (24.1 mV against 12.6 mV at 1.20 V).

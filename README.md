@@ -14,7 +14,9 @@ latch clock PHI2 rises once the preamplifier has built its gain on the held samp
 made by the tail current charging a replica of the output load. The encoder takes Q on the CLK
 fall that starts the next conversion. A power-down pin stops the bias, opens the bias input and
 opens the ladder. The comparator core (four slices and their ladder segment) is drawn; slices 13
-to 15 are not, and carry the wiring extracted from slice 2 of the drawn core.
+to 15 are not drawn. They carry the wiring that slice 2 of the drawn core extracts on its port
+nets. Their internal preamplifier and latch nodes carry no wiring estimate, so they decide earlier
+than the drawn slices.
 
 ```
  VIN --1k-- track_hold --VH bus--------------------------------------+
@@ -153,7 +155,7 @@ The Makefile holds the commands below.
 | `blocks` | every bench of signoff/haalo.toml with its deck in benches/blocks, at the three corners, and clock_gen again at 250 MS/s, in build/blocks |
 | `test` | installs what is missing, builds, runs the measurement tests and `signoff run` on every configuration, then prints `signoff/pending` |
 | `core-gds` | draws the core with scripts/core_gds.py into build/gds/core.gds, then runs its DRC and LVS through `signoff run signoff/core.toml --only drc,lvs` |
-| `slice-wires` | extracts the core and writes the wire loads of slice 2 into cells/slice.spice, the slice used for taps 13 to 15; `make test` fails when the two differ |
+| `slice-wires` | writes the wire loads of slice 2's port nets into cells/slice.spice |
 | `datasheet` | runs the model without mismatch at the three corners once (build/model_nominal), then rebuilds doc/datasheet.md, its plots in doc/ and the results table of section 1 from build/signoff, and stops when `make test` has not run |
 | `model-check` | the model against the whole converter's transition levels at tt, in build/model_check |
 | `logic` | the encoder bench around the model in Verilator and the reset test in Icarus, in build/logic |
